@@ -1,0 +1,1 @@
+"""sluice-rail cell library for IHP SG13G2."""

@@ -1,0 +1,77 @@
+"""Cell drawing command"""
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+from .. import kit
+from ..netlist import NetlistError
+from .draw import CellBuilder
+from .place import LayoutError
+
+PASSES = 80
+
+
+def draw_cell(cell, netlist, floorplan, out, slack=None):
+    """Route on the coarse grid, then on the fine one, and write the first that succeeds."""
+    start = time.time()
+    failures = []
+    for fine in (False, True):
+        builder = CellBuilder(cell, netlist, floorplan, slack=slack, fine=fine)
+        try:
+            builder.build(PASSES)
+            layout = builder.layout()
+        except LayoutError as error:
+            failures.append(f"{'fine' if fine else 'coarse'} grid: {error}")
+            continue
+        if out is not None:
+            out = Path(out)
+            out.parent.mkdir(parents=True, exist_ok=True)
+            partial = out.with_name(out.name + ".tmp.gds")
+            layout.write(str(partial))
+            partial.replace(out)
+        width = builder.placement.width
+        print(f"layout {cell}: {out}, {width / 1000:.2f} um wide ({width // 480} sites), "
+              f"{'fine' if fine else 'coarse'} grid, {builder.passes} routing passes, "
+              f"{time.time() - start:.1f} s")
+        return builder
+    raise LayoutError(f"{cell}: the floorplan {floorplan} does not route\n  " + "\n  ".join(failures))
+
+
+def search(cell, netlist, floorplan):
+    """Try the spare width after every column, to help choose spare_after."""
+    count = len(CellBuilder(cell, netlist, floorplan).placement.gates) // 2 + 1
+    for column in range(1, count):
+        try:
+            draw_cell(cell, netlist, floorplan, None, slack=column - 1)
+            print(f"search {cell}: spare_after = {column} routes")
+        except LayoutError as error:
+            print(f"search {cell}: spare_after = {column} fails ({str(error).splitlines()[-1].strip()})")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Draw cells from their netlists and floorplans")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--cells-dir", default="cells")
+    parser.add_argument("--netlist", default="build/netlist")
+    parser.add_argument("--out", default="build/gds")
+    parser.add_argument("--search", action="store_true",
+                        help="report which spare_after settings route, and write nothing")
+    arguments = parser.parse_args(argv)
+    try:
+        for cell in arguments.cells:
+            netlist = Path(arguments.netlist) / f"{cell}.spice"
+            floorplan = Path(arguments.cells_dir) / cell / "floorplan.py"
+            if arguments.search:
+                search(cell, netlist, floorplan)
+            else:
+                draw_cell(cell, netlist, floorplan, Path(arguments.out) / f"{cell}.gds")
+    except (LayoutError, NetlistError, kit.KitError) as error:
+        print(f"layout: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
