@@ -16,17 +16,17 @@ CASES = ROOT / "tests" / "cases"
 CELLS = ROOT / "cells"
 
 C2X1_DEVICES = [
-    ("MN1", "nmos", "nz", "A", "stack_n", "VSS", 740),
-    ("MN2", "nmos", "stack_n", "B", "VSS", "VSS", 740),
-    ("MN3", "nmos", "nz", "Z", "keep_n", "VSS", 740),
-    ("MN4", "nmos", "keep_n", "A", "VSS", "VSS", 740),
-    ("MN5", "nmos", "keep_n", "B", "VSS", "VSS", 740),
+    ("MN1", "nmos", "nz", "A", "stack_n", "VSS", 500),
+    ("MN2", "nmos", "stack_n", "B", "VSS", "VSS", 500),
+    ("MN3", "nmos", "nz", "Z", "keep_n", "VSS", 500),
+    ("MN4", "nmos", "keep_n", "A", "VSS", "VSS", 500),
+    ("MN5", "nmos", "keep_n", "B", "VSS", "VSS", 500),
     ("MN6", "nmos", "Z", "nz", "VSS", "VSS", 740),
-    ("MP1", "pmos", "nz", "A", "stack_p", "VDD", 1120),
-    ("MP2", "pmos", "stack_p", "B", "VDD", "VDD", 1120),
-    ("MP3", "pmos", "nz", "Z", "keep_p", "VDD", 1120),
-    ("MP4", "pmos", "keep_p", "A", "VDD", "VDD", 1120),
-    ("MP5", "pmos", "keep_p", "B", "VDD", "VDD", 1120),
+    ("MP1", "pmos", "nz", "A", "stack_p", "VDD", 800),
+    ("MP2", "pmos", "stack_p", "B", "VDD", "VDD", 800),
+    ("MP3", "pmos", "nz", "Z", "keep_p", "VDD", 800),
+    ("MP4", "pmos", "keep_p", "A", "VDD", "VDD", 800),
+    ("MP5", "pmos", "keep_p", "B", "VDD", "VDD", 800),
     ("MP6", "pmos", "Z", "nz", "VDD", "VDD", 1120),
 ]
 

@@ -5,6 +5,8 @@ import sys
 import time
 from pathlib import Path
 
+import klayout.db as db
+
 from .. import kit
 from ..netlist import NetlistError
 from .draw import CellBuilder
@@ -29,7 +31,11 @@ def draw_cell(cell, netlist, floorplan, out, slack=None):
             out = Path(out)
             out.parent.mkdir(parents=True, exist_ok=True)
             partial = out.with_name(out.name + ".tmp.gds")
-            layout.write(str(partial))
+
+            # Leave out the GDS time stamps, so that a redraw of the same cell is byte-identical
+            options = db.SaveLayoutOptions()
+            options.gds2_write_timestamps = False
+            layout.write(str(partial), options)
             partial.replace(out)
         width = builder.placement.width
         print(f"layout {cell}: {out}, {width / 1000:.2f} um wide ({width // 480} sites), "

@@ -389,7 +389,8 @@ class CellBuilder:
     @staticmethod
     def mend(region, width, gap):
         """Fill narrow gaps and pinched necks inside one net with their bounding boxes."""
-        half = gap // 2
+        # Close by 1 nm less than half the gap, so that a gap of exactly the spacing stays open
+        half = (gap - 1) // 2
         region = region.sized(half).sized(-half).merged()
         for _ in range(4):
             faults = list(region.width_check(width).each()) + list(region.space_check(gap).each())

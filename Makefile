@@ -1,0 +1,77 @@
+# sluice-rail build
+
+SHELL := /bin/bash
+.DELETE_ON_ERROR:
+
+# The machine's default PDK names another kit, whose .spiceinit loads no SG13G2 model
+export PDK := ihp-sg13g2
+
+CELLS := C2X1
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+STAMP := $(VENV)/installed
+CONFIG := signoff/sluice.toml
+
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
+LEFS := $(CELLS:%=build/lef/%.lef)
+SOURCES := $(wildcard sluice/*.py sluice/layout/*.py)
+
+.PHONY: all venv views signoff test unit pending template lef-commit search clean mkdir-home
+.SECONDEXPANSION:
+
+all: signoff
+
+# Python 3.12 environment, marked complete only after kpex answers
+$(STAMP): pyproject.toml .python-version
+	rm -rf $(VENV)
+	python3.12 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	$(VENV)/bin/kpex --help > /dev/null
+	touch $@
+
+venv: $(STAMP)
+
+mkdir-home:
+	@mkdir -p $(HOME)/.xschem
+
+# Netlists one cell at a time, because parallel xschem runs can drop their output
+build/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym $(STAMP) | mkdir-home
+	$(PYTHON) -m sluice.netlist $*
+
+build/gds/%.gds: build/netlist/%.spice cells/$$*/floorplan.py $(SOURCES) $(STAMP)
+	$(PYTHON) -m sluice.layout $*
+	$(PYTHON) -m sluice.pins $*
+
+build/lef/%.lef: build/gds/%.gds build/netlist/%.spice $(STAMP)
+	$(PYTHON) -m sluice.lef $*
+
+views: $(NETLISTS) $(LAYOUTS) $(LEFS)
+
+# Copy rebuilt LEF over the committed views after a deliberate change
+lef-commit: $(LEFS)
+	cp $(LEFS) lef/
+
+template: $(STAMP)
+	$(PYTHON) -m sluice.template
+
+search: $(NETLISTS)
+	$(PYTHON) -m sluice.layout --search $(CELLS)
+
+signoff: views
+	signoff run $(CONFIG)
+
+unit: $(STAMP) | mkdir-home
+	$(PYTHON) -m pytest -q tests
+
+# Unit tests, then the views and sign-off on what was just built
+test:
+	@.ci/stage "unit tests" $(MAKE) --no-print-directory unit
+	@.ci/stage "views" $(MAKE) --no-print-directory views
+	@.ci/stage "signoff run" $(MAKE) --no-print-directory signoff
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

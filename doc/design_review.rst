@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the requirements and the
+plan. A second review of the plan and the specification added S1 and S2. Each row gives the
+failing case that was shown, its severity, the fix or the reason for none, and the test or run
+that covers it. A row is marked covered only when that test or run exists and passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 25 7
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Covered
+   * - R1
+     - high
+     - A top-level schematic netlists with ``**.subckt`` as a comment, so LVS and extraction find
+       no subcircuit, and the kit's xschemrc writes the netlist to simulations/.
+     - The netlist step passes ``set top_is_subckt 1`` and ``-o build/netlist`` and stops on a
+       netlist without ``.subckt NAME``.
+     - ``tests/test_netlist.py`` (netlist without ``.subckt``), lvs passing for C2X1 in
+       ``make test``.
+     - yes
+   * - R2
+     - high
+     - RSLATRX1 as a Liberty ``latch`` group stops the pre-synthesis Yosys read of
+       OpenROAD-flow-scripts, and OpenSTA gives it no path from S.
+     - RSLATRX1 is a statetable, tried first as a stub with signoff, OpenSTA and that Yosys read.
+     - Yosys read test on every generated Liberty file, and the first block's synthesis.
+     - no
+   * - R3
+     - high
+     - Characterisation counted by input events misses the four sweeps each DRFAX1 data rail
+       needs, so the full adder alone costs 80 to 100 core-minutes.
+     - Sweeps are counted per input edge and side state, the slowest side state is searched
+       outside CI and committed, and a rise shares its run with the return edge.
+     - ``.ci/run`` stage times and a one-corner timing of DRFAX1.
+     - no
+   * - R4
+     - medium
+     - A template test that fails when two kit cells disagree fails on the kit as shipped,
+       because dfrbp_1 differs and merged tap polygons measure wrong.
+     - The reader measures inv_1, nand2_1 and fill_1 unmerged, records dfrbp_1 as a variant,
+       and ``library.abuts`` names dfrbp_1.
+     - ``tests/test_template.py``, abutment passing for C2X1 against dfrbp_1 in ``make test``.
+     - yes
+   * - R5
+     - medium
+     - A dropped-minterm patch that deletes devices stops the build, and sampled logic vectors
+       can miss the one code in 27 that shows it.
+     - Fault patches reconnect nets and keep every device, and DRFAX1 gets its own vectors.
+     - The three fault entries passing in signoff.
+     - no
+   * - L1
+     - high
+     - A held state has a loop gain far below 1, so a gain rule would accept no supply as VRED.
+     - Held means that sweeps from a written 1 and a written 0 each keep the node within 10% of
+       its rail.
+     - Hold rule unit test on a good loop at 1.2 V.
+     - no
+   * - L2
+     - high
+     - Disagreeing inputs force RSLATRX1 and C2P1X1, and the latch's only hold state is never
+       swept.
+     - Hold cases come from each statetable, and forced vectors are refused.
+     - Unit tests of the hold cases of RSLATRX1 and C2P1X1.
+     - no
+   * - L3
+     - high
+     - Hold is worst at sf and 125 C, and below 1 V switching is slowest at -40 C, so an ss 125 C
+       reduced corner is neither worst case.
+     - Hold is swept over five processes and three temperatures, and the slow reduced corner is
+       ss_VRED_m40C.
+     - The hold report over all corners, signoff logic at ss_VRED_m40C.
+     - no
+   * - L4
+     - medium
+     - A fresh machine fails at setup: the python3.12 shim refuses without a version file,
+       xschem drops netlists with an empty HOME and passes a missing symbol, and the inherited
+       PDK loads no transistor model.
+     - ``.python-version``, a stamp after ``kpex --help``, ``$HOME/.xschem`` created, one xschem
+       run at a time with instances compared, and ``PDK=ihp-sg13g2`` exported.
+     - ``.ci/run`` on a clean clone with an empty HOME, ``tests/test_netlist.py`` (missing
+       symbol, empty HOME).
+     - yes
+   * - B2
+     - high
+     - Sign-off was budgeted at 34 core-minutes, far below what DRFAX1's arcs, logic, Monte
+       Carlo and code-study faults need.
+     - The line is restated at 70 core-minutes and measured on the first cells.
+     - ``.ci/run`` stage times after the C2X1 and DRORX1 issues.
+     - no
+   * - B3
+     - high
+     - Default ngspice step control moved a C-element delay by 9.7%, beyond the 5% or 2 ps arcs
+       bar.
+     - ``[spice] options = "reltol=1e-4 trtol=1"`` in ``signoff/sluice.toml``, read by the
+       characteriser too.
+     - The options line in ``signoff/sluice.toml`` now, and a half-step test of the characteriser
+       with signoff's arcs check later.
+     - no
+   * - B4
+     - medium
+     - No hold failure in 30 samples bounds the failure rate only below about 10%.
+     - Each sample prints its hold limit, bound at three sigma against VRED less a guard.
+     - Mismatch rows in signoff and the mismatch report.
+     - no
+   * - S1
+     - high
+     - In adder4 a short RST pulse clears the latches while a carry or alarm insert still holds
+       11, so a full adder sets its latch again. At 0.6 V, ss and -40 C two inverter stages take
+       3.1 ns, and a long reset in Icarus hides it.
+     - RST stays high, with inputs at clear, until every output and the alarm-detect result are
+       low, and the minimum width is simulated at ss_VRED_m40C (``doc/spec.rst``, Reset).
+     - A simulation of the adder4 reset at that width (``study:reset`` in ``signoff/pending``).
+     - no
+   * - S2
+     - medium
+     - Two handshakes per bench write only two of DRFAX1's eight minterm C-elements, so the
+       spread and hold limit can pass while an untested code fails.
+     - Benches measure every data code and sweep hold on every internal state node
+       (``doc/spec.rst``, Mismatch coverage).
+     - The mismatch benches (``study:mismatch`` in ``signoff/pending``).
+     - no

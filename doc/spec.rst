@@ -1,0 +1,96 @@
+Specification
+=============
+
+sluice-rail cells are static CMOS cells on the row template of sg13g2_stdcell. This page gives
+every limit that the build and the project's own checks hold them to. The bars that ``signoff``
+applies itself (DRC, LVS, LEF, Liberty against ngspice within 5% or 2 ps, and so on) are its own
+and are not repeated here. A limit is written on this page before the run that measures it, and a
+limit that is not yet met stands in ``signoff/pending``.
+
+Devices
+-------
+
+You draw every cell with sg13_lv_nmos and sg13_lv_pmos only, at a gate length of 0.13 um. Widths
+sit on a 10 nm grid and no finger is narrower than 0.30 um. Every state-holding node is held by a
+non-ratioed static loop, so no write path fights a keeper.
+
+An X1 output stage has the strength of sg13g2_inv_1, an NMOS of 0.74 um and a PMOS of 1.12 um.
+Devices that only drive nodes inside the cell may be smaller.
+
+Layout
+------
+
+The template (rails, wells, implants, taps, boundary and pin layers) is read from the kit by
+``make template`` and is described in ``doc/template.rst``. A single-height cell routes inside
+itself on GatPoly and Metal1 only. Its width is a whole number of 0.48 um sites.
+
+.. list-table:: Area targets
+   :header-rows: 1
+
+   * - Cell
+     - Limit
+   * - C2X1
+     - at most 8 sites (3.84 um by 3.78 um, 14.5 um2)
+
+Pins
+----
+
+Every port is labelled on Metal1.text (8/25) over its Metal1 and Metal1.pin (8/2) shapes in the
+top cell. Each signal pin must hold at least two Via1 positions whose centres lie on the router's
+Metal2 tracks, x = 0.42 k um from the cell's left edge. A position needs the Via1 square (V1.a)
+with the Metal1 enclosure V1.c on every side and the end cap V1.c1 on both ends of one axis. Two
+positions on one track count as two only when their centres are at least V1.a + V1.b (0.41 um)
+apart. ``python -m sluice.pins`` checks this on every build.
+
+Corners
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply (V)
+     - Temperature (C)
+   * - tt_1p20V_25C
+     - tt
+     - 1.20
+     - 25
+   * - ss_1p08V_125C
+     - ss
+     - 1.08
+     - 125
+   * - tt_VRED_25C
+     - tt
+     - VRED
+     - 25
+   * - ss_VRED_m40C
+     - ss
+     - VRED
+     - -40
+
+VRED is set by the hold study and written here before any Liberty file is made at it. Every
+simulation, in signoff and in the project's own characterisation, uses the ngspice options
+``reltol=1e-4 trtol=1`` from ``signoff/sluice.toml``.
+
+Reset
+-----
+
+A block with alarm latches (the adder4 block) must hold RST high, with every external input pair at
+clear, until every output pair and the alarm-detect result are low. A shorter pulse can release
+the latches while a carry or alarm insert still holds 11, and the loop then sets them again. The
+minimum RST width is the release time simulated at ss_VRED_m40C, the slowest corner, and it is
+stated here once the adder4 block exists.
+
+Mismatch coverage
+-----------------
+
+A mismatch bench measures the rail delay difference of a cell for every data code it can carry
+(all eight codes for DRFAX1), and it sweeps hold on every internal state node, probed directly, in
+every sample. The report gives the worst value per cell. Two handshakes per bench are not enough,
+because most minterm C-elements of DRFAX1 would never store a 1.
+
+CI
+--
+
+``.ci/run`` must end within 60 minutes on the machine that runs it.

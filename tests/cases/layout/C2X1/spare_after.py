@@ -1,0 +1,6 @@
+"""C2X1 floorplan with the spare width after the last column"""
+
+pmos = ["MP6", "MP2", "MP1", "MP3", "MP4", "MP5"]
+nmos = ["MN6", "MN2", "MN1", "MN3", "MN4", "MN5"]
+
+spare_after = 6

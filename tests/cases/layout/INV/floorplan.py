@@ -1,0 +1,4 @@
+"""INV floorplan"""
+
+pmos = ["MP1"]
+nmos = ["MN1"]

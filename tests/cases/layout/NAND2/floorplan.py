@@ -1,0 +1,4 @@
+"""NAND2 floorplan"""
+
+pmos = ["MP1", "MP2"]
+nmos = ["MN1", "MN2"]

@@ -1,0 +1,31 @@
+"""Shared test views"""
+
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from sluice.layout.__main__ import draw_cell
+from sluice.lef import write_lef
+from sluice.netlist import netlist_cell
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ROOT / "cells"
+
+
+@pytest.fixture(scope="session")
+def c2x1_netlist(tmp_path_factory):
+    print("netlisting C2X1")
+    return netlist_cell("C2X1", CELLS, tmp_path_factory.mktemp("netlist"))
+
+
+@pytest.fixture(scope="session")
+def c2x1_views(tmp_path_factory, c2x1_netlist):
+    """C2X1 drawn and written to LEF once for the whole session."""
+    folder = tmp_path_factory.mktemp("views")
+    gds = folder / "C2X1.gds"
+    print("drawing C2X1")
+    draw_cell("C2X1", c2x1_netlist, CELLS / "C2X1" / "floorplan.py", gds)
+    print("writing the C2X1 LEF")
+    lef = write_lef("C2X1", gds, c2x1_netlist, folder / "C2X1.lef")
+    return SimpleNamespace(netlist=c2x1_netlist, gds=gds, lef=lef)

@@ -1,0 +1,78 @@
+# sluice-rail
+
+sluice-rail is a library of dual-rail, speed-independent cells for the IHP SG13G2 process: Muller
+C-elements, an asymmetric C-element, a reset-dominant RS latch, an alarm insert, a completion
+detector, an alarm-propagating dual-rail OR and a dual-rail full adder. The cells sit in the rows of
+the kit's own sg13g2_stdcell library, abut its cells and tie their wells the same way.
+
+Every cell starts as an xschem schematic in `cells/NAME/`. The netlist that xschem writes drives a
+klayout.db script, which draws the layout, so the layout is always checked against the schematic
+and never the reverse. Magic writes the LEF from the drawn GDS.
+
+| Cell | Function | Status |
+|---|---|---|
+| C2X1 | Muller C-element, Z follows A and B when they agree | drawn, signed off in DRC, abutment, LVS, extraction, LEF and originality |
+
+Every other cell, corner, block, study and planted fault of the design is listed in
+`signoff/pending` with the reason it is still open. `doc/cells.rst` describes the cells,
+`doc/spec.rst` gives the limits they are held to, and `doc/template.rst` the row template read
+from the kit.
+
+## Getting started
+
+You need a machine with the tools below on the PATH and `PDK_ROOT` pointing at a folder that holds
+`ihp-sg13g2`. Then two commands do everything, including the Python environment on first use:
+
+```
+make            # build the library and run sign-off
+make test       # run the unit tests, build the library and run sign-off
+```
+
+Both create `.venv` with Python 3.12 (`.python-version` pins 3.12.1, because the pyenv shim for
+python3.12 refuses to run without it), install the `sluice` package with klayout and klayout-pex,
+and check `kpex --help` before they mark the environment complete. The Makefile exports
+`PDK=ihp-sg13g2` for every step, because the machine's default PDK names another kit.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| `signoff` | sign-off of the library (`signoff run signoff/sluice.toml`) |
+| xschem | netlists from the schematics, with the kit's xschemrc |
+| KLayout (klayout.db) | template reading, drawing, pin checks |
+| Magic | LEF (`lef write`) |
+| ngspice | simulation, through signoff now and the characteriser later |
+| Python 3.12 | the `sluice` package and klayout-pex |
+
+`signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its
+reason, so the library is not yet complete. Every package the customer named is served on this
+machine, so none was replaced.
+
+## Build steps
+
+| Step | Command | Output |
+|---|---|---|
+| Template | `make template` | `sluice/layout/template_values.py`, `doc/template.rst` (committed) |
+| Netlist | `python -m sluice.netlist NAME` | `build/netlist/NAME.spice` |
+| Layout | `python -m sluice.layout NAME` | `build/gds/NAME.gds` |
+| Pin check | `python -m sluice.pins NAME` | report, fails when a pin holds under two Via1 positions |
+| LEF | `python -m sluice.lef NAME` | `build/lef/NAME.lef` |
+| Sign-off | `signoff run signoff/sluice.toml` | `build/signoff/sluice/report.json` |
+
+The committed LEF in `lef/` must equal the rebuilt one, which signoff's `rebuilt` check holds.
+After a deliberate change to a cell, run `make lef-commit` and commit the new LEF with it.
+
+To draw a new cell, write its schematic and symbol and a `floorplan.py` that lists the transistor
+columns of the PMOS and NMOS rows (see `cells/C2X1/floorplan.py`). Sizes and connections always
+come from the netlist. If the cell leaves spare width, `make search` tells you which
+`spare_after` column lets it route.
+
+## CI
+
+`.ci/run` installs what it uses, builds the Python environment and runs `make test`. It prints the
+wall time of each stage, the core count and `signoff/pending`.
+
+| Stage | Wall time (s) |
+|---|---|
+| system packages | to be filled from the clean-clone run |
