@@ -1,6 +1,5 @@
 """Cell drawing"""
 
-import os
 from pathlib import Path
 
 import klayout.db as db
@@ -8,8 +7,8 @@ import klayout.db as db
 from .. import kit
 from ..netlist import read_netlist
 from . import template_values as template
-from .place import GRID, LayoutError, place, snap
-from .route import Net, Router, box_distance, overlaps, touches
+from .place import LayoutError, place, snap
+from .route import Net, Router, box_distance, touches
 
 M2_PITCH = 420
 
@@ -114,13 +113,15 @@ class CellBuilder:
         edge_poly = kit.rule("Gat.b") // 2
 
         # Rails and their nets
+        # The rails are wider than 0.3 um, so other Metal1 keeps the wide-line spacing M1.e from
+        # them. Growing the rail by the difference lets one spacing serve every Metal1 conflict.
         wide = kit.rule("M1.e") - kit.rule("M1.b")
         self.rails = {}
+        self.rail_boxes = {}
         for net, (low, high) in (("VSS", template.VSS_RAIL), ("VDD", template.VDD_RAIL)):
             rail = (0, low, placement.width, high)
             grown = (rail[0] - wide, rail[1] - wide, rail[2] + wide, rail[3] + wide)
             self.rails[net] = router.add("rail", [("M1", grown)], owner=net)
-            self.rail_boxes = getattr(self, "rail_boxes", {})
             self.rail_boxes[net] = rail
 
         # Metal1 grid
@@ -138,7 +139,6 @@ class CellBuilder:
         # Poly grid outside the diffusion rows
         poly = {}
         poly_half = kit.rule("Gat.a") // 2
-        removed = []
         for x in columns:
             if x - poly_half < edge_poly or x + poly_half > placement.width - edge_poly:
                 continue
@@ -232,10 +232,11 @@ class CellBuilder:
         for track in tracks:
             if track - bar_half < edge - metal_half or track + bar_half > placement.width - edge + metal_half:
                 continue
+            # A fine grid drops a track that lies near a device column, so use that column
             nearest = min(columns, key=lambda column: abs(column - track))
             if abs(nearest - track) > 60:
                 continue
-            for position, y in enumerate(rows):
+            for y in rows:
                 ends = [other for other in rows if other - y >= pitch]
                 if not ends:
                     continue

@@ -1,9 +1,9 @@
 """Cell router"""
 
 import heapq
+from dataclasses import dataclass, field
 
 import numpy
-from dataclasses import dataclass, field
 
 from .place import LayoutError
 
@@ -15,10 +15,6 @@ def box_distance(first, second):
     if dx and dy:
         return (dx * dx + dy * dy) ** 0.5
     return max(dx, dy)
-
-
-def overlaps(first, second):
-    return first[0] < second[2] and second[0] < first[2] and first[1] < second[3] and second[1] < first[3]
 
 
 def touches(first, second):
@@ -34,7 +30,6 @@ class Element:
     owner: str = None
     ends: tuple = ()
     passable: bool = True
-    terminal: object = None
 
 
 @dataclass
@@ -63,8 +58,8 @@ class Router:
 
     # Build the graph
 
-    def add(self, kind, shapes, cost=0, owner=None, passable=True, terminal=None):
-        element = Element(len(self.elements), kind, list(shapes), cost, owner, (), passable, terminal)
+    def add(self, kind, shapes, cost=0, owner=None, passable=True):
+        element = Element(len(self.elements), kind, list(shapes), cost, owner, (), passable)
         self.elements.append(element)
         self.adjacent.append([])
         self.axis.append(0)
@@ -78,25 +73,11 @@ class Router:
         self.adjacent[second].append((first, index))
         return index
 
-    def remove(self, indices):
-        """Drop elements that break a fixed rule; their edges go with them."""
-        gone = set(indices)
-        for index in list(gone):
-            for _, edge in self.adjacent[index]:
-                gone.add(edge)
-        for index in gone:
-            self.elements[index] = None
-        for index, neighbours in enumerate(self.adjacent):
-            self.adjacent[index] = [(node, edge) for node, edge in neighbours
-                                    if edge not in gone and node not in gone]
-
     def find_conflicts(self):
         conflicts = [set() for _ in self.elements]
         contact_conflicts = [set() for _ in self.elements]
         by_layer = {}
         for element in self.elements:
-            if element is None:
-                continue
             for layer, box in element.shapes:
                 by_layer.setdefault(layer, ([], []))
                 by_layer[layer][0].append(element.index)
@@ -128,7 +109,7 @@ class Router:
         # Fixed shapes block every other net outright
         self.blocked = [set() for _ in self.elements]
         for element in self.elements:
-            if element is None or element.owner is None:
+            if element.owner is None:
                 continue
             for other in self.conflicts[element.index]:
                 self.blocked[other].add(element.owner)
@@ -136,13 +117,14 @@ class Router:
     # Route
 
     def route(self, nets, iterations=60):
+        """Route every net, then reroute the clashing ones with rising penalties."""
         self.find_conflicts()
         count = len(self.elements)
         history = [0.0] * count
         pressure = [dict() for _ in range(count)]
         owner = {}
         for element in self.elements:
-            if element is not None and element.owner is not None:
+            if element.owner is not None:
                 owner[element.index] = element.owner
 
         # Seed fixed shapes as used by their nets
@@ -206,9 +188,8 @@ class Router:
                 group_of.setdefault(index, []).append(position)
         if not net.groups:
             return path
-        sources = set(net.groups[0])
         reached[0] = True
-        tree = set(sources)
+        tree = set(net.groups[0])
         while not all(reached):
             found = self._search(net, tree, group_of, reached, pressure, history, present, owner,
                                  path)
@@ -221,11 +202,7 @@ class Router:
                     tree.add(index)
             for position in group_of[target]:
                 reached[position] = True
-            for position, group in enumerate(net.groups):
-                if not reached[position] and target in group:
-                    reached[position] = True
-        path.update(index for index in tree if self.elements[index].terminal is None
-                    or self.elements[index].shapes)
+        path.update(tree)
         return path
 
     def _element_cost(self, index, net, pressure, history, present, owner, path):
