@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the
-plan. A second review of the plan and the specification added S1 and S2. Each row gives the
-failing case that was shown, its severity, the fix or the reason for none, and the test or run
-that covers it. A row is marked covered only when that test or run exists and passes.
+Before any design work, reviewers who had only the requirements and the architecture worked concrete
+cases through it. A second set of cases, found by reading the architecture and the specification
+without simulation, added S1 and S2. Each row gives the failing case, its severity, the fix or the
+reason for none, and the test or run that covers it. A row is marked covered only when that test or
+run exists and passes.
 
 .. list-table::
    :header-rows: 1

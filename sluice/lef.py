@@ -70,9 +70,14 @@ def write_lef(cell, gds, netlist, out, site="CoreSite"):
         script = work / "lef.tcl"
         script.write_text(magic_script(cell, gds.resolve(), raw, ports, directions, site))
         environment = dict(os.environ, PDK=kit.KIT)
-        result = subprocess.run(
-            ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), str(script)],
-            cwd=work, env=environment, capture_output=True, text=True)
+        try:
+            result = subprocess.run(
+                ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), str(script)],
+                cwd=work, env=environment, capture_output=True, text=True, timeout=300)
+        except FileNotFoundError:
+            raise LefError(f"{cell}: magic is not installed") from None
+        except subprocess.TimeoutExpired:
+            raise LefError(f"{cell}: Magic did not finish {gds} within 300 s") from None
         if result.returncode != 0 or not raw.is_file():
             raise LefError(f"{cell}: Magic failed on {gds} (exit {result.returncode})\n"
                            f"{result.stderr[-2000:]}")

@@ -190,15 +190,19 @@ def parse_attributes(text):
     return attributes
 
 
+def _read_text(path, cell, what, failure):
+    try:
+        return path.read_text()
+    except FileNotFoundError:
+        raise failure(f"{cell}: {path}: {what} not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise failure(f"{cell}: {path}: {what} cannot be read ({error})") from None
+
+
 def read_schematic(path, cell):
     """Instances of a schematic, in file order."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise SchematicError(f"{cell}: {path}: schematic not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise SchematicError(f"{cell}: {path}: schematic cannot be read ({error})") from None
+    text = _read_text(path, cell, "schematic", SchematicError)
 
     instances = []
     try:
@@ -273,12 +277,7 @@ def _spice_name(instance, symbol):
 def _logical_lines(path, cell):
     """Lines of a SPICE file with '+' continuations joined, numbered by their first line."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise NetlistError(f"{cell}: {path}: netlist not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise NetlistError(f"{cell}: {path}: netlist cannot be read ({error})") from None
+    text = _read_text(path, cell, "netlist", NetlistError)
 
     lines = []
     for number, line in enumerate(text.splitlines(), 1):

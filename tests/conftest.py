@@ -21,7 +21,7 @@ def c2x1_netlist(tmp_path_factory):
 
 @pytest.fixture(scope="session")
 def c2x1_views(tmp_path_factory, c2x1_netlist):
-    """C2X1 drawn and written to LEF once for the whole session."""
+    """C2X1 drawn and written to LEF once for the whole test run."""
     folder = tmp_path_factory.mktemp("views")
     gds = folder / "C2X1.gds"
     print("drawing C2X1")
