@@ -125,6 +125,7 @@ class CellBuilder:
             self.rail_boxes[net] = rail
 
         # Metal1 grid
+        self.wires = {}
         metal = {}
         for x in columns:
             for y in rows:
@@ -196,6 +197,7 @@ class CellBuilder:
 
         # Diffusion regions and their contacts
         self.region_nodes = {}
+        self.region_contacts = {}
         for number, region in enumerate(placement.regions):
             if not region.contacted:
                 continue
@@ -207,8 +209,9 @@ class CellBuilder:
                 if low <= y <= high and (region.contact_x, y) in metal:
                     contact = centred(region.contact_x, y, contact_half)
                     for cap in self.end_caps(region.contact_x, y):
-                        router.join(node, metal[(region.contact_x, y)], "diffusion-contact",
-                                    [("CO", contact), ("M1", cap)], cost=60)
+                        joint = router.join(node, metal[(region.contact_x, y)], "diffusion-contact",
+                                            [("CO", contact), ("M1", cap)], cost=60)
+                        self.region_contacts.setdefault(number, []).append((y, joint))
 
         # Pin bars on two Metal2 tracks
         self.pin_bars = []
@@ -269,8 +272,9 @@ class CellBuilder:
             if position + 1 < len(rows) and (x, rows[position + 1]) in nodes:
                 upper = rows[position + 1]
                 box = (x - half, y - half, x + half, upper + half)
-                router.join(index, nodes[(x, upper)], layer.lower() + "-wire", [(layer, box)],
-                            cost=weight * (upper - y) // 10, axis=2)
+                self.wires[(layer, x, y)] = router.join(
+                    index, nodes[(x, upper)], layer.lower() + "-wire", [(layer, box)],
+                    cost=weight * (upper - y) // 10, axis=2)
 
     # Nets
 
@@ -301,7 +305,50 @@ class CellBuilder:
         nets = self.nets()
         self.passes = self.router.route(nets, iterations)
         self.routed = nets
+        self.add_contacts()
         return self.shapes()
+
+    def add_contacts(self):
+        """Add diffusion contacts along each routed region's column where nothing else needs the room."""
+        router = self.router
+        owner = {}
+        for net in self.routed:
+            for index in net.path:
+                owner[index] = net.name
+        for index, element in enumerate(router.elements):
+            if element.owner is not None:
+                owner[index] = element.owner
+
+        def free(index, net):
+            if owner.get(index, net.name) != net.name:
+                return False
+            if any(owner.get(other, net.name) != net.name for other in router.conflicts[index]):
+                return False
+            return not any(other in net.path for other in router.contact_conflicts[index])
+
+        for net in self.routed:
+            for number in sorted(self.region_contacts):
+                if self.region_nodes[number] not in net.path:
+                    continue
+                x = self.placement.regions[number].contact_x
+                candidates = self.region_contacts[number]
+                taken = sorted(y for y, edge in candidates if edge in net.path)
+                for y, edge in sorted(candidates, key=lambda item: (min(abs(item[0] - row) for row in taken), item[0])):
+                    if edge in net.path or y in taken:
+                        continue
+
+                    # Walk the column to the nearest row that the net already holds
+                    target = min(taken, key=lambda row: abs(row - y))
+                    low, high = sorted((y, target))
+                    rows = [row for row in self.rows if low <= row <= high]
+                    pieces = [edge] + [self.metal[(x, row)] for row in rows]
+                    pieces += [self.wires[("M1", x, row)] for row in rows[:-1]]
+                    if not all(free(piece, net) for piece in pieces):
+                        continue
+                    net.path.update(pieces)
+                    for piece in pieces:
+                        owner[piece] = net.name
+                    taken = sorted(taken + [y])
 
     def shapes(self):
         """Shapes per layer and net from the routed elements."""
