@@ -81,8 +81,9 @@ The cell holds 12 transistors. The series stack and the keeper use NMOS of 0.50 
 0.74 um, PMOS 1.12 um).
 
 The layout places the output inverter on the left, then the series stack, then the Z-gated
-keeper, and puts the spare width between the third and fourth transistor columns, where the
-feedback and the keeper inputs cross.
+keeper. The 0.46 um of spare width sits between the third and fourth transistor columns, beside
+the ``nz`` diffusion. Of the five places for it, this is the only one where the cell routes in 8
+sites (``make search``, 2026-12-19).
 
 .. list-table:: Area
    :header-rows: 1

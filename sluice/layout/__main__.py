@@ -47,8 +47,9 @@ def draw_cell(cell, netlist, floorplan, out, slack=None):
 
 def search(cell, netlist, floorplan):
     """Try the spare width after every column, to help choose spare_after."""
-    count = len(CellBuilder(cell, netlist, floorplan).placement.gates) // 2 + 1
-    for column in range(1, count):
+    placement = CellBuilder(cell, netlist, floorplan).placement
+    columns = max(gate.column for gate in placement.gates) + 1
+    for column in range(1, columns):
         try:
             draw_cell(cell, netlist, floorplan, None, slack=column - 1)
             print(f"search {cell}: spare_after = {column} routes")
