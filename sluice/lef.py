@@ -88,6 +88,9 @@ def write_lef(cell, gds, netlist, out, site="CoreSite"):
 
     # Check the pins
     found = re.findall(r"^\s*PIN (\S+)", text, re.M)
+    if not found:
+        raise LefError(f"{cell}: Magic read no labelled pin from {gds}, so the GDS is empty, "
+                       f"unreadable or lacks the cell")
     if found != list(ports):
         raise LefError(f"{cell}: {gds} gives LEF pins {' '.join(found)}, but the netlist "
                        f"{netlist} has ports {' '.join(ports)}")

@@ -73,7 +73,10 @@ def check_pins(gds, netlist, cell_name):
         raise PinError(f"{cell_name}: {gds} not found")
     ports = read_netlist(netlist, cell_name).ports
     layout = db.Layout()
-    layout.read(str(gds))
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise PinError(f"{cell_name}: {gds} cannot be read ({error})") from None
     cell = layout.cell(cell_name)
     if cell is None:
         raise PinError(f"{cell_name}: {gds} has no cell {cell_name}")

@@ -37,6 +37,17 @@ def test_missing_gds_fails(c2x1_netlist, tmp_path):
     assert not out.exists()
 
 
+def test_garbled_gds_fails(c2x1_netlist, tmp_path):
+    gds = tmp_path / "C2X1.gds"
+    gds.write_text("this is no GDS stream\n")
+    out = tmp_path / "C2X1.lef"
+    with pytest.raises(LefError) as error:
+        write_lef("C2X1", gds, c2x1_netlist, out)
+    print(f"garbled GDS: {error.value}")
+    assert str(error.value).startswith("C2X1: ") and str(gds) in str(error.value)
+    assert not out.exists()
+
+
 def test_port_mismatch_fails(c2x1_views, tmp_path):
     # Give the netlist an enable port that the layout does not have
     netlist = tmp_path / "C2X1.spice"

@@ -120,3 +120,12 @@ def test_missing_gds_fails(c2x1_netlist, tmp_path):
         check_pins(gds, c2x1_netlist, "C2X1")
     print(f"missing GDS: {error.value}")
     assert "C2X1" in str(error.value) and str(gds) in str(error.value)
+
+
+def test_garbled_gds_fails(c2x1_netlist, tmp_path):
+    gds = tmp_path / "C2X1.gds"
+    gds.write_text("this is no GDS stream\n")
+    with pytest.raises(PinError) as error:
+        check_pins(gds, c2x1_netlist, "C2X1")
+    print(f"garbled GDS: {error.value}")
+    assert "C2X1" in str(error.value) and str(gds) in str(error.value)
