@@ -261,3 +261,17 @@ def test_c2x1_redraw_is_identical(c2x1_views, tmp_path):
     draw_cell("C2X1", c2x1_views.netlist, FLOORPLAN, out)
     print(f"C2X1 drawn twice, {out.stat().st_size} bytes")
     assert out.read_bytes() == c2x1_views.gds.read_bytes()
+
+
+# Contact end caps
+
+@pytest.mark.parametrize("shortfall, held", [(0, True), (5, False)])
+def test_end_cap_limit(c2x1_netlist, shortfall, held):
+    builder = CellBuilder("C2X1", c2x1_netlist, FLOORPLAN)
+    reach = kit.rule("Cnt.a") // 2 + kit.rule("M1.c1")
+    half = kit.rule("Cnt.a") // 2
+    horizontal = region((1000 - reach + shortfall, 1000 - half, 1000 + reach, 1000 + half))
+    vertical = region((1000 - half, 1000 - reach, 1000 + half, 1000 + reach - shortfall))
+    for metal in (horizontal, vertical):
+        print(f"end cap {shortfall} nm short: {builder.has_end_cap(metal, 1000, 1000)}")
+        assert builder.has_end_cap(metal, 1000, 1000) is held

@@ -49,13 +49,13 @@ def spread(keys, least):
 
 
 class CellBuilder:
-    def __init__(self, cell, netlist_path, floorplan_path, extra_sites=0, slack=None, fine=False):
+    def __init__(self, cell, netlist_path, floorplan_path, slack=None, fine=False):
         self.fine = fine
         self.cell = cell
         self.netlist_path = Path(netlist_path)
         self.floorplan_path = Path(floorplan_path)
         self.netlist = read_netlist(self.netlist_path, cell)
-        self.placement = place(cell, self.netlist, self.floorplan_path, extra_sites, slack)
+        self.placement = place(cell, self.netlist, self.floorplan_path, slack)
         self.metal_width = kit.rule("M1.a")
         self.contact = kit.rule("Cnt.a")
         self.poly_pad = self.contact + 2 * kit.rule("Cnt.d")
@@ -365,7 +365,7 @@ class CellBuilder:
     # Finish
 
     def finish(self):
-        """Merge each net's shapes, close notches, and give every contact its Metal1 end cap."""
+        """Merge each net's shapes, close notches and necks, and check end caps, areas and spacing."""
         placement = self.placement
         regions = {"M1": {}, "PO": {}, "CO": {}}
         for (layer, net), boxes in sorted(self.shapes().items()):
@@ -384,48 +384,17 @@ class CellBuilder:
             for net, region in regions[layer].items():
                 regions[layer][net] = self.mend(region, kit.rule(width), kit.rule(gap))
 
-        # Give each contact an end cap on one axis
-        endcap = kit.rule("M1.c1")
-        half = self.contact // 2
-        wide = kit.rule("M1.e")
-        edge = kit.rule("M1.b") // 2
-        inside = db.Region(db.Box(edge, template.VSS_RAIL[0], placement.width - edge,
-                                  template.VDD_RAIL[1]))
+        # Check each contact's end cap, which its routing element already carries
         for net in sorted(regions["CO"]):
+            metal = regions["M1"].get(net, db.Region())
             for contact in regions["CO"][net].each():
-                box = contact.bbox()
-                centre_x, centre_y = box.center().x, box.center().y
-                metal = regions["M1"].setdefault(net, db.Region())
-                options = [db.Region(db.Box(centre_x - half - endcap, centre_y - half,
-                                            centre_x + half + endcap, centre_y + half)),
-                           db.Region(db.Box(centre_x - half, centre_y - half - endcap,
-                                            centre_x + half, centre_y + half + endcap))]
-                if any((option - metal).is_empty() for option in options):
-                    continue
-                options.sort(key=lambda option: (option - metal).area())
-                for option in options:
-                    if not (option - inside).is_empty() and not (option - metal - inside).is_empty():
-                        continue
-                    clear = True
-                    for other, region in regions["M1"].items():
-                        if other == net:
-                            continue
-                        gap = wide if other in self.rail_boxes else kit.rule("M1.b")
-                        if not region.separation_check(option, gap).is_empty() or \
-                                not (region & option).is_empty():
-                            clear = False
-                            break
-                    if clear:
-                        regions["M1"][net] = (metal + option).merged()
-                        break
-                else:
-                    raise LayoutError(f"{self.cell}: no room for the Metal1 end cap of the "
-                                      f"contact at ({centre_x / 1000:.3f}, {centre_y / 1000:.3f}) "
-                                      f"on net {net}")
+                centre = contact.bbox().center()
+                if not self.has_end_cap(metal, centre.x, centre.y):
+                    raise LayoutError(f"{self.cell}: the contact at ({centre.x / 1000:.3f}, "
+                                      f"{centre.y / 1000:.3f}) on net {net} has no Metal1 end cap")
 
-        # Mend again after the end caps, then check the area of every piece
+        # Check the area of every piece
         for net, region in regions["M1"].items():
-            regions["M1"][net] = self.mend(region, kit.rule("M1.a"), kit.rule("M1.b"))
             for polygon in regions["M1"][net].each():
                 if polygon.area() < kit.rule("M1.d") * 1000:
                     raise LayoutError(f"{self.cell}: Metal1 of net {net} at "
@@ -433,6 +402,10 @@ class CellBuilder:
         self.check_spacing(regions)
         self.final = regions
         return regions
+
+    def has_end_cap(self, metal, x, y):
+        """Metal1 covers the contact at (x, y) with the end cap M1.c1 on both ends of one axis."""
+        return any((db.Region(db.Box(*cap)) - metal).is_empty() for cap in self.end_caps(x, y))
 
     @staticmethod
     def mend(region, width, gap):

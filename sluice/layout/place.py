@@ -130,7 +130,7 @@ def orient(devices):
     return max(best.values(), key=lambda item: item[0])[1]
 
 
-def place(cell, netlist, floorplan_path, extra_sites=0, slack=None):
+def place(cell, netlist, floorplan_path, slack=None):
     rows = load_floorplan(floorplan_path, cell)
     spare_after = rows.pop("spare_after")
     if slack is None and spare_after is not None:
@@ -226,14 +226,10 @@ def place(cell, netlist, floorplan_path, extra_sites=0, slack=None):
     margin = kit.rule("Act.b") // 2 + GRID
     length = kit.rule("Gat.a")
     used = 2 * (margin + end) + columns * length + sum(spacing)
-    width = (-(-used // template.SITE_WIDTH) + extra_sites) * template.SITE_WIDTH
+    width = -(-used // template.SITE_WIDTH) * template.SITE_WIDTH
     spare = width - used
     left = snap(spare // 2)
-    if slack == "left":
-        left = spare
-    elif slack == "right":
-        left = 0
-    elif isinstance(slack, int):
+    if slack is not None:
         if not 0 <= slack < len(spacing):
             raise LayoutError(f"{cell}: slack gap {slack} is out of range")
         left = 0
