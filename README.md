@@ -73,14 +73,14 @@ come from the netlist. If the cell leaves spare width, `make search` tells you w
 `.ci/run` installs what it uses, builds the Python environment and runs `make test`. It prints the
 wall time of each stage, the core count and `signoff/pending`.
 
-The last measured run was `.ci/run` on a clean clone of commit 2adb258 with an empty HOME, on
-2026-12-19 on 8 cores. It ended in 64 s with `SIGNOFF OPEN`, every open item being a row of
+The last measured run was `.ci/run` on a clean clone of commit 90dd37c with an empty HOME, on
+2026-12-19 on 8 cores. It ended in 56 s with `SIGNOFF OPEN`, every open item being a row of
 `signoff/pending`.
 
 | Stage | Wall time (s) |
 |---|---|
 | system packages (all present, nothing installed) | 0.0 |
-| python environment (venv, klayout-pex, `kpex --help`) | 20.0 |
-| unit tests (78) | 26.0 |
-| views (netlist, layout, pin check, LEF of C2X1) | 12.7 |
-| signoff run | 5.5 |
+| python environment (venv, klayout-pex, `kpex --help`) | 17.9 |
+| unit tests (80) | 22.0 |
+| views (netlist, layout, pin check, LEF of C2X1) | 10.5 |
+| signoff run | 5.3 |
