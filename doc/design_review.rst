@@ -3,9 +3,10 @@ Design review
 
 Before any design work, reviewers who had only the requirements and the architecture worked concrete
 cases through it. A second set of cases, found by reading the architecture and the specification
-without simulation, added S1 and S2. Each row gives the failing case, its severity, the fix or the
-reason for none, and the test or run that covers it. A row is marked covered only when that test or
-run exists and passes.
+without simulation, added S1 and S2. V1 was found by reading the first landed LEF, and V2 to V5 by
+reading the plan change that added widening and composed large cells. Each row gives the failing
+case, its severity, the fix or the reason for none, and the test or run that covers it. A row is
+marked covered only when that test or run exists and passes.
 
 .. list-table::
    :header-rows: 1
@@ -126,4 +127,51 @@ run exists and passes.
      - Benches measure every data code and sweep hold on every internal state node
        (``doc/spec.rst``, Mismatch coverage).
      - The mismatch benches (``study:mismatch`` in ``signoff/pending``).
+     - no
+   * - V1
+     - medium
+     - ``lef write -hide`` gave C2X1 a VSS pin of 0.32 um by 0.44 um, with the rest of the rail as
+       OBS, and each signal pin one bar, so a router or power grid that connects by the pin sees
+       a fraction of the net. Without ``-hide`` Magic puts GatPoly into the PIN.
+     - ``lef write -nomaster`` with ``port shape abutment`` on the rails: each PIN holds all of
+       its net's Metal1, the rails whole, and no GatPoly (``doc/lef.rst``). The LEF step checks
+       every pin against its net in the GDS.
+     - ``tests/test_lefcheck.py``: the earlier C2X1 LEF (``tests/cases/lef/C2X1_hide.lef``)
+       fails on VSS, a pin 5 nm short fails, an exact copy passes; signoff's lef and rebuilt
+       checks passing on ``lef/C2X1.lef`` in ``make test``.
+     - yes
+   * - V2
+     - high
+     - The platform's power grid places a Metal1-to-TopMetal1 via stack, with a Metal2 piece about
+       2.2 um by 0.44 um, on every followpin under a TopMetal1 strap before placement. A
+       double-height cell with Metal2 across its middle rail at that place shorts VDD to a
+       signal, which routed LVS reports.
+     - The middle rail is crossed in GatPoly through a gap in the well tap. Cell Metal2 keeps
+       0.43 um from every rail's centre line and leaves each pin's Via1 positions free.
+     - A DRORX1 fixed under a strap in the first block, routed and signed off.
+     - no
+   * - V3
+     - high
+     - Fault copies redraw at a floorplan setting chosen for the clean netlist only, so a patched
+       netlist may not route, and a crash is no catch.
+     - A setting is accepted only when the clean and every patched netlist route at it. The
+       dropped minterm's OR input is tied to its off level.
+     - A unit test that draws each patched netlist at the recorded setting, and the fault
+       entries passing in signoff.
+     - no
+   * - V4
+     - medium
+     - Mismatch at every code was not in the sign-off time budget, and hold rows at a hot slow
+       corner would need a fifth corner with Liberty for every cell.
+     - Hold rows run at tt_VRED_25C for the spread, which VRED adds to the hold study's
+       worst-corner limit. One DRFAX1 sample is timed first.
+     - Stage times in ``.ci/run`` after the mismatch benches exist.
+     - no
+   * - V5
+     - medium
+     - With an alarm latched, RST could fall while done was still high, and an environment that
+       sends data on RST low reads the stale done as an acknowledgement.
+     - RST stays high until done is low too (``doc/spec.rst``, Reset), and power-up follows the
+       same rule.
+     - A simulation of the adder4 reset at the minimum width at ss_VRED_m40C.
      - no

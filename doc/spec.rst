@@ -42,6 +42,23 @@ with the Metal1 enclosure V1.c on every side and the end cap V1.c1 on both ends 
 positions on one track count as two only when their centres are at least V1.a + V1.b (0.41 um)
 apart. ``python -m sluice.pins`` checks this on every build.
 
+LEF pins
+--------
+
+Each PIN of a cell's LEF holds exactly the Metal1 of its net in the GDS, as the kit's LEF does:
+
+- A PIN holds Metal1 only, never GatPoly or another layer.
+- The merged Metal1 of a PIN and the merged Metal1 of its labelled net in the GDS differ by at most
+  0 um2 (their exclusive or is empty). Both files hold whole 1 nm coordinates and the drawing
+  keeps a 5 nm grid, so merging is exact and any area left over is a real difference. The
+  smallest real one, a 0.16 um wire short by one 5 nm step, is 0.0008 um2.
+- VDD and VSS each hold a band of Metal1 from x = 0 to the cell's width, at least M1.a (0.16 um)
+  tall, and carry ``SHAPE ABUTMENT``.
+- The OBS Metal1 equals the Metal1 of all unlabelled nets, to the same 0 um2.
+
+The LEF step (``python -m sluice.lef``) checks this on every LEF it writes, and
+``python -m sluice.lefcheck NAME`` checks a committed one.
+
 Corners
 -------
 
@@ -77,7 +94,9 @@ Reset
 -----
 
 A block with alarm latches (the adder4 block) must hold RST high, with every external input pair at
-clear, until every output pair and the alarm-detect result are low. A shorter pulse can release
+clear, until every output pair, the alarm-detect result and done are low. An environment that sends
+data as soon as RST falls would otherwise read a stale done as an acknowledgement. Power-up follows
+the same rule. A shorter pulse can release
 the latches while a carry or alarm insert still holds 11, and the loop then sets them again. The
 minimum RST width is the release time simulated at ss_VRED_m40C, the slowest corner, and it is
 stated here once the adder4 block exists.

@@ -9,6 +9,7 @@ import tempfile
 from pathlib import Path
 
 from . import kit
+from .lefcheck import LefError, check_lef
 from .netlist import read_netlist
 
 HEADER = (
@@ -16,10 +17,6 @@ HEADER = (
     "make lef-commit copies it into lef/. Do not edit.\n"
 )
 SUPPLIES = {"VDD": "power", "VSS": "ground"}
-
-
-class LefError(Exception):
-    """Magic did not write a usable LEF."""
 
 
 def port_classes(netlist, cell):
@@ -55,7 +52,11 @@ def magic_script(cell, gds, lef, ports, directions, site):
             f"port {port} class {direction}",
             f"port {port} use {use}",
         ]
-    lines += [f"lef write {lef} -hide", "quit -noprompt"]
+        if port in SUPPLIES:
+            lines.append(f"port {port} shape abutment")
+
+    # Whole nets in each pin; -nomaster keeps GatPoly out of pins and OBS
+    lines += [f"lef write {lef} -nomaster", "quit -noprompt"]
     return "\n".join(lines) + "\n"
 
 
@@ -97,8 +98,10 @@ def write_lef(cell, gds, netlist, out, site="CoreSite"):
     if f"MACRO {cell}" not in text:
         raise LefError(f"{cell}: Magic wrote no MACRO {cell} from {gds}")
 
+    # Check pins against the layout's nets; a failing LEF stays behind as NAME.lef.tmp
     partial = out.with_name(out.name + ".tmp")
     partial.write_text(HEADER + text)
+    check_lef(cell, gds, partial)
     partial.replace(out)
     return out
 

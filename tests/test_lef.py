@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+import sluice.lef
 from sluice.lef import HEADER, LefError, write_lef
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -75,3 +76,22 @@ def test_committed_lef_is_current(c2x1_views):
         "build/lef/C2X1.lef is older than the sources, rebuild it with make views"
     assert (ROOT / "lef" / "C2X1.lef").read_bytes() == built.read_bytes(), \
         "lef/C2X1.lef is stale, run make lef-commit"
+
+
+def test_hidden_pins_stop_the_step(c2x1_views, tmp_path, monkeypatch):
+    # Write with -hide, as the step did before, and expect the pin check to refuse it
+    script = sluice.lef.magic_script
+
+    def hiding(*arguments):
+        text = script(*arguments)
+        assert " -nomaster\n" in text
+        return text.replace(" -nomaster\n", " -hide\n")
+
+    monkeypatch.setattr(sluice.lef, "magic_script", hiding)
+    out = tmp_path / "C2X1.lef"
+    with pytest.raises(LefError) as error:
+        write_lef("C2X1", c2x1_views.gds, c2x1_views.netlist, out)
+    message = str(error.value)
+    print(f"lef write -hide: {message}")
+    assert "rail pin VSS spans x 1.760 to 2.080 um" in message
+    assert not out.exists()

@@ -1,0 +1,83 @@
+LEF views
+=========
+
+Each cell's LEF is written by Magic from the drawn GDS and follows the form of the kit's own LEF
+(sg13g2_stdcell). A PIN carries every Metal1 shape of its net, the rails run the full width of the
+cell with ``SHAPE ABUTMENT``, and the Metal1 of the cell's inner nets is written as OBS. No PIN or
+OBS holds GatPoly. A router or power grid that connects by the pin therefore sees the whole net, and
+the followpin rails of a block meet a pin, not an obstruction.
+
+How it is written
+-----------------
+
+``python -m sluice.lef NAME`` reads ``build/gds/NAME.gds`` into Magic with ``gds readonly true``,
+makes a port of every label, numbers the ports in the netlist's order and gives VDD and VSS
+``port shape abutment``. It then runs ``lef write -nomaster``.
+
+You should not change the option to one of the other forms, for these reasons:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``lef write`` option
+     - What Magic writes
+   * - ``-hide``
+     - Each PIN holds only the labelled piece of metal (VSS of C2X1 was a 0.32 um by 0.44 um piece
+       of its rail) and the rest of the cell becomes OBS, GatPoly over the whole cell included.
+   * - none
+     - Each PIN holds every connected shape, but GatPoly of the net goes into the PIN as well.
+   * - ``-toplayer``
+     - The same file as no option for C2X1, GatPoly still in the PIN.
+   * - ``-nomaster``
+     - Each PIN holds every Metal1 shape of its net and nothing of GatPoly, which the kit's
+       technology LEF declares a masterslice layer. This is the form used.
+
+The pin check
+-------------
+
+Before the LEF is moved into ``build/lef/``, the LEF step compares it with the GDS. KLayout extracts
+the nets of the GDS (Metal1, Cont, GatPoly and the source and drain parts of Activ), names them by
+their Metal1.text labels, and the check fails when
+
+- a PIN holds a layer other than Metal1,
+- a PIN's merged Metal1 differs from its net's merged Metal1 in the GDS by any area,
+- VDD or VSS lacks a full-width band of Metal1 or ``SHAPE ABUTMENT``,
+- a labelled net has no PIN, or
+- the OBS Metal1 differs from the Metal1 of the unlabelled nets.
+
+The limits are those of the LEF pins section of ``doc/spec.rst``. A LEF that is missing, holds no
+MACRO of the cell, ends inside it or has a line the reader does not understand fails as well. To
+check a committed LEF against a built GDS, run ``python -m sluice.lefcheck NAME``.
+
+Results
+-------
+
+The table gives C2X1's pins from ``python -m sluice.lefcheck C2X1`` on the committed
+``lef/C2X1.lef`` and ``build/gds/C2X1.gds`` from ``make views``, 2026-12-19. Each PIN equals its
+net in the GDS with no area left over.
+
+.. list-table:: C2X1 pins
+   :header-rows: 1
+
+   * - Pin
+     - Metal1 (um2)
+     - Rectangles in the LEF
+   * - A
+     - 0.2611
+     - 3
+   * - B
+     - 0.4827
+     - 5
+   * - Z
+     - 1.1859
+     - 13
+   * - VDD
+     - 1.8912
+     - 5, rail 0 to 3.84 um
+   * - VSS
+     - 1.9288
+     - 5, rail 0 to 3.84 um
+
+The VSS figure agrees with a hand sum of its rectangles: the rail, 3.84 um by 0.44 um
+(1.6896 um2), and four stub pieces of 0.16 by 0.46, 0.37 by 0.16, 0.16 by 0.33 and 0.335 by
+0.16 um (0.0736, 0.0592, 0.0528 and 0.0536 um2), 1.9288 um2 in all.

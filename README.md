@@ -7,7 +7,8 @@ the kit's own sg13g2_stdcell library, abut its cells and tie their wells the sam
 
 Every cell starts as an xschem schematic in `cells/NAME/`. The netlist that xschem writes drives a
 klayout.db script, which draws the layout, so the layout is always checked against the schematic
-and never the reverse. Magic writes the LEF from the drawn GDS.
+and never the reverse. Magic writes the LEF from the drawn GDS, and each LEF pin carries all of its
+net's Metal1, as the kit's pins do.
 
 | Cell | Function | Status |
 |---|---|---|
@@ -15,8 +16,8 @@ and never the reverse. Magic writes the LEF from the drawn GDS.
 
 Every other cell, corner, block, study and planted fault of the design is listed in
 `signoff/pending` with the reason it is still open. `doc/cells.rst` describes the cells,
-`doc/spec.rst` gives the limits they are held to, and `doc/template.rst` the row template read
-from the kit.
+`doc/spec.rst` gives the limits they are held to, `doc/template.rst` the row template read
+from the kit, and `doc/lef.rst` the form of the LEF views.
 
 ## Getting started
 
@@ -39,8 +40,8 @@ and check `kpex --help` before they mark the environment complete. The Makefile 
 |---|---|
 | `signoff` | sign-off of the library (`signoff run signoff/sluice.toml`) |
 | xschem | netlists from the schematics, with the kit's xschemrc |
-| KLayout (klayout.db) | template reading, drawing, pin checks |
-| Magic | LEF (`lef write`) |
+| KLayout (klayout.db) | template reading, drawing, pin checks, LEF pin check |
+| Magic | LEF (`lef write -nomaster`) |
 | ngspice | simulation, through signoff now and the characteriser later |
 | Python 3.12 | the `sluice` package and klayout-pex |
 
@@ -57,7 +58,8 @@ machine, so none was replaced.
 | Netlist | `python -m sluice.netlist NAME` | `build/netlist/NAME.spice` |
 | Layout | `python -m sluice.layout NAME` | `build/gds/NAME.gds` |
 | Pin check | `python -m sluice.pins NAME` | report, fails when a pin holds under two Via1 positions |
-| LEF | `python -m sluice.lef NAME` | `build/lef/NAME.lef` |
+| LEF | `python -m sluice.lef NAME` | `build/lef/NAME.lef`, each pin checked against its net in the GDS |
+| LEF check | `python -m sluice.lefcheck NAME` | report on `lef/NAME.lef`, fails when a pin differs from its net |
 | Sign-off | `signoff run signoff/sluice.toml` | `build/signoff/sluice/report.json` |
 
 The committed LEF in `lef/` must equal the rebuilt one, which signoff's `rebuilt` check holds.
