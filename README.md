@@ -75,14 +75,14 @@ come from the netlist. If the cell leaves spare width, `make search` tells you w
 `.ci/run` installs what it uses, builds the Python environment and runs `make test`. It prints the
 wall time of each stage, the core count and `signoff/pending`.
 
-The last measured run was `.ci/run` on a clean clone of commit 90dd37c with an empty HOME, on
-2026-12-19 on 8 cores. It ended in 56 s with `SIGNOFF OPEN`, every open item being a row of
-`signoff/pending`.
+The last measured run was `.ci/run` on a clean clone of commit 12780c4 with an empty HOME, on
+2026-12-19 on 8 cores. Its stages took 200 s in all, and it ended with `SIGNOFF OPEN`, every open
+item being a row of `signoff/pending`.
 
 | Stage | Wall time (s) |
 |---|---|
 | system packages (all present, nothing installed) | 0.0 |
-| python environment (venv, klayout-pex, `kpex --help`) | 17.9 |
-| unit tests (80) | 22.0 |
-| views (netlist, layout, pin check, LEF of C2X1) | 10.5 |
-| signoff run | 5.3 |
+| python environment (venv, klayout-pex, `kpex --help`) | 53.4 |
+| unit tests (97) | 88.2 |
+| views (netlist, layout, pin check, LEF and LEF pin check of C2X1) | 41.3 |
+| signoff run | 17.6 |
