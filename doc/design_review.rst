@@ -4,9 +4,9 @@ Design review
 Before any design work, reviewers who had only the requirements and the architecture worked concrete
 cases through it. A second set of cases, found by reading the architecture and the specification
 without simulation, added S1 and S2. V1 was found by reading the first landed LEF, and V2 to V5 by
-reading the plan change that added widening and composed large cells. Each row gives the failing
-case, its severity, the fix or the reason for none, and the test or run that covers it. A row is
-marked covered only when that test or run exists and passes.
+reading the architecture again after widening and composed large cells were added to it. Each row
+gives the failing case, its severity, the fix or the reason for none, and the test or run that
+covers it. A row is marked covered only when that test or run exists and passes.
 
 .. list-table::
    :header-rows: 1

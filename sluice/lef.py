@@ -95,8 +95,6 @@ def write_lef(cell, gds, netlist, out, site="CoreSite"):
     if found != list(ports):
         raise LefError(f"{cell}: {gds} gives LEF pins {' '.join(found)}, but the netlist "
                        f"{netlist} has ports {' '.join(ports)}")
-    if f"MACRO {cell}" not in text:
-        raise LefError(f"{cell}: Magic wrote no MACRO {cell} from {gds}")
 
     # Check pins against the layout's nets; a failing LEF stays behind as NAME.lef.tmp
     partial = out.with_name(out.name + ".tmp")

@@ -1,7 +1,6 @@
 """LEF pin check"""
 
 import argparse
-import re
 import sys
 from dataclasses import dataclass, field
 from decimal import Decimal, InvalidOperation
@@ -10,6 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import kit
+from .gds import read_cell
 
 RAILS = ("VDD", "VSS")
 PIN_LAYER = "Metal1"
@@ -145,17 +145,7 @@ def read_lef(path, cell, dbu=0.001):
 
 def net_metal(gds, cell):
     """Metal1 of each labelled net and of all unlabelled nets, from the layout."""
-    gds = Path(gds)
-    if not gds.is_file():
-        raise LefError(f"{cell}: {gds} not found")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise LefError(f"{cell}: {gds} cannot be read ({error})") from None
-    top = layout.cell(cell)
-    if top is None:
-        raise LefError(f"{cell}: {gds} has no cell {cell}")
+    layout, top = read_cell(gds, cell, LefError)
 
     # Connectivity through contacts, gates and source or drain
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))

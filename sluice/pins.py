@@ -7,6 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import kit
+from .gds import read_cell
 from .netlist import NetlistError, read_netlist
 
 M2_PITCH = 420
@@ -69,17 +70,8 @@ def pin_regions(layout, cell):
 
 def check_pins(gds, netlist, cell_name):
     gds, netlist = Path(gds), Path(netlist)
-    if not gds.is_file():
-        raise PinError(f"{cell_name}: {gds} not found")
     ports = read_netlist(netlist, cell_name).ports
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise PinError(f"{cell_name}: {gds} cannot be read ({error})") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise PinError(f"{cell_name}: {gds} has no cell {cell_name}")
+    layout, cell = read_cell(gds, cell_name, PinError)
     width = cell.bbox().width()
     regions = pin_regions(layout, cell)
     report = {}
