@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from sluice.lefcheck import LefError, check_lef, main, read_lef
+from sluice.lefcheck import LefError, check_lef, full_width_strip, main, read_lef
 
 CASES = Path(__file__).resolve().parent / "cases" / "lef"
 
@@ -185,3 +185,22 @@ def test_command_fails_on_hidden_pins(c2x1_views, tmp_path, capsys):
     gds = c2x1_views.gds.parent
     assert main(["C2X1", "--gds", str(gds), "--lef", str(tmp_path)]) == 1
     assert "rail pin VSS spans" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("order", ["tall below", "tall above"])
+def test_tallest_band_wins(order):
+    # Two full-width bands of 440 and 160 nm, with a 5 nm gap between them
+    tall, short = (0, 440), (445, 605)
+    if order == "tall above":
+        tall, short = (165, 605), (0, 160)
+    region = db.Region([db.Box(0, tall[0], 3840, tall[1]), db.Box(0, short[0], 3840, short[1])])
+    height = full_width_strip(region, 3840)
+    print(f"{order}: tallest band {height} nm")
+    assert height == 440
+
+
+def test_band_short_of_the_edge_is_no_band():
+    region = db.Region([db.Box(0, 0, 3835, 440), db.Box(1000, 440, 3840, 600)])
+    height = full_width_strip(region, 3840)
+    print(f"band 5 nm short of the right edge: {height} nm")
+    assert height == 0
