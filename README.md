@@ -75,14 +75,14 @@ come from the netlist. If the cell leaves spare width, `make search` tells you w
 `.ci/run` installs what it uses, builds the Python environment and runs `make test`. It prints the
 wall time of each stage, the core count and `signoff/pending`.
 
-The last measured run was `.ci/run` on a clean clone of commit fecf6ec with an empty HOME, on
-2026-12-19 on 8 cores. Its stages took 154 s in all, and it ended with `SIGNOFF OPEN`, every open
+The last measured run was `.ci/run` on a clean clone of commit 747e92a with an empty HOME, on
+2026-12-19 on 8 cores. Its stages took 175 s in all, and it ended with `SIGNOFF OPEN`, every open
 item being a row of `signoff/pending`.
 
 | Stage | Wall time (s) |
 |---|---|
 | system packages (all present, nothing installed) | 0.0 |
-| python environment (venv, klayout-pex, `kpex --help`) | 47.6 |
-| unit tests (97) | 53.9 |
-| views (netlist, layout, pin check, LEF and LEF pin check of C2X1) | 37.1 |
-| signoff run | 15.0 |
+| python environment (venv, klayout-pex, `kpex --help`) | 46.6 |
+| unit tests (100) | 73.9 |
+| views (netlist, layout, pin check, LEF and LEF pin check of C2X1) | 37.5 |
+| signoff run | 17.0 |
