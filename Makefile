@@ -6,7 +6,7 @@ SHELL := /bin/bash
 # The machine's default PDK names another kit, whose .spiceinit loads no SG13G2 model
 export PDK := ihp-sg13g2
 
-CELLS := C2X1
+CELLS := C2X1 C2P1X1 RSLATRX1
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 STAMP := $(VENV)/installed
@@ -17,7 +17,7 @@ LAYOUTS := $(CELLS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef)
 SOURCES := $(wildcard sluice/*.py sluice/layout/*.py)
 
-.PHONY: all venv views signoff test unit pending template lef-commit search clean mkdir-home
+.PHONY: all venv views signoff test unit pending template lef-commit search kit-area clean mkdir-home
 .SECONDEXPANSION:
 
 all: signoff
@@ -52,6 +52,10 @@ views: $(NETLISTS) $(LAYOUTS) $(LEFS)
 lef-commit: $(LEFS)
 	cp $(LEFS) lef/
 
+# Area beside the kit cells that Yosys maps each cell's function onto
+kit-area: $(STAMP)
+	$(PYTHON) -m sluice.kitarea $(CELLS)
+
 template: $(STAMP)
 	$(PYTHON) -m sluice.template
 
@@ -68,6 +72,7 @@ unit: $(STAMP) | mkdir-home
 test:
 	@.ci/stage "unit tests" $(MAKE) --no-print-directory unit
 	@.ci/stage "views" $(MAKE) --no-print-directory views
+	@.ci/stage "kit area" $(MAKE) --no-print-directory kit-area
 	@.ci/stage "signoff run" $(MAKE) --no-print-directory signoff
 
 pending:

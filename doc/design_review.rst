@@ -157,8 +157,10 @@ covers it. A row is marked covered only when that test or run exists and passes.
      - A setting is accepted only when the clean and every patched netlist route at it. The
        dropped minterm's OR input is tied to its off level.
      - A unit test that draws each patched netlist at the recorded setting, and the fault
-       entries passing in signoff.
-     - no
+       entries passing in signoff. Until the patches exist: the C2P1X1 and RSLATRX1 floorplans were
+       chosen by drawing the clean netlist and the planned reconnection at each setting, on
+       2026-12-19 (``doc/cells.rst``, Choosing the floorplans).
+     - no (the test and fault entries come with the patches)
    * - V4
      - medium
      - Mismatch at every code was not in the sign-off time budget, and hold rows at a hot slow

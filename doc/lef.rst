@@ -81,3 +81,25 @@ net in the GDS with no area left over.
 The VSS figure agrees with a hand sum of its rectangles: the rail, 3.84 um by 0.44 um
 (1.6896 um2), and four stub pieces of 0.16 by 0.46, 0.37 by 0.16, 0.16 by 0.33 and 0.335 by
 0.16 um (0.0736, 0.0592, 0.0528 and 0.0536 um2), 1.9288 um2 in all.
+
+The other cells' pins, from ``python -m sluice.lefcheck C2P1X1 RSLATRX1`` on the committed LEF and
+the GDS of ``make views``, 2026-12-19, each equal to its net with no area left over:
+
+.. list-table:: Pin Metal1 (um2)
+   :header-rows: 1
+
+   * - Cell
+     - Inputs
+     - Output
+     - VDD
+     - VSS
+   * - C2P1X1
+     - A 0.1491, BP 0.2323
+     - Z 0.8604
+     - 1.6672
+     - 1.7456
+   * - RSLATRX1
+     - S 0.1763, R 0.2323
+     - Q 1.1022
+     - 2.1574
+     - 1.9615

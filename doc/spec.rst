@@ -24,6 +24,9 @@ The template (rails, wells, implants, taps, boundary and pin layers) is read fro
 ``make template`` and is described in ``doc/template.rst``. A single-height cell routes inside
 itself on GatPoly and Metal1 only. Its width is a whole number of 0.48 um sites.
 
+No cell may take more area than the kit cells that Yosys maps its next-state function onto
+(``make kit-area``, see ``doc/cells.rst``), and each has a limit in sites:
+
 .. list-table:: Area targets
    :header-rows: 1
 
@@ -31,6 +34,13 @@ itself on GatPoly and Metal1 only. Its width is a whole number of 0.48 um sites.
      - Limit
    * - C2X1
      - at most 8 sites (3.84 um by 3.78 um, 14.5 um2)
+   * - C2P1X1
+     - at most 7 sites (3.36 um by 3.78 um, 12.7 um2)
+   * - RSLATRX1
+     - at most 8 sites (3.84 um by 3.78 um, 14.5 um2)
+
+The unit tests hold each placement to its limit. A drawn cell whose boundary is not a whole number
+of sites and rows stops the build in the pin check (``python -m sluice.pins``).
 
 Pins
 ----

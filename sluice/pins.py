@@ -8,6 +8,7 @@ import klayout.db as db
 
 from . import kit
 from .gds import read_cell
+from .layout import template_values as template
 from .netlist import NetlistError, read_netlist
 
 M2_PITCH = 420
@@ -68,11 +69,29 @@ def pin_regions(layout, cell):
     return found
 
 
+def cell_width(layout, cell, cell_name, gds):
+    """Width of the prBoundary, which must span whole sites and whole rows from the origin."""
+    boundary = db.Region(cell.shapes(layout.layer(*kit.layer("prBoundary.boundary"))))
+    if boundary.is_empty():
+        raise PinError(f"{cell_name}: {gds} has no prBoundary")
+    box = boundary.bbox()
+    if box.left != 0 or box.bottom != 0:
+        raise PinError(f"{cell_name}: the prBoundary of {gds} starts at ({box.left / 1000}, "
+                       f"{box.bottom / 1000}), not at the origin")
+    if box.width() % template.SITE_WIDTH:
+        raise PinError(f"{cell_name}: {gds} is {box.width() / 1000} um wide, not a whole number "
+                       f"of {template.SITE_WIDTH / 1000} um sites")
+    if box.height() % template.ROW_HEIGHT:
+        raise PinError(f"{cell_name}: {gds} is {box.height() / 1000} um high, not a whole number "
+                       f"of {template.ROW_HEIGHT / 1000} um rows")
+    return box.width()
+
+
 def check_pins(gds, netlist, cell_name):
     gds, netlist = Path(gds), Path(netlist)
     ports = read_netlist(netlist, cell_name).ports
     layout, cell = read_cell(gds, cell_name, PinError)
-    width = cell.bbox().width()
+    width = cell_width(layout, cell, cell_name, gds)
     regions = pin_regions(layout, cell)
     report = {}
     for port in ports:

@@ -20,6 +20,20 @@ def c2x1_netlist(tmp_path_factory):
 
 
 @pytest.fixture(scope="session")
+def netlists(tmp_path_factory):
+    """Netlist of any cell, written once for the whole test run."""
+    folder = tmp_path_factory.mktemp("netlists")
+    made = {}
+
+    def netlist(name):
+        if name not in made:
+            print(f"netlisting {name}")
+            made[name] = netlist_cell(name, CELLS, folder)
+        return made[name]
+    return netlist
+
+
+@pytest.fixture(scope="session")
 def c2x1_views(tmp_path_factory, c2x1_netlist):
     """C2X1 drawn and written to LEF once for the whole test run."""
     folder = tmp_path_factory.mktemp("views")

@@ -69,11 +69,17 @@ def test_bad_floorplan_fails(c2x1, name, problem):
 
 # Placement of C2X1
 
-def test_c2x1_width(c2x1):
-    placement = place("C2X1", c2x1, FLOORPLAN)
-    print(f"C2X1 placement is {placement.width} nm wide")
+# Area targets of doc/spec.rst, in sites
+AREA_TARGETS = {"C2X1": 8, "C2P1X1": 7, "RSLATRX1": 8}
+
+
+@pytest.mark.parametrize("cell", sorted(AREA_TARGETS))
+def test_width_meets_area_target(cell, netlists):
+    netlist = read_netlist(netlists(cell), cell)
+    placement = place(cell, netlist, ROOT / "cells" / cell / "floorplan.py")
+    print(f"{cell} placement is {placement.width} nm wide, target {AREA_TARGETS[cell]} sites")
     assert placement.width % 480 == 0
-    assert placement.width <= 8 * 480
+    assert placement.width <= AREA_TARGETS[cell] * 480
 
 
 def test_c2x1_columns_share_x(c2x1):
@@ -138,6 +144,17 @@ def test_small_cell_routes(cell, tmp_path):
     for port, position in labels.items():
         probe = region((position.x - 1, position.y - 1, position.x + 1, position.y + 1))
         assert not pins.interacting(probe).is_empty(), f"label {port} is not on a Metal1 pin"
+
+
+def test_c2p1x1_routes_at_its_setting(netlists, tmp_path):
+    # A PMOS series pair with an uncontacted junction beside an NMOS pair sharing a contacted one
+    out = tmp_path / "C2P1X1.gds"
+    builder = draw_cell("C2P1X1", netlists("C2P1X1"), ROOT / "cells" / "C2P1X1" / "floorplan.py", out)
+    stacks = {item.net: item.contacted for item in builder.placement.regions
+              if item.net.startswith("stack_")}
+    print(f"C2P1X1: {builder.placement.width} nm wide, stack junctions contacted {stacks}")
+    assert stacks == {"stack_p": False, "stack_n": True}
+    assert out.is_file()
 
 
 # Router

@@ -114,6 +114,38 @@ def test_missing_label_fails(c2x1_views, tmp_path):
     assert "port B" in str(error.value) and str(gds) in str(error.value)
 
 
+def reshape_boundary(right, top, left=0):
+    def change(layout, cell):
+        boundary = cell.shapes(layout.layer(*kit.layer("prBoundary.boundary")))
+        boundary.clear()
+        if right is not None:
+            boundary.insert(db.Box(left, 0, right, top))
+    return change
+
+
+@pytest.mark.parametrize("right, top, left, problem", [
+    (WIDTH + 5, 3780, 0, "3.845 um wide, not a whole number of 0.48 um sites"),
+    (WIDTH - 5, 3780, 0, "3.835 um wide, not a whole number of 0.48 um sites"),
+    (WIDTH, 3785, 0, "3.785 um high, not a whole number of 3.78 um rows"),
+    (WIDTH + 480, 3780, 480, "starts at (0.48, 0.0), not at the origin"),
+    (None, None, 0, "has no prBoundary"),
+])
+def test_boundary_off_the_sites_fails(c2x1_views, tmp_path, right, top, left, problem):
+    gds = edit_pins(c2x1_views.gds, tmp_path / "C2X1.gds", reshape_boundary(right, top, left))
+    with pytest.raises(PinError) as error:
+        check_pins(gds, c2x1_views.netlist, "C2X1")
+    message = str(error.value)
+    print(f"boundary {right} by {top}: {message}")
+    assert message.startswith("C2X1: ") and str(gds) in message and problem in message
+
+
+def test_boundary_of_whole_sites_passes(c2x1_views, tmp_path):
+    gds = edit_pins(c2x1_views.gds, tmp_path / "C2X1.gds", reshape_boundary(WIDTH, 3780))
+    report = check_pins(gds, c2x1_views.netlist, "C2X1")
+    print(f"boundary {WIDTH} by 3780: pins {sorted(report)}")
+    assert sorted(report) == ["A", "B", "Z"]
+
+
 def test_missing_gds_fails(c2x1_netlist, tmp_path):
     gds = tmp_path / "C2X1.gds"
     with pytest.raises(PinError) as error:

@@ -13,11 +13,14 @@ net's Metal1, as the kit's pins do.
 | Cell | Function | Status |
 |---|---|---|
 | C2X1 | Muller C-element, Z follows A and B when they agree | drawn, signed off in DRC, abutment, LVS, extraction, LEF and originality |
+| C2P1X1 | asymmetric C-element, Z' = A & (BP \| Z) | drawn, signed off in DRC, abutment, LVS, extraction, LEF and originality |
+| RSLATRX1 | reset-dominant RS latch, Q' = !R & (S \| Q) | drawn, signed off in DRC, abutment, LVS, extraction, LEF and originality |
 
 Every other cell, corner, block, study and planted fault of the design is listed in
-`signoff/pending` with the reason it is still open. `doc/cells.rst` describes the cells,
-`doc/spec.rst` gives the limits they are held to, `doc/template.rst` the row template read
-from the kit, and `doc/lef.rst` the form of the LEF views.
+`signoff/pending` with the reason it is still open. `doc/cells.rst` describes the cells, their
+functions and their area beside the kit's own, `doc/spec.rst` gives the limits they are held to,
+`doc/template.rst` the row template read from the kit, and `doc/lef.rst` the form of the LEF
+views.
 
 ## Getting started
 
@@ -42,6 +45,7 @@ and check `kpex --help` before they mark the environment complete. The Makefile 
 | xschem | netlists from the schematics, with the kit's xschemrc |
 | KLayout (klayout.db) | template reading, drawing, pin checks, LEF pin check |
 | Magic | LEF (`lef write -nomaster`) |
+| Yosys | the kit equivalent of each cell, mapped onto sg13g2_stdcell for the area comparison |
 | ngspice | simulation, through signoff now and the characteriser later |
 | Python 3.12 | the `sluice` package and klayout-pex |
 
@@ -57,18 +61,20 @@ machine, so none was replaced.
 | Template | `make template` | `sluice/layout/template_values.py`, `doc/template.rst` (committed) |
 | Netlist | `python -m sluice.netlist NAME` | `build/netlist/NAME.spice` |
 | Layout | `python -m sluice.layout NAME` | `build/gds/NAME.gds` |
-| Pin check | `python -m sluice.pins NAME` | report, fails when a pin holds under two Via1 positions |
+| Pin check | `python -m sluice.pins NAME` | report, fails when a pin holds under two Via1 positions or the boundary is not whole sites |
 | LEF | `python -m sluice.lef NAME` | `build/lef/NAME.lef`, each pin checked against its net in the GDS |
 | LEF check | `python -m sluice.lefcheck NAME` | report on `lef/NAME.lef`, fails when a pin differs from its net |
+| Kit area | `make kit-area` | report, fails when a cell is larger than the kit cells Yosys maps its function onto |
 | Sign-off | `signoff run signoff/sluice.toml` | `build/signoff/sluice/report.json` |
 
 The committed LEF in `lef/` must equal the rebuilt one, which signoff's `rebuilt` check holds.
 After a deliberate change to a cell, run `make lef-commit` and commit the new LEF with it.
 
-To draw a new cell, write its schematic and symbol and a `floorplan.py` that lists the transistor
-columns of the PMOS and NMOS rows (see `cells/C2X1/floorplan.py`). Sizes and connections always
-come from the netlist. If the cell leaves spare width, `make search` tells you which
-`spare_after` column lets it route.
+To draw a new cell, write its schematic and symbol, a `floorplan.py` that lists the transistor
+columns of the PMOS and NMOS rows (see `cells/C2X1/floorplan.py`), and a `kit_equivalent.v` with
+its next-state function for the area comparison. Sizes and connections always come from the
+netlist. If the cell leaves spare width, `make search` tells you which `spare_after` column lets
+it route. Keep a setting only when the netlists of the cell's planned faults route there too.
 
 ## CI
 
