@@ -157,6 +157,14 @@ def test_garbled_report_fails(old, new, problem):
     assert str(error.value).startswith("C2X1: stat") and problem in str(error.value)
 
 
+def test_report_without_kit_cells_fails():
+    text = "\n".join(line for line in STAT.splitlines() if "sg13g2_" not in line)
+    with pytest.raises(KitAreaError) as error:
+        parse_stat(text, "C2X1", "stat")
+    print(f"no kit cells: {error.value}")
+    assert "lists no kit cells" in str(error.value)
+
+
 def test_truncated_report_fails():
     text = STAT.split("   Chip area")[0]
     with pytest.raises(KitAreaError) as error:
