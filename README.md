@@ -81,14 +81,15 @@ it route. Keep a setting only when the netlists of the cell's planned faults rou
 `.ci/run` installs what it uses, builds the Python environment and runs `make test`. It prints the
 wall time of each stage, the core count and `signoff/pending`.
 
-The last measured run was `.ci/run` on a clean clone of commit 747e92a with an empty HOME, on
-2026-12-19 on 8 cores. Its stages took 175 s in all, and it ended with `SIGNOFF OPEN`, every open
+The last measured run was `.ci/run` on a clean clone of commit 8c74690 with an empty HOME, on
+2026-12-19 on 8 cores. Its stages took 211 s in all, and it ended with `SIGNOFF OPEN`, every open
 item being a row of `signoff/pending`.
 
 | Stage | Wall time (s) |
 |---|---|
 | system packages (all present, nothing installed) | 0.0 |
-| python environment (venv, klayout-pex, `kpex --help`) | 46.6 |
-| unit tests (100) | 73.9 |
-| views (netlist, layout, pin check, LEF and LEF pin check of C2X1) | 37.5 |
-| signoff run | 17.0 |
+| python environment (venv, klayout-pex, `kpex --help`) | 53.9 |
+| unit tests (136) | 80.0 |
+| views (netlist, layout, pin check, LEF and LEF pin check of C2X1, C2P1X1 and RSLATRX1) | 58.4 |
+| kit area (Yosys maps of the three cells) | 1.2 |
+| signoff run | 17.5 |
