@@ -10,6 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import kit
+from .layout import template_values as template
 from .lefcheck import LefError, read_lef
 
 LIBERTY = ("libs.ref", "sg13g2_stdcell", "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
@@ -120,7 +121,7 @@ def map_equivalent(cell, verilog, work):
 
 
 def cell_area(cell, lef):
-    """Width in sites and area in um2 from the cell's LEF SIZE."""
+    """Width in nm and area in um2 from the cell's LEF SIZE."""
     try:
         macro = read_lef(lef, cell)
     except LefError as error:
@@ -143,7 +144,6 @@ def main(argv=None):
     parser.add_argument("--cells-dir", default="cells")
     parser.add_argument("--lef", default="lef")
     arguments = parser.parse_args(argv)
-    site = 480
     print(f"{'cell':10} {'sites':>5} {'um2':>7}  {'kit um2':>7}  {'ratio':>5}  kit equivalent")
     try:
         with tempfile.TemporaryDirectory(prefix="kitarea") as work:
@@ -152,7 +152,8 @@ def main(argv=None):
                 verilog = Path(arguments.cells_dir) / cell / "kit_equivalent.v"
                 equivalent = map_equivalent(cell, verilog, work)
                 ratio = compare(cell, area, equivalent)
-                print(f"{cell:10} {width / site:5.0f} {area:7.3f}  {equivalent.area_um2:7.3f}  "
+                sites = width / template.SITE_WIDTH
+                print(f"{cell:10} {sites:5.0f} {area:7.3f}  {equivalent.area_um2:7.3f}  "
                       f"{ratio:5.2f}  {equivalent.describe()}")
     except (KitAreaError, kit.KitError) as error:
         print(f"kitarea: {error}", file=sys.stderr)

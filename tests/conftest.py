@@ -14,12 +14,6 @@ CELLS = ROOT / "cells"
 
 
 @pytest.fixture(scope="session")
-def c2x1_netlist(tmp_path_factory):
-    print("netlisting C2X1")
-    return netlist_cell("C2X1", CELLS, tmp_path_factory.mktemp("netlist"))
-
-
-@pytest.fixture(scope="session")
 def netlists(tmp_path_factory):
     """Netlist of any cell, written once for the whole test run."""
     folder = tmp_path_factory.mktemp("netlists")
@@ -31,6 +25,11 @@ def netlists(tmp_path_factory):
             made[name] = netlist_cell(name, CELLS, folder)
         return made[name]
     return netlist
+
+
+@pytest.fixture(scope="session")
+def c2x1_netlist(netlists):
+    return netlists("C2X1")
 
 
 @pytest.fixture(scope="session")

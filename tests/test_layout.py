@@ -67,7 +67,7 @@ def test_bad_floorplan_fails(c2x1, name, problem):
     assert str(floorplan) in message and problem in message
 
 
-# Placement of C2X1
+# Placement
 
 # Area targets of doc/spec.rst, in sites
 AREA_TARGETS = {"C2X1": 8, "C2P1X1": 7, "RSLATRX1": 8}
@@ -150,10 +150,10 @@ def test_c2p1x1_routes_at_its_setting(netlists, tmp_path):
     # A PMOS series pair with an uncontacted junction beside an NMOS pair sharing a contacted one
     out = tmp_path / "C2P1X1.gds"
     builder = draw_cell("C2P1X1", netlists("C2P1X1"), ROOT / "cells" / "C2P1X1" / "floorplan.py", out)
-    stacks = {item.net: item.contacted for item in builder.placement.regions
+    stacks = {(item.net, item.contacted) for item in builder.placement.regions
               if item.net.startswith("stack_")}
-    print(f"C2P1X1: {builder.placement.width} nm wide, stack junctions contacted {stacks}")
-    assert stacks == {"stack_p": False, "stack_n": True}
+    print(f"C2P1X1: {builder.placement.width} nm wide, stack regions (net, contacted) {stacks}")
+    assert stacks == {("stack_p", False), ("stack_n", True)}
     assert out.is_file()
 
 
