@@ -81,15 +81,15 @@ it route. Keep a setting only when the netlists of the cell's planned faults rou
 `.ci/run` installs what it uses, builds the Python environment and runs `make test`. It prints the
 wall time of each stage, the core count and `signoff/pending`.
 
-The last measured run was `.ci/run` on a clean clone of commit 8c74690 with an empty HOME, on
-2026-12-19 on 8 cores. Its stages took 211 s in all, and it ended with `SIGNOFF OPEN`, every open
-item being a row of `signoff/pending`.
+The last measured run was `.ci/run` on a clean clone of commit 07523b2 with an empty HOME, started
+2026-12-20 00:07 UTC on 8 cores. Its stages took 202 s in all, and it ended with `SIGNOFF OPEN`,
+every open item being a row of `signoff/pending`.
 
 | Stage | Wall time (s) |
 |---|---|
 | system packages (all present, nothing installed) | 0.0 |
-| python environment (venv, klayout-pex, `kpex --help`) | 53.9 |
-| unit tests (136) | 80.0 |
-| views (netlist, layout, pin check, LEF and LEF pin check of C2X1, C2P1X1 and RSLATRX1) | 58.4 |
-| kit area (Yosys maps of the three cells) | 1.2 |
-| signoff run | 17.5 |
+| python environment (venv, klayout-pex, `kpex --help`) | 39.9 |
+| unit tests (136) | 60.7 |
+| views (netlist, layout, pin check, LEF and LEF pin check of C2X1, C2P1X1 and RSLATRX1) | 46.6 |
+| kit area (Yosys maps of the three cells) | 1.0 |
+| signoff run | 14.0 |
