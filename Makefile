@@ -15,10 +15,18 @@ CONFIG := signoff/sluice.toml
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 SOURCES := $(wildcard sluice/*.py sluice/layout/*.py)
 SITES := build/lef/sluice_sites.lef
 
-.PHONY: all venv views signoff test unit pending template lef-commit search kit-area sites clean mkdir-home
+CORNERS := tt_1p20V_25C ss_1p08V_125C
+LIBS := $(CORNERS:%=build/lib/sluice_%.lib)
+TYPICAL := lib/sluice_tt_1p20V_25C.lib
+MODELS := $(CELLS:%=build/verilog/%.v)
+CHARACTERISER := $(wildcard sluice/characterise/*.py)
+
+.PHONY: all venv views signoff test unit pending template lef-commit search kit-area sites clean mkdir-home \
+	extracted liberty verilog sidestates lib-commit
 .SECONDEXPANSION:
 
 all: signoff
@@ -56,6 +64,35 @@ sites: $(SITES)
 
 views: $(NETLISTS) $(LAYOUTS) $(SITES) $(LEFS)
 
+# The flat netlist with parasitics that signoff simulates, and the characteriser with it
+build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice $(CONFIG)
+	signoff extract $(CONFIG) $*
+
+extracted: $(EXTRACTED)
+
+# Every corner from one pool of ngspice runs
+$(LIBS) &: $(EXTRACTED) $(CELLS:%=cells/%/function.py) $(CELLS:%=cells/%/sidestates.json) \
+		$(CELLS:%=lef/%.lef) $(CHARACTERISER) $(CONFIG) $(STAMP)
+	$(PYTHON) -m sluice.characterise --out build/lib
+
+liberty: $(LIBS)
+
+# Verilog delays come from the committed typical Liberty
+build/verilog/%.v: $(TYPICAL) cells/$$*/function.py sluice/verilog.py $(CHARACTERISER) $(STAMP)
+	$(PYTHON) -m sluice.verilog $* --liberty $(TYPICAL) --out build/verilog
+
+verilog: $(MODELS)
+
+# Slowest side state of each arc at one table point, committed (outside CI)
+sidestates: $(EXTRACTED) $(STAMP)
+	$(PYTHON) -m sluice.characterise --sidestates
+
+# Copy rebuilt Liberty over the committed files, then the models made from them
+lib-commit: $(LIBS)
+	cp $(LIBS) lib/
+	$(MAKE) --no-print-directory verilog
+	cp $(MODELS) verilog/
+
 # Copy rebuilt LEF over the committed views after a deliberate change
 lef-commit: $(LEFS) $(SITES)
 	cp $(LEFS) $(SITES) lef/
@@ -70,7 +107,7 @@ template: $(STAMP)
 search: $(NETLISTS)
 	$(PYTHON) -m sluice.layout --search $(CELLS)
 
-signoff: views
+signoff: views liberty verilog
 	signoff run $(CONFIG)
 
 unit: $(STAMP) | mkdir-home
@@ -80,6 +117,7 @@ unit: $(STAMP) | mkdir-home
 test:
 	@.ci/stage "unit tests" $(MAKE) --no-print-directory unit
 	@.ci/stage "views" $(MAKE) --no-print-directory views
+	@.ci/stage "characterisation" $(MAKE) --no-print-directory liberty verilog
 	@.ci/stage "kit area" $(MAKE) --no-print-directory kit-area
 	@.ci/stage "signoff run" $(MAKE) --no-print-directory signoff
 

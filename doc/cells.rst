@@ -469,18 +469,20 @@ output) of the netlist that ``signoff extract`` writes from the layout. The benc
 all 16 codes of the table, each for 2 ns and each followed by 2 ns of clear on both inputs. Every
 output level matched the table, within 1 uV of its rail, and every clear returned both outputs to
 within 1 uV of VSS. The bench was a one-off probe and is not kept: signoff's ``logic`` check makes
-this comparison on every run once DRORX1 has a Verilog model.
+this comparison on every run against ``verilog/DRORX1.v`` and the Liberty function.
 
 Choosing the floorplans
 -----------------------
 
 A floorplan is kept only when the cell routes at its recorded setting and so does the netlist of
-every fault planned for it (finding V3 of the design review). The faults come with the cells'
-Liberty and Verilog; for the choice, each was written as a netlist that keeps every device and
-reconnects nets: A and BP exchanged in C2P1X1, and in RSLATRX1 the set-dominant AOI21 core
-NOT(S | (rb & Q)). C2P1X1 routes with both netlists at every setting tried (``spare_after`` 1, 2
-and 3). For RSLATRX1, six column orders were drawn at every ``spare_after``, each with both
-netlists, on 2026-12-19 (a probe script over ``draw_cell``, not kept). The first order tried
+every fault planned for it (finding V3 of the design review). For the choice, each fault was
+written as a netlist that keeps every device and reconnects nets: A and BP exchanged in C2P1X1, and
+in RSLATRX1 the set-dominant AOI21 core NOT(S | (rb & Q)). The fault patches
+``tests/faults/c2p1_swapped.patch`` and ``tests/faults/rs_set_dominant.patch`` make these
+reconnections in the schematics, and ``tests/test_faults.py`` draws each patched schematic at the
+recorded setting on every test run. C2P1X1 routes with both netlists at every setting tried
+(``spare_after`` 1, 2 and 3). For RSLATRX1, six column orders were drawn at every ``spare_after``,
+each with both netlists, on 2026-12-19 (a probe script over ``draw_cell``, not kept). The first order tried
 (S, Q, rb in the gate) routed only the clean netlist, at ``spare_after = 2``. Two orders route
 both at ``spare_after = 2`` in 8 sites, and the one kept is the first of them. Two orders with the
 R inverter at the far end route both, but in 9 sites clean and 10 with the fault, and the last
@@ -496,4 +498,5 @@ The function tables above were compared on 2026-12-19 with an ngspice run (tt, 1
 the netlists that ``signoff extract`` writes from the layouts, stepping through the sequences
 (A, BP) = 00, 01, 11, 10, 00, 10, 01, 11, 01 and (S, R) = 01, 00, 10, 00, 11, 10, 01, 11, 00.
 Every output level matched the table. That bench was a one-off probe and is not kept: signoff's
-``logic`` check makes this comparison on every run once the Verilog models exist.
+``logic`` check makes this comparison on every run against ``verilog/NAME.v`` and the Liberty
+function.

@@ -32,16 +32,22 @@ covers it. A row is marked covered only when that test or run exists and passes.
      - RSLATRX1 as a Liberty ``latch`` group stops the pre-synthesis Yosys read of
        OpenROAD-flow-scripts, and OpenSTA gives it no path from S.
      - RSLATRX1 is a statetable, tried first as a stub with signoff, OpenSTA and that Yosys read.
-     - Yosys read test on every generated Liberty file, and the first block's synthesis.
-     - no
+     - ``tests/test_liberty.py`` makes the flow's Yosys read on every committed Liberty file and
+       fails on a cut one; the stubs and the generated files passed signoff's liberty and logic
+       checks on 2026-12-20 (``doc/liberty.rst``). Still open: the first block's synthesis.
+     - partly (first block open)
    * - R3
      - high
      - Characterisation counted by input events misses the four sweeps each DRFAX1 data rail
        needs, so the full adder alone costs 80 to 100 core-minutes.
      - Sweeps are counted per input edge and side state, the slowest side state is searched
        outside CI and committed, and a rise shares its run with the return edge.
-     - ``.ci/run`` stage times and a one-corner timing of DRFAX1.
-     - no
+     - ``make sidestates`` writes ``cells/NAME/sidestates.json`` for the four first cells, CI
+       sweeps only those states (20 sweeps a corner, each rise with its return edge), and
+       ``.ci/run`` prints the characterisation's stage time and core-minutes. The four cells took
+       18.0 core-minutes at two corners, over the plan's line (``budget:characterisation`` in
+       ``signoff/pending``). Still open: the one-corner timing of DRFAX1.
+     - partly (DRFAX1 open)
    * - R4
      - medium
      - A template test that fails when two kit cells disagree fails on the kit as shipped,
@@ -55,8 +61,10 @@ covers it. A row is marked covered only when that test or run exists and passes.
      - A dropped-minterm patch that deletes devices stops the build, and sampled logic vectors
        can miss the one code in 27 that shows it.
      - Fault patches reconnect nets and keep every device, and DRFAX1 gets its own vectors.
-     - The three fault entries passing in signoff.
-     - no
+     - The three fault entries passing in signoff. rs_set_dominant and c2p1_swapped reconnect
+       nets and keep every device, and both were caught by logic in ``signoff run`` on 2026-12-20.
+       Still open: DRFAX1's dropped minterm and its vectors.
+     - partly (DRFAX1 open)
    * - L1
      - high
      - A held state has a loop gain far below 1, so a gain rule would accept no supply as VRED.
@@ -102,9 +110,12 @@ covers it. A row is marked covered only when that test or run exists and passes.
        bar.
      - ``[spice] options = "reltol=1e-4 trtol=1"`` in ``signoff/sluice.toml``, read by the
        characteriser too.
-     - The options line in ``signoff/sluice.toml`` now, and a half-step test of the characteriser
-       with signoff's arcs check later.
-     - no
+     - The options line in ``signoff/sluice.toml``, read by the characteriser;
+       ``tests/test_characterise.py`` halves the step at one table point (0.45 ps); signoff's arcs
+       check passing for the four cells at both corners on 2026-12-20. The full-table study finds
+       moves above 0.5 ps at some heavy-load points (``characterise:half_step`` in
+       ``signoff/pending``).
+     - yes
    * - B4
      - medium
      - No hold failure in 30 samples bounds the failure rate only below about 10%.
@@ -164,13 +175,12 @@ covers it. A row is marked covered only when that test or run exists and passes.
        netlist may not route, and a crash is no catch.
      - A setting is accepted only when the clean and every patched netlist route at it. The
        dropped minterm's OR input is tied to its off level.
-     - A unit test that draws each patched netlist at the recorded setting, and the fault
-       entries passing in signoff. Until the patches exist: the C2P1X1 and RSLATRX1 floorplans were
-       chosen by drawing the clean netlist and the planned reconnection at each setting, on
-       2026-12-19 (``doc/cells.rst``, Choosing the floorplans). No fault is planned for DRORX1, so
-       its setting needs only the clean netlist, which ``make views`` draws at the recorded
-       setting on every run without a search.
-     - no (the test and fault entries come with the patches; DRORX1 has none)
+     - ``tests/test_faults.py`` applies each patch to a copy, checks that it moves only the named
+       terminals and keeps every device, and draws the patched netlist at the recorded floorplan;
+       both fault entries passing in ``signoff run`` on 2026-12-20. No fault is planned for DRORX1,
+       so its setting needs only the clean netlist, which ``make views`` draws on every run. Still
+       open: DRFAX1's fault.
+     - yes for the four first cells
    * - V4
      - medium
      - Mismatch at every code was not in the sign-off time budget, and hold rows at a hot slow

@@ -122,6 +122,27 @@ VRED is set by the hold study and written here before any Liberty file is made a
 simulation, in signoff and in the project's own characterisation, uses the ngspice options
 ``reltol=1e-4 trtol=1`` from ``signoff/sluice.toml``.
 
+Characterisation
+----------------
+
+The characteriser and its tests are held to these limits:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Limit
+   * - Delay change when the time step is halved, at the table point where it moves most
+     - under 0.5 ps
+   * - Output level at the start and the end of each measure window
+     - within 2% of its rail
+   * - Delay per pF of load of an X1 output against the hand calculation from its output device
+     - within 10%
+   * - Supply energy of an output rise into 0.3 pF against C times V squared
+     - within 5%, and a fall under 5% of C times V squared
+   * - Characterisation of C2X1, C2P1X1, RSLATRX1 and DRORX1
+     - at most 15 core-minutes for four corners
+
 Reset
 -----
 

@@ -1,5 +1,7 @@
 """Shared test views"""
 
+import shutil
+import subprocess
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -42,3 +44,21 @@ def c2x1_views(tmp_path_factory, c2x1_netlist):
     print("writing the C2X1 LEF")
     lef = write_lef("C2X1", gds, c2x1_netlist, folder / "C2X1.lef")
     return SimpleNamespace(netlist=c2x1_netlist, gds=gds, lef=lef)
+
+
+@pytest.fixture(scope="session")
+def c2x1_extracted(tmp_path_factory, c2x1_views):
+    """The netlist that signoff extract writes from the drawn C2X1, in a project of its own."""
+    root = tmp_path_factory.mktemp("extract")
+    for folder in ("signoff", "build/netlist", "build/gds"):
+        (root / folder).mkdir(parents=True)
+    shutil.copy(c2x1_views.netlist, root / "build" / "netlist" / "C2X1.spice")
+    shutil.copy(c2x1_views.gds, root / "build" / "gds" / "C2X1.gds")
+    (root / "signoff" / "extract.toml").write_text(
+        'kind = "cells"\nkit = "ihp-sg13g2"\n\n[library]\ncells = ["C2X1"]\n'
+        'schematic = "build/netlist/{cell}.spice"\nlayout = "build/gds/{cell}.gds"\n')
+    print("extracting C2X1 with signoff extract")
+    result = subprocess.run(["signoff", "extract", "signoff/extract.toml", "C2X1"], cwd=root,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return root / "build" / "extracted" / "C2X1.spice"

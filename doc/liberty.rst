@@ -1,0 +1,309 @@
+Liberty and Verilog views
+=========================
+
+Every cell has a Liberty model at each corner, in ``lib/sluice_CORNER.lib``, and a Verilog model in
+``verilog/NAME.v``. Both are generated and committed. The Liberty tables come from ngspice runs of
+the netlist that ``signoff extract`` writes from the drawn layout, and the Verilog delays come from
+the typical Liberty file. Signoff's ``rebuilt`` check holds the committed files equal to the ones
+that CI has just built.
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply (V)
+     - Temperature (C)
+     - File
+   * - tt_1p20V_25C
+     - tt
+     - 1.20
+     - 25
+     - ``lib/sluice_tt_1p20V_25C.lib``
+   * - ss_1p08V_125C
+     - ss
+     - 1.08
+     - 125
+     - ``lib/sluice_ss_1p08V_125C.lib``
+
+How the cells are modelled
+--------------------------
+
+Each cell's next-state function is written once, in ``cells/NAME/function.py``, as the rows of a
+Liberty ``statetable``, the output expressions and the net of the extracted netlist that carries
+each stored value. The characteriser, the Liberty writer and the Verilog writer all read that file.
+
+In Liberty, a cell holds its ``statetable`` over its inputs and its internal nodes, one ``pin`` of
+``direction : internal`` for each node, and an output ``function`` on the nodes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Inputs
+     - Internal nodes
+     - Rows
+     - Output function
+   * - C2X1
+     - A B
+     - IQ
+     - ``L L : - : L``, ``H H : - : H``, ``L H : - : N``, ``H L : - : N``
+     - Z = IQ
+   * - C2P1X1
+     - A BP
+     - IQ
+     - ``L - : - : L``, ``H H : - : H``, ``H L : - : N``
+     - Z = IQ
+   * - RSLATRX1
+     - S R
+     - IQ
+     - ``- H : - : L``, ``H L : - : H``, ``L L : - : N``
+     - Q = IQ
+   * - DRORX1
+     - A0 A1 B0 B1
+     - m00 m01 m10 m11 alarm_a alarm_b
+     - one row for each of the 16 input codes, each node a C-element of its two inputs
+     - Z0 = m00 | alarm_a | alarm_b, Z1 = m01 | m10 | m11 | alarm_a | alarm_b
+
+RSLATRX1 is a statetable and not a ``latch`` group, because a latch with preset and clear has no
+``data_in`` or ``enable``, and the read that OpenROAD-flow-scripts makes before synthesis stops on
+it. ``tests/test_liberty.py`` makes that read (``read_liberty -overwrite -setattr liberty_cell
+-unit_delay -wb -ignore_miss_func -ignore_buses``) on every committed Liberty file.
+
+The timing arcs run from the inputs to the outputs only, as ``combinational`` arcs. The feedback
+loop inside each cell, from the output inverter back into the keeper or the gate, is the internal
+node of the statetable and not a timing arc. No loop therefore reaches OpenSTA from a single cell,
+and OpenSTA has nothing to break. A loop that a block closes through several cells is cut in that
+block's SDC, and each cut is listed below when the block exists.
+
+.. list-table:: Arcs
+   :header-rows: 1
+
+   * - Cell
+     - Arc
+     - Sense
+     - Output edges
+   * - C2X1
+     - A to Z, B to Z
+     - positive_unate
+     - rise and fall
+   * - C2P1X1
+     - A to Z
+     - positive_unate
+     - rise and fall
+   * - C2P1X1
+     - BP to Z
+     - positive_unate
+     - rise only
+   * - RSLATRX1
+     - S to Q
+     - positive_unate
+     - rise only
+   * - RSLATRX1
+     - R to Q
+     - negative_unate
+     - rise and fall
+   * - DRORX1
+     - each of A0, A1, B0, B1 to each of Z0, Z1
+     - positive_unate
+     - rise and fall
+
+The arcs are found from the function, by walking every input change from every reachable state, so
+an edge that the function never makes has no table. BP falling never moves Z, S falling never moves
+Q, and R falling raises Q when S is high.
+
+The forms were first tried as hand-written stubs of all four cells, with tables of placeholder
+values and Verilog models of the same form. On 2026-12-20 ``signoff run signoff/sluice.toml --only
+liberty,logic`` on the stubs passed the OpenSTA read with no complaint, the Yosys read, the pins,
+senses and completeness of the arcs, and logic at both corners, and the flow's Yosys read above
+exited 0. The stubs are not kept.
+
+Tables
+------
+
+Every delay, transition and energy table is 5 by 5, in input transition and output load:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Axis
+     - Points
+   * - input transition (ns)
+     - 0.0186, 0.174, 0.6408, 1.263, 2.5074
+   * - output load (pF)
+     - 0.001, 0.0234, 0.0648, 0.18, 0.3
+
+The points lie on the kit's own index for an X1 drive, and units and thresholds follow the kit's
+Liberty: ns, pF, pJ and pW, delays at 50%, transitions from 20% to 80%. Input pins carry
+``max_transition`` 2.5074 ns and outputs ``max_capacitance`` 0.3 pF, the ends of the axes.
+
+Each delay is that of the slowest side state that the arc allows. ``make sidestates`` runs every
+side state of every arc at one table point (0.6408 ns, 0.0648 pF, tt_1p20V_25C) and writes the
+slowest, with the delays of all the others, to ``cells/NAME/sidestates.json``. CI sweeps only the
+states named there. Signoff's ``arcs`` check tries side states of its own, so a stale file fails
+there. DRORX1 has 98 side states over its 16 arcs. The slowest rise of every arc is an alarm, and
+the slowest fall comes after a minterm or alarm node was set and the inputs returned to clear in a
+particular order.
+
+Characterisation
+----------------
+
+A sweep is one input edge from one side state, followed in the same ngspice run by the return edge
+of the same input, at every one of the 25 table points. The characteriser runs each sweep in two
+steps in its own folder under ``build/characterise/``:
+
+#. A walk drives the inputs along the shortest path of input vectors from power-up to the side state
+   at a light load, one vector every 2 ns, and writes every node voltage at the end with ``wrnodev``.
+#. The sweep deck includes those voltages as ``.ic`` lines. ngspice finds the operating point with
+   every node held at its walked value, so each point starts from the walked state, stored charge on
+   floating stack nodes included, and not from a fresh operating point. A start from a plain
+   operating point with the same voltages as ``.nodeset`` made DRORX1 falls up to 9.5% faster than
+   a walk at the table's own load, because the DC solution recharges the OR stack's floating nodes.
+   With ``.ic`` the two agreed within 0.4%.
+
+Each point then drives the measured edge as a straight ramp, waits for the outputs to settle, drives
+the return edge and waits again. The settling time after each ramp is 1 ns plus 25 ns for each pF of
+load. An output that is off its rail at the start or end of either window, by the limit of
+``doc/spec.rst`` (Characterisation), fails the run with the cell, arc and point named, and so does an
+output that never crosses its thresholds or an ngspice run that fails.
+
+The ngspice options are the ``[spice] options`` of ``signoff/sluice.toml`` (``reltol=1e-4
+trtol=1``), which every signoff simulation shares, with seed 1 and one thread a run. The largest time
+step is 10 ps plus 0.1 ps for each fF of load, at most 40 ps, because an output into a light load
+switches in a few ps. A pool as wide as the machine runs the sweeps of all cells and corners and
+one leakage run for each cell and corner.
+
+.. list-table:: Figures
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - cell_rise, cell_fall
+     - last 50% crossing of the output after the input's 50% crossing, in the window of the edge
+   * - rise_transition, fall_transition
+     - time between the last 20% and 80% crossings of the output
+   * - rise_power, fall_power
+     - energy from VDD over the window, less the current still flowing at its end (the mean over
+       the window's last fifth), less C times V squared of each load that rises; an edge that
+       switches two outputs gives each half
+   * - rise_capacitance, fall_capacitance
+     - charge from the input's source over the window, less its standing current, over the swing;
+       the mean of every such edge of the pin at the lightest load
+   * - leakage_power
+     - VDD times the VDD current at the operating point of each reachable state, started at the
+       node voltages of a walk to that state; the mean of up to two states under each condition
+       on the inputs and outputs
+
+The standing current is a mean over a stretch, not the last sample, because the trapezoidal method
+makes single current samples ring from step to step while their integral stays exact. Leakage counts
+the VDD supply only, so the gate current that the inputs draw from their drivers is not in it.
+
+Verilog models
+--------------
+
+``python -m sluice.verilog`` writes each model from ``cells/NAME/function.py`` and the committed
+typical Liberty file. A model holds one sequential UDP for each internal node, over the inputs that
+node depends on, an ``assign`` for each output and a ``specify`` block. The UDP gives a level
+wherever every reading of an unknown input or stored value gives the same next value, and an
+unknown elsewhere, so a C-element with one input at x keeps a stored value that the other input
+agrees with.
+
+Each ``specify`` delay is the typical table's entry at the third slew and third load, 0.6408 ns and
+0.0648 pF, the point at which side states are compared. An arc with both output edges gives the rise
+and the fall delay, and an arc with one edge gives that delay alone. ``tests/test_verilog.py`` holds
+every delay to its table entry.
+
+Commands
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - What it does
+   * - ``make extracted``
+     - ``signoff extract`` of every cell into ``build/extracted/``
+   * - ``make sidestates``
+     - searches the slowest side states and writes ``cells/NAME/sidestates.json`` (not in CI)
+   * - ``make liberty``
+     - characterises every cell at both corners into ``build/lib/``
+   * - ``make verilog``
+     - writes ``build/verilog/NAME.v`` from the committed typical Liberty
+   * - ``make lib-commit``
+     - copies the rebuilt Liberty into ``lib/``, then writes and copies the Verilog models
+
+After a deliberate change to a cell, run ``make sidestates`` and ``make lib-commit``, and commit the
+side-state files, Liberty and Verilog with the cell.
+
+Results
+-------
+
+``signoff run signoff/sluice.toml`` on 2026-12-20 passed liberty, logic, arcs, rebuilt and faults
+for the four cells at both corners. Of the 182 arcs items, the largest delay difference was DRORX1's
+A1 to Z1 fall at ss_1p08V_125C, whose table lay 2.5% (24.9 ps) above the slowest side state that
+signoff tried. The table holds the slowest state of the side-state search, which signoff's sample of
+side states did not reach. The largest transition difference was 1.2 ps on a 21 ps edge.
+
+Two figures were compared with a hand calculation in ``tests/test_characterise.py`` (``make unit``,
+2026-12-20):
+
+- The C2X1 delay per pF of load between 0.18 pF and 0.3 pF at the fastest input, from the typical
+  table, against the integral of dV / I of the output transistor over half the swing, from a DC
+  sweep in ``tests/cases/characterise/output_stage.sp``. Fall 2.195 ns/pF against 2.191 ns/pF from
+  the NMOS, rise 2.755 ns/pF against 2.752 ns/pF from the PMOS. The two devices differ by 26%, so
+  the limit catches a swapped edge as well as a factor of 2.
+- The supply energy of a C2X1 output rise into 0.3 pF, 440.7 fJ, against C times V squared,
+  432.0 fJ. The fall draws 14.9 fJ, and the table's rise_power at that point equals the measured
+  energy less C times V squared within 10%.
+
+Both are within the limits of ``doc/spec.rst`` (Characterisation). Halving the time step at the
+point where it moved C2X1 most, A to Z fall at 0.6408 ns and 0.3 pF, moves the delay by 0.45 ps. ``probes/halfstep/run.py``
+makes the same comparison at every point of every sweep (2026-12-20):
+
+.. list-table:: Half-step study
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Largest move (ps)
+     - Where
+     - Points above 0.5 ps
+   * - C2X1
+     - tt_1p20V_25C
+     - 0.446
+     - 0.6408 ns, 0.3 pF
+     - 0 of 25
+   * - C2X1
+     - ss_1p08V_125C
+     - 0.530
+     - 0.0186 ns, 0.0234 pF
+     - 2 of 25
+   * - C2P1X1
+     - tt_1p20V_25C
+     - 0.877
+     - 0.174 ns, 0.3 pF
+     - 2 of 25
+   * - RSLATRX1
+     - tt_1p20V_25C
+     - 0.800
+     - 1.263 ns, 0.3 pF
+     - 2 of 25
+   * - DRORX1
+     - tt_1p20V_25C
+     - 1.578
+     - 2.5074 ns, 0.3 pF
+     - 5 of 25
+   * - DRORX1
+     - ss_1p08V_125C
+     - 1.229
+     - 2.5074 ns, 0.3 pF
+     - 9 of 25
+
+Most of the larger moves are at the heaviest load, on delays of about 1 ns and more, where the step
+may reach 40 ps. The largest share of its delay is C2X1's 0.53 ps on 289 ps at ss_1p08V_125C
+(0.18%), well inside the 1% that ``rebuilt`` allows. The points above 0.5 ps stand in
+``signoff/pending`` as ``characterise:half_step``.
+
+The characterisation of the four cells at both corners took 18.0 core-minutes in 2.4 minutes on 8
+workers (``make lib-commit``, 2026-12-20), DRORX1 16.7 of them. The plan's line is 15 core-minutes
+for four corners, so this stands in ``signoff/pending`` as ``budget:characterisation``.

@@ -1,0 +1,152 @@
+"""Characterisation runs"""
+
+import argparse
+import os
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from ..lefcheck import LefError, read_lef
+from .function import FunctionError, load_function
+from .leakage import measure_leakage
+from .liberty import LibertyError, write_library
+from .ngspice import SimulationError
+from .setup import SetupError, corner_of, read_setup
+from .sidestates import SideStateError, read_sidestates, search, write_sidestates
+from .tables import POINTS, assemble, plan
+from .trial import MeasureError, run_sweep
+
+ERRORS = (FunctionError, SimulationError, MeasureError, SideStateError, SetupError, LibertyError, LefError, ValueError)
+
+
+def cell_area(name, lef_dir):
+    macro = read_lef(Path(lef_dir) / f"{name}.lef", name)
+    return macro.width * macro.height / 1e6
+
+
+def library_name(corner):
+    return f"sluice_{corner.name}"
+
+
+class Clock:
+    """Core-seconds of the ngspice work, one thread a job."""
+
+    def __init__(self):
+        self.seconds = 0.0
+        self.jobs = 0
+        self.lock = threading.Lock()
+
+    def timed(self, work, text):
+        start = time.monotonic()
+        result = work()
+        spent = time.monotonic() - start
+        with self.lock:
+            self.seconds += spent
+            self.jobs += 1
+        print(f"  {text} ({spent:.1f} s)", flush=True)
+        return result
+
+
+def characterise(setup, corners, names, arguments):
+    """Every cell at every corner from one pool of ngspice runs, then one Liberty file a corner."""
+    functions = {name: load_function(name, arguments.cells_dir) for name in names}
+    plans = {}
+    for name, function in functions.items():
+        chosen = read_sidestates(function, Path(arguments.cells_dir) / name / "sidestates.json")
+        plans[name] = plan(function, chosen)
+    areas = {name: cell_area(name, arguments.lef) for name in names}
+
+    # Largest cells first, so that the pool ends evenly
+    order = sorted(names, key=lambda name: -len(functions[name].states) * len(functions[name].inputs))
+    tasks = [(corner, name, index) for corner in corners for name in order
+             for index in ["leakage", *range(len(plans[name]))]]
+
+    clock = Clock()
+    count = sum(len(plans[name]) for name in names) * len(corners)
+    print(f"characterise: {count} sweeps of {len(POINTS)} points and {len(names) * len(corners)} leakage runs "
+          f"on {arguments.jobs} workers", flush=True)
+
+    def run(task):
+        corner, name, index = task
+        netlist = Path(arguments.extracted) / f"{name}.spice"
+        folder = Path(arguments.work) / corner.name / name
+        if index == "leakage":
+            return clock.timed(lambda: measure_leakage(functions[name], netlist, corner, setup.options, folder / "leakage"),
+                               f"{corner.name} {name} leakage")
+        sweep = plans[name][index].sweep
+        return clock.timed(lambda: run_sweep(functions[name], sweep, netlist, corner, setup.options, POINTS,
+                                             folder / f"sweep{index}"),
+                           f"{corner.name} {name} {sweep.label}")
+
+    start = time.monotonic()
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        results = list(pool.map(run, tasks))
+    wall = time.monotonic() - start
+
+    written = []
+    for corner in corners:
+        cells = []
+        for name in names:
+            found = [result for (done, cell, _), result in zip(tasks, results) if done == corner and cell == name]
+            leakage, sweeps = found[0], found[1:]
+            tables = assemble(functions[name], plans[name], sweeps, corner.vdd, leakage)
+            cells.append((functions[name], tables, areas[name]))
+        path = Path(arguments.out) / f"{library_name(corner)}.lib"
+        written.append(write_library(path, library_name(corner), corner, cells))
+        print(f"characterise: wrote {path}", flush=True)
+    summary = (f"characterise: {clock.jobs} sweeps and leakage runs took {clock.seconds / 60:.1f} core-minutes "
+               f"in {wall / 60:.1f} minutes on {arguments.jobs} workers")
+    print(summary, flush=True)
+    (Path(arguments.work) / "cost.txt").write_text(summary + "\n")
+    return written
+
+
+def find_sidestates(setup, corner, names, arguments):
+    for name in names:
+        function = load_function(name, arguments.cells_dir)
+        netlist = Path(arguments.extracted) / f"{name}.spice"
+        folder = Path(arguments.work) / "sidestates" / name
+        start = time.monotonic()
+        chosen, delays = search(function, netlist, corner, setup.options, folder, arguments.jobs)
+        path = Path(arguments.cells_dir) / name / "sidestates.json"
+        write_sidestates(function, corner, chosen, delays, path)
+        print(f"sidestates {name}: {len(delays)} side states, {len(chosen)} arcs, wrote {path} "
+              f"({time.monotonic() - start:.0f} s)", flush=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Characterise cells in ngspice and write Liberty")
+    parser.add_argument("--config", default="signoff/sluice.toml")
+    parser.add_argument("--corner", action="append", help="corner name (default: every corner with a lib)")
+    parser.add_argument("--cells", nargs="+", help="cells (default: the configuration's library)")
+    parser.add_argument("--sidestates", action="store_true", help="search the slowest side states at the first corner")
+    parser.add_argument("--cells-dir", default="cells")
+    parser.add_argument("--extracted", default="build/extracted")
+    parser.add_argument("--lef", default="lef")
+    parser.add_argument("--work", default="build/characterise")
+    parser.add_argument("--out", default="build/lib")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    arguments = parser.parse_args(argv)
+    try:
+        setup = read_setup(arguments.config)
+        names = arguments.cells or setup.cells
+        if arguments.corner:
+            corners = [corner_of(setup, name) for name in arguments.corner]
+        else:
+            corners = [corner for corner in setup.corners.values() if corner.lib]
+        if not corners:
+            raise SetupError(f"{arguments.config} has no corner with a lib")
+        if arguments.sidestates:
+            find_sidestates(setup, corners[0], names, arguments)
+        else:
+            characterise(setup, corners, names, arguments)
+    except ERRORS as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,103 @@
+"""Sweep plan and tables"""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from .sidestates import label
+from .trial import LOADS_PF, SLEWS_NS, Sweep
+
+POINTS = [(slew * 1e-9, load * 1e-12) for slew in SLEWS_NS for load in LOADS_PF]
+
+
+@dataclass
+class Planned:
+    """A sweep and the arcs that its forward and its return edge serve."""
+
+    sweep: Sweep
+    forward: list
+    back: list
+
+
+def plan(function, chosen):
+    """The sweeps that measure every arc in its chosen side state, each run once.
+
+    A chosen change that is the return edge of another chosen sweep rides on that sweep."""
+    groups = {}
+    for arc, key in chosen.items():
+        groups.setdefault(key, []).append(arc)
+    keys = sorted(groups, key=lambda key: (function.inputs.index(key[1]), key[0]))
+
+    def before(key):
+        path = key[0]
+        state = function.settle(path[0], (None,) * len(function.states))
+        for vector in path[1:-1]:
+            state = function.settle(vector, state.stored)
+        return state
+
+    starts = {key: before(key) for key in keys}
+    planned, served = [], set()
+    for key in keys:
+        if key in served:
+            continue
+        path, moved = key
+        forward, back = list(groups[key]), []
+        after = function.settle(path[-1], starts[key].stored)
+        for other in keys:
+            if other != key and other not in served and other[1] == moved and starts[other] == after:
+                back += groups[other]
+                served.add(other)
+        served.add(key)
+        serves = ", ".join(arc.name for arc in forward + back)
+        planned.append(Planned(Sweep(function.name, moved, path, label(function, path, moved), serves), forward, back))
+    return planned
+
+
+@dataclass
+class CellTables:
+    """Liberty figures of one cell at one corner, in seconds, farads, joules and watts."""
+
+    delay: dict
+    slew: dict
+    energy: dict
+    capacitance: dict
+    leakage: dict
+    sweeps: int = 0
+
+
+def assemble(function, planned, results, vdd, leakage):
+    """Tables from the measured points of every planned sweep."""
+    shape = (len(SLEWS_NS), len(LOADS_PF))
+    delay, slew, energy = {}, {}, {}
+    charges = {pin: {0: [], 1: []} for pin in function.inputs}
+    for entry, points in zip(planned, results):
+        moved_at = function.inputs.index(entry.sweep.pin)
+        for arcs, side in ((entry.forward, "forward"), (entry.back, "back")):
+            for arc in arcs:
+                delay[arc], slew[arc], energy[arc] = (np.zeros(shape) for _ in range(3))
+                for index, point in enumerate(points):
+                    edge = getattr(point, side)
+                    at = np.unravel_index(index, shape)
+                    delay[arc][at] = edge.delays[arc.pin]
+                    slew[arc][at] = edge.slews[arc.pin]
+                    energy[arc][at] = internal_energy(edge, point.load, vdd)
+
+        # Input charge at the lightest load, over both edges of the moved pin; a falling edge takes charge back
+        level = entry.sweep.after[moved_at]
+        for index, point in enumerate(points):
+            if np.unravel_index(index, shape)[1] == 0:
+                for edge, taken in ((level, point.forward.input_charge), (1 - level, point.back.input_charge)):
+                    charges[entry.sweep.pin][edge].append(taken if edge else -taken)
+
+    capacitance = {}
+    for pin, by_edge in charges.items():
+        if not by_edge[0] or not by_edge[1]:
+            raise ValueError(f"{function.name}: no sweep moves {pin} both ways, so it has no capacitance")
+        capacitance[pin] = {edge: float(np.mean(values)) / vdd for edge, values in by_edge.items()}
+    return CellTables(delay, slew, energy, capacitance, leakage, len(planned))
+
+
+def internal_energy(edge, load, vdd):
+    """The supply's energy less what it puts into the loads that rise, shared by the outputs that switch."""
+    rising = [output for output in edge.delays if edge.rising[output]]
+    return (edge.energy - len(rising) * load * vdd ** 2) / len(edge.delays)

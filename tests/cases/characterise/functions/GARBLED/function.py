@@ -1,0 +1,3 @@
+"""Garbled function file"""
+
+inputs = ["A", "B"

@@ -1,0 +1,202 @@
+"""Characteriser tests"""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sluice.characterise.function import load_function
+from sluice.characterise.leakage import leakage_states, measure_leakage, read_leakage
+from sluice.characterise.liberty import read_library, values_of
+from sluice.characterise.ngspice import SimulationError, header, read_columns, run_deck
+from sluice.characterise.setup import SetupError, corner_of, read_setup
+from sluice.characterise.trial import LOADS_PF, SLEWS_NS, MeasureError, Sweep, run_sweep
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "characterise"
+TYPICAL = ROOT / "lib" / "sluice_tt_1p20V_25C.lib"
+
+A_RISE = Sweep("C2X1", "A", ((0, 0), (0, 1), (1, 1)), "A rise from A=0 B=1", "A->Z rise")
+A_FALL = Sweep("C2X1", "A", ((1, 1), (1, 0), (0, 0)), "A fall from A=1 B=0", "A->Z fall")
+
+
+@pytest.fixture(autouse=True)
+def kit_name(monkeypatch):
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+
+
+@pytest.fixture(scope="module")
+def setup():
+    return read_setup(ROOT / "signoff" / "sluice.toml")
+
+
+@pytest.fixture(scope="module")
+def typical(setup):
+    return corner_of(setup, "tt_1p20V_25C")
+
+
+@pytest.fixture(scope="module")
+def c2x1():
+    return load_function("C2X1", ROOT / "cells")
+
+
+def point(slew_index, load_index):
+    return SLEWS_NS[slew_index] * 1e-9, LOADS_PF[load_index] * 1e-12
+
+
+# Convergence
+
+def test_half_step_moves_delay_by_less_than_half_a_picosecond(c2x1, c2x1_extracted, setup, typical, tmp_path):
+    """At the point where halving the step moved C2X1 most over its whole table."""
+    where = point(2, 4)
+    delays = []
+    for scale in (1.0, 0.5):
+        result = run_sweep(c2x1, A_FALL, c2x1_extracted, typical, setup.options, [where], tmp_path / f"step{scale}",
+                           step_scale=scale)[0]
+        delays.append(result.forward.delays["Z"])
+    print(f"A->Z fall at slew {where[0] * 1e9} ns, load {where[1] * 1e12} pF: "
+          f"{delays[0] * 1e12:.3f} ps, {delays[1] * 1e12:.3f} ps at half the step")
+    assert abs(delays[0] - delays[1]) < 0.5e-12
+
+
+# Hand calculations
+
+def output_stage_delay_per_farad(corner, options, folder):
+    """Seconds per farad of load from the output devices' currents: the integral of dV / I over half the swing."""
+    deck = (CASES / "output_stage.sp").read_text().splitlines()
+    text = "\n".join([deck[0], *header(corner, options), *deck[1:]]) + "\n"
+    run_deck(text, folder, "output_stage", "output stage")
+    slopes = {}
+    for device, half in (("nmos", (0.5, 1.0)), ("pmos", (0.0, 0.5))):
+        data = read_columns(Path(folder) / f"{device}.txt", ["i"], device)
+        volts, amperes = data["time"], np.abs(data["i"])
+        inside = (volts >= half[0] * corner.vdd - 1e-9) & (volts <= half[1] * corner.vdd + 1e-9)
+        slopes[device] = float(np.trapezoid(1 / amperes[inside], volts[inside]))
+    return slopes
+
+
+def test_delay_per_load_matches_the_output_stage(setup, typical, tmp_path):
+    """The table's delay per farad at a fast input against C dV / I of the output devices."""
+    hand = output_stage_delay_per_farad(typical, setup.options, tmp_path)
+    pin = read_library(TYPICAL).first("cell", "C2X1").first("pin", "Z")
+    timing = next(group for group in pin.all("timing") if group.attributes["related_pin"] == "A")
+    load = np.array(LOADS_PF) * 1e-12
+    for kind, device in (("cell_fall", "nmos"), ("cell_rise", "pmos")):
+        values = values_of(timing.first(kind))[0] * 1e-9
+        table = (values[-1] - values[-2]) / (load[-1] - load[-2])
+        print(f"{kind}: table {table * 1e-3:.4g} ns/pF, hand {hand[device] * 1e-3:.4g} ns/pF from the {device}")
+        assert abs(table / hand[device] - 1) < 0.1
+    assert hand["pmos"] / hand["nmos"] > 1.2
+
+
+def test_rising_output_draws_the_load_energy(c2x1, c2x1_extracted, setup, typical, tmp_path):
+    """At the heaviest load the supply gives C V squared on a rise and next to nothing on a fall."""
+    where = point(0, 4)
+    swing = where[1] * typical.vdd ** 2
+    rise = run_sweep(c2x1, A_RISE, c2x1_extracted, typical, setup.options, [where], tmp_path / "rise")[0].forward
+    fall = run_sweep(c2x1, A_FALL, c2x1_extracted, typical, setup.options, [where], tmp_path / "fall")[0].forward
+    print(f"C V squared {swing * 1e15:.1f} fJ; the supply gives {rise.energy * 1e15:.1f} fJ on the rise, "
+          f"{fall.energy * 1e15:.2f} fJ on the fall")
+    assert abs(rise.energy / swing - 1) < 0.05
+    assert abs(fall.energy) < 0.05 * swing
+
+    # The table holds what is left after the load's share
+    pin = read_library(TYPICAL).first("cell", "C2X1").first("pin", "Z")
+    power = next(group for group in pin.all("internal_power") if group.attributes["related_pin"] == "A")
+    table = values_of(power.first("rise_power"))[0, 4] * 1e-12
+    print(f"rise_power at that point {table * 1e15:.2f} fJ, measured here {(rise.energy - swing) * 1e15:.2f} fJ")
+    assert abs(rise.energy - swing - table) < 0.1 * table
+
+
+# Failures
+
+def test_output_that_never_switches_fails_with_cell_arc_and_point(c2x1, setup, typical, tmp_path):
+    with pytest.raises(MeasureError) as error:
+        run_sweep(c2x1, A_RISE, CASES / "C2X1_stuck.spice", typical, setup.options, [point(1, 1)], tmp_path)
+    message = str(error.value)
+    print(message)
+    assert message.startswith("C2X1 A rise from A=0 B=1") and "arc A->Z rise" in message
+    assert "point slew 0.174 ns load 0.0234 pF" in message
+
+
+def test_ngspice_failure_names_cell_arc_and_point(c2x1, setup, typical, tmp_path):
+    with pytest.raises(SimulationError) as error:
+        run_sweep(c2x1, A_RISE, CASES / "C2X1_nomodel.spice", typical, setup.options, [point(1, 1)], tmp_path)
+    message = str(error.value)
+    print(message)
+    assert message.startswith("C2X1 A rise from A=0 B=1 (A->Z rise)") and "point slew 0.174 ns" in message
+    assert "ngspice" in message
+
+
+def test_netlist_without_a_port_fails(c2x1, setup, typical, tmp_path):
+    with pytest.raises(SimulationError) as error:
+        run_sweep(c2x1, A_RISE, CASES / "C2X1_noport.spice", typical, setup.options, [point(1, 1)], tmp_path)
+    print(error.value)
+    assert "C2X1" in str(error.value) and "has no port Z" in str(error.value)
+
+
+def test_missing_netlist_fails(c2x1, setup, typical, tmp_path):
+    with pytest.raises(SimulationError) as error:
+        run_sweep(c2x1, A_RISE, tmp_path / "absent.spice", typical, setup.options, [point(1, 1)], tmp_path)
+    assert "C2X1" in str(error.value) and "not found" in str(error.value)
+
+
+def test_unreadable_wave_file_fails(tmp_path):
+    path = tmp_path / "point0.txt"
+    path.write_text("0 0 0\n1e-12 0.1 nan\n")
+    with pytest.raises(SimulationError) as error:
+        read_columns(path, ["v(a)", "v(z)"], "C2X1 test point")
+    assert "C2X1 test point" in str(error.value)
+    with pytest.raises(SimulationError):
+        read_columns(tmp_path / "absent.txt", ["v(a)"], "C2X1 test point")
+
+
+# Leakage
+
+def test_leakage_of_each_condition(c2x1, c2x1_extracted, setup, typical, tmp_path):
+    watts = measure_leakage(c2x1, c2x1_extracted, typical, setup.options, tmp_path)
+    print({when: f"{value * 1e12:.1f} pW" for when, value in watts.items()})
+    assert set(watts) == {c2x1.when(state) for state in c2x1.stable_states()}
+    assert all(10e-12 < value < 10e-9 for value in watts.values())
+
+
+def test_leakage_without_printed_current_fails(c2x1, typical):
+    groups = leakage_states(c2x1)
+    with pytest.raises(SimulationError) as error:
+        read_leakage(c2x1, groups, "ngspice-45 done\n", typical, "C2X1 leakage at tt_1p20V_25C")
+    print(error.value)
+    assert str(error.value).startswith("C2X1 leakage") and "!A&!B&!Z" in str(error.value)
+
+
+def test_leakage_state_that_is_lost_fails(c2x1, typical):
+    groups = leakage_states(c2x1)
+    lines = [f"-i(v.x{index}.vvdd) = 1.0e-10\nv(x{index}.z) = 0.6" for index in range(6)]
+    with pytest.raises(SimulationError) as error:
+        read_leakage(c2x1, groups, "\n".join(lines), typical, "C2X1 leakage at tt_1p20V_25C")
+    assert "does not hold Z" in str(error.value)
+
+
+# Configuration
+
+def test_configuration_problems_fail(tmp_path):
+    with pytest.raises(SetupError) as error:
+        read_setup(tmp_path / "absent.toml")
+    assert "not found" in str(error.value)
+
+    config = tmp_path / "nooptions.toml"
+    config.write_text('[library]\ncells = ["C2X1"]\n[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\n')
+    with pytest.raises(SetupError) as error:
+        read_setup(config)
+    assert "[spice] options" in str(error.value)
+
+    config.write_text('[spice]\noptions = "reltol=1e-4"\n[library]\ncells = ["C2X1"]\n'
+                      '[[corner]]\nname = "nokit"\nprocess = "xx"\nvdd = 1.2\ntemp = 25\n')
+    with pytest.raises(SetupError) as error:
+        read_setup(config)
+    assert "process xx" in str(error.value)
+
+
+def test_unknown_corner_fails(setup):
+    with pytest.raises(SetupError) as error:
+        corner_of(setup, "nokit_1p20V_25C")
+    assert "nokit_1p20V_25C" in str(error.value)

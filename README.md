@@ -12,17 +12,17 @@ net's Metal1, as the kit's pins do.
 
 | Cell | Function | Status |
 |---|---|---|
-| C2X1 | Muller C-element, Z follows A and B when they agree | drawn, signed off in DRC, abutment, LVS, extraction, LEF and originality |
-| C2P1X1 | asymmetric C-element, Z' = A & (BP \| Z) | drawn, signed off in DRC, abutment, LVS, extraction, LEF and originality |
-| RSLATRX1 | reset-dominant RS latch, Q' = !R & (S \| Q) | drawn, signed off in DRC, abutment, LVS, extraction, LEF and originality |
-| DRORX1 | dual-rail OR with alarm propagation, double height on DoubleSite | composed of C2X1 and OR blocks, signed off in DRC, abutment, LVS, extraction, LEF and originality |
+| C2X1 | Muller C-element, Z follows A and B when they agree | drawn, signed off in DRC, abutment, LVS, extraction, LEF, originality, and logic, Liberty and arcs at the two 1.2 V corners |
+| C2P1X1 | asymmetric C-element, Z' = A & (BP \| Z) | as C2X1, and its swapped-input fault is caught |
+| RSLATRX1 | reset-dominant RS latch, Q' = !R & (S \| Q) | as C2X1, and its set-dominant fault is caught |
+| DRORX1 | dual-rail OR with alarm propagation, double height on DoubleSite | composed of C2X1 and OR blocks, signed off as C2X1 |
 
 Every other cell, corner, block, study and planted fault of the design is listed in
 `signoff/pending` with the reason it is still open. `doc/cells.rst` describes the cells, their
 functions and their area beside the kit's own, `doc/spec.rst` gives the limits they are held to,
 `doc/template.rst` the row template read from the kit, `doc/lef.rst` the form of the LEF
-views, and `doc/block.rst` what a placement probe showed about the double-height cells in
-OpenROAD's rows.
+views, `doc/liberty.rst` the Liberty and Verilog models and how they are characterised, and
+`doc/block.rst` what a placement probe showed about the double-height cells in OpenROAD's rows.
 
 ## Getting started
 
@@ -47,8 +47,9 @@ and check `kpex --help` before they mark the environment complete. The Makefile 
 | xschem | netlists from the schematics, with the kit's xschemrc |
 | KLayout (klayout.db) | template reading, drawing, pin checks, LEF pin check |
 | Magic | LEF (`lef write -nomaster`) |
-| Yosys | the kit equivalent of each cell, mapped onto sg13g2_stdcell for the area comparison |
-| ngspice | simulation, through signoff now and the characteriser later |
+| Yosys | the kit equivalent of each cell, mapped onto sg13g2_stdcell for the area comparison, and the flow's read of each Liberty file in the tests |
+| ngspice | the characteriser (`sluice.characterise`) and signoff's simulations |
+| Icarus Verilog | signoff's logic check of the Verilog models |
 | Python 3.12 | the `sluice` package and klayout-pex |
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is
@@ -67,17 +68,24 @@ machine, so none was replaced.
 | Pin check | `python -m sluice.pins NAME` | report, fails when a pin holds under two Via1 positions or the boundary is not whole sites |
 | LEF | `python -m sluice.lef NAME` | `build/lef/NAME.lef`, each pin checked against its net in the GDS |
 | LEF check | `python -m sluice.lefcheck NAME` | report on `lef/NAME.lef`, fails when a pin differs from its net |
+| Extraction | `make extracted` | `build/extracted/NAME.spice` from `signoff extract` |
+| Side states (outside CI) | `make sidestates` | `cells/NAME/sidestates.json` (committed) |
+| Liberty | `make liberty` | `build/lib/sluice_CORNER.lib` for both 1.2 V corners |
+| Verilog | `make verilog` | `build/verilog/NAME.v` from the committed typical Liberty |
 | Kit area | `make kit-area` | report, fails when a cell is larger than the kit cells Yosys maps its function onto |
 | Sign-off | `signoff run signoff/sluice.toml` | `build/signoff/sluice/report.json` |
 | Placement probe (outside CI) | `probes/placement/run.sh` | `build/probe/placement/`, see `doc/block.rst` |
+| Half-step study (outside CI) | `.venv/bin/python probes/halfstep/run.py NAME` | report, see `doc/liberty.rst` |
 
-The committed LEF in `lef/`, the site file included, must equal the rebuilt one, which signoff's
-`rebuilt` check holds. After a deliberate change to a cell, run `make lef-commit` and commit the
-new LEF with it.
+The committed LEF in `lef/`, the site file included, the Liberty in `lib/` and the Verilog in
+`verilog/` must equal the rebuilt ones, which signoff's `rebuilt` check holds. After a deliberate
+change to a cell, run `make lef-commit`, `make sidestates` and `make lib-commit`, and commit the new
+views with it.
 
 To draw a new cell, write its schematic and symbol, a `floorplan.py` that lists the transistor
-columns of the PMOS and NMOS rows (see `cells/C2X1/floorplan.py`), and a `kit_equivalent.v` with
-its next-state function for the area comparison. Sizes and connections always come from the
+columns of the PMOS and NMOS rows (see `cells/C2X1/floorplan.py`), a `function.py` with its
+statetable rows and output functions (see `doc/liberty.rst`), and a `kit_equivalent.v` with its
+next-state function for the area comparison. Sizes and connections always come from the
 netlist. If the cell leaves spare width, `make search` tells you which `spare_after` column lets
 it route. Keep a setting only when the netlists of the cell's planned faults route there too.
 
