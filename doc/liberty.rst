@@ -305,5 +305,6 @@ may reach 40 ps. The largest share of its delay is C2X1's 0.53 ps on 289 ps at s
 ``signoff/pending`` as ``characterise:half_step``.
 
 The characterisation of the four cells at both corners took 18.0 core-minutes in 2.4 minutes on 8
-workers (``make lib-commit``, 2026-12-20), DRORX1 16.7 of them. The plan's line is 15 core-minutes
-for four corners, so this stands in ``signoff/pending`` as ``budget:characterisation``.
+workers (``make lib-commit``, 2026-12-20), DRORX1 16.7 of them. The limit of ``doc/spec.rst``
+(Characterisation) is 15 core-minutes for four corners, so this stands in ``signoff/pending`` as
+``budget:characterisation``.

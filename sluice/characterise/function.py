@@ -140,6 +140,7 @@ class Function:
     nets: dict
     source: str = ""
     trees: dict = field(default_factory=dict)
+    explored: tuple = None
 
     def __post_init__(self):
         where = f"{self.name}: {self.source}"
@@ -193,6 +194,11 @@ class Function:
 
     def explore(self):
         """Shortest input path to every state, and every single-input change from a known state."""
+        if self.explored is None:
+            self.explored = self._explore()
+        return self.explored
+
+    def _explore(self):
         paths = {}
         queue = collections.deque()
         for vector in itertools.product((0, 1), repeat=len(self.inputs)):
