@@ -45,7 +45,7 @@ covers it. A row is marked covered only when that test or run exists and passes.
      - ``make sidestates`` writes ``cells/NAME/sidestates.json`` for the four first cells, CI
        sweeps only those states (20 sweeps a corner, each rise with its return edge), and
        ``.ci/run`` prints the characterisation's stage time and core-minutes. The four cells took
-       18.0 core-minutes at two corners, over the limit of ``doc/spec.rst``
+       19.3 core-minutes at two corners in ``.ci/run`` on 2026-12-20, over the limit of ``doc/spec.rst``
        (``budget:characterisation`` in ``signoff/pending``). Still open: the one-corner timing of DRFAX1.
      - partly (DRFAX1 open)
    * - R4

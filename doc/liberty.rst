@@ -238,8 +238,9 @@ side-state files, Liberty and Verilog with the cell.
 Results
 -------
 
-``signoff run signoff/sluice.toml`` on 2026-12-20 passed liberty, logic, arcs, rebuilt and faults
-for the four cells at both corners. Of the 182 arcs items, the largest delay difference was DRORX1's
+The signoff run of ``.ci/run`` on a clean clone of commit d71ee08 (2026-12-20, 06:19 UTC) passed
+liberty, logic, arcs, rebuilt and faults for the four cells at both corners, and both planted faults
+were caught by logic. Of the 182 arcs items, the largest delay difference was DRORX1's
 A1 to Z1 fall at ss_1p08V_125C, whose table lay 2.5% (24.9 ps) above the slowest side state that
 signoff tried. The table holds the slowest state of the side-state search, which signoff's sample of
 side states did not reach. The largest transition difference was 1.2 ps on a 21 ps edge.
@@ -304,7 +305,8 @@ may reach 40 ps. The largest share of its delay is C2X1's 0.53 ps on 289 ps at s
 (0.18%), well inside the 1% that ``rebuilt`` allows. The points above 0.5 ps stand in
 ``signoff/pending`` as ``characterise:half_step``.
 
-The characterisation of the four cells at both corners took 18.0 core-minutes in 2.4 minutes on 8
-workers (``make lib-commit``, 2026-12-20), DRORX1 16.7 of them. The limit of ``doc/spec.rst``
-(Characterisation) is 15 core-minutes for four corners, so this stands in ``signoff/pending`` as
-``budget:characterisation``.
+The characterisation of the four cells at both corners took 19.3 core-minutes in 2.6 minutes on 8
+workers in ``.ci/run`` on a clean clone of commit 96f1c06 (2026-12-20, 06:29 UTC), and 15.6 in the
+run of d71ee08 before it. In ``make lib-commit`` on 2026-12-20 it took 18.0, of which DRORX1 took
+16.7. The limit of ``doc/spec.rst`` (Characterisation) is 15 core-minutes for four corners, so this
+stands in ``signoff/pending`` as ``budget:characterisation``.
