@@ -10,7 +10,7 @@ from sluice.characterise.leakage import leakage_states, measure_leakage, read_le
 from sluice.characterise.liberty import read_library, values_of
 from sluice.characterise.ngspice import SimulationError, header, read_columns, run_deck
 from sluice.characterise.setup import SetupError, corner_of, read_setup
-from sluice.characterise.trial import LOADS_PF, SLEWS_NS, MeasureError, Sweep, run_sweep
+from sluice.characterise.trial import LOADS_PF, SLEWS_NS, MeasureError, Sweep, charge, measure_window, run_sweep
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "characterise"
@@ -200,3 +200,63 @@ def test_unknown_corner_fails(setup):
     with pytest.raises(SetupError) as error:
         corner_of(setup, "nokit_1p20V_25C")
     assert "nokit_1p20V_25C" in str(error.value)
+
+
+# Measures on made-up waves
+
+def waves_of(output_end, vdd=1.2):
+    """A rising input at 1 ns and an output that rises from 1.1 ns to 1.3 ns, ending at output_end volts."""
+    time = np.linspace(0, 4e-9, 4001)
+    driven = np.clip((time - 0.95e-9) / 0.1e-9, 0, 1) * vdd
+    rising = np.clip((time - 1.1e-9) / 0.2e-9, 0, 1)
+    output = rising * output_end
+    return {"time": time, "v(a)": driven, "v(b)": vdd + 0 * time, "v(z)": output,
+            "i(vvdd)": 0 * time, "i(va)": 0 * time, "i(vb)": 0 * time}
+
+
+@pytest.mark.parametrize("share, fails", [(0.019, False), (0.021, True)])
+def test_output_must_end_within_two_percent_of_its_rail(c2x1, share, fails):
+    before = {"A": 0, "B": 1, "IQ": 0, "Z": 0}
+    after = {"A": 1, "B": 1, "IQ": 1, "Z": 1}
+    waves = waves_of(1.2 * (1 - share))
+    if fails:
+        with pytest.raises(MeasureError) as error:
+            measure_window(waves, c2x1, "A", before, after, (0.5e-9, 4e-9), 1e-9, 1.2, "C2X1 test")
+        assert "arc A->Z rise" in str(error.value) and "not at 1 after" in str(error.value)
+    else:
+        edge = measure_window(waves, c2x1, "A", before, after, (0.5e-9, 4e-9), 1e-9, 1.2, "C2X1 test")
+        print(f"{share:.1%} short of the rail: delay {edge.delays['Z'] * 1e12:.2f} ps")
+        assert edge.delays["Z"] == pytest.approx(0.2e-9 * 0.5 / (1 - share) + 0.1e-9, abs=1e-12)
+
+
+def test_delay_and_slew_of_a_made_up_edge(c2x1):
+    before = {"A": 0, "B": 1, "IQ": 0, "Z": 0}
+    after = {"A": 1, "B": 1, "IQ": 1, "Z": 1}
+    edge = measure_window(waves_of(1.2), c2x1, "A", before, after, (0.5e-9, 4e-9), 1e-9, 1.2, "C2X1 test")
+    assert edge.delays["Z"] == pytest.approx(0.2e-9, abs=1e-13)
+    assert edge.slews["Z"] == pytest.approx(0.12e-9, abs=1e-13)
+    assert edge.rising["Z"]
+
+
+def test_charge_takes_the_mean_standing_current():
+    time = np.linspace(0, 10e-9, 10001)
+    pulse = np.where((time > 1e-9) & (time < 2e-9), 1e-3, 0.0)
+    ringing = 1e-6 * np.where(np.arange(time.size) % 2, 1, -1)
+    standing = 2e-9
+    found = charge(time, pulse + ringing + standing, 0, 10e-9)
+    print(f"charge {found * 1e15:.4f} fC against 1000 fC")
+    assert found == pytest.approx(1e-12, rel=1e-3)
+
+
+@pytest.mark.parametrize("volts, fails", [(0.11, False), (0.13, True)])
+def test_leakage_state_must_hold_within_a_tenth_of_the_supply(c2x1, typical, volts, fails):
+    groups = leakage_states(c2x1)
+    levels = [c2x1.levels(state)["Z"] for members in groups.values() for state, _ in members]
+    lines = [f"-i(v.x{index}.vvdd) = 1.0e-10\nv(x{index}.z) = {abs(level * 1.2 - volts)}"
+             for index, level in enumerate(levels)]
+    if fails:
+        with pytest.raises(SimulationError):
+            read_leakage(c2x1, groups, "\n".join(lines), typical, "C2X1 leakage at tt_1p20V_25C")
+    else:
+        watts = read_leakage(c2x1, groups, "\n".join(lines), typical, "C2X1 leakage at tt_1p20V_25C")
+        assert all(value == pytest.approx(1.2e-10) for value in watts.values())
