@@ -99,18 +99,18 @@ each pin and the blocks drawn flipped (see `cells/DRORX1/floorplan.py` and `doc/
 `.ci/run` installs what it uses, builds the Python environment and runs `make test`. It prints the
 wall time of each stage, the core count and `signoff/pending`.
 
-The last measured run was `.ci/run` on a clean clone of commit 96f1c06 with an empty HOME, started
-2026-12-20 06:29 UTC on 8 cores. Its stages took 626 s in all, and it ended with `SIGNOFF OPEN`,
-every open item being a row of `signoff/pending`. Its characterisation printed 19.3 core-minutes in
-2.6 minutes of wall time. The run before it, of commit d71ee08 at 06:19 UTC, printed 15.6 core-minutes
-in 2.1 minutes.
+The last measured run was `.ci/run` on a clean clone of commit 446953c with an empty HOME, started
+2026-12-20 06:42 UTC on 8 cores. Its stages took 618 s in all, and it ended with `SIGNOFF OPEN`,
+every open item being a row of `signoff/pending`. Its characterisation printed 19.2 core-minutes in
+2.6 minutes of wall time. Two runs before it, of commits d71ee08 and 96f1c06, printed 15.6 and 19.3
+core-minutes.
 
 | Stage | Wall time (s) |
 |---|---|
 | system packages (all present, nothing installed) | 0.0 |
-| python environment (venv, klayout-pex, `kpex --help`) | 46.2 |
-| unit tests (273) | 68.4 |
-| views (netlist, layout, pin check, site file, LEF and LEF pin check of C2X1, C2P1X1, RSLATRX1 and DRORX1) | 134.4 |
-| characterisation (extraction, 40 sweeps and 8 leakage runs at the two 1.2 V corners, Verilog models) | 167.1 |
-| kit area (Yosys maps of the four cells) | 1.8 |
-| signoff run (logic 194 s and arcs 81 s of it, side by side with the other checks) | 208.2 |
+| python environment (venv, klayout-pex, `kpex --help`) | 46.9 |
+| unit tests (279) | 75.9 |
+| views (netlist, layout, pin check, site file, LEF and LEF pin check of C2X1, C2P1X1, RSLATRX1 and DRORX1) | 139.9 |
+| characterisation (extraction, 40 sweeps and 8 leakage runs at the two 1.2 V corners, Verilog models) | 167.0 |
+| kit area (Yosys maps of the four cells) | 1.7 |
+| signoff run (logic and arcs side by side with the other checks) | 186.9 |
