@@ -156,10 +156,12 @@ steps in its own folder under ``build/characterise/``:
    at a light load, one vector every 2 ns, and writes every node voltage at the end with ``wrnodev``.
 #. The sweep deck includes those voltages as ``.ic`` lines. ngspice finds the operating point with
    every node held at its walked value, so each point starts from the walked state, stored charge on
-   floating stack nodes included, and not from a fresh operating point. A start from a plain
-   operating point with the same voltages as ``.nodeset`` made DRORX1 falls up to 9.5% faster than
-   a walk at the table's own load, because the DC solution recharges the OR stack's floating nodes.
-   With ``.ic`` the two agreed within 0.4%.
+   floating stack nodes included, and not from a fresh operating point. On 2026-12-20 the typical
+   tables of all four cells were made three ways with ``python -m sluice.characterise --corner
+   tt_1p20V_25C`` and compared table by table (the comparison script was not kept). A start from a
+   plain operating point with the walked voltages as ``.nodeset`` made DRORX1 falls up to 9.5%
+   faster than a walk at the table's own load, because the DC solution recharges the OR stack's
+   floating nodes. With ``.ic`` the two agreed within 0.4%.
 
 Each point then drives the measured edge as a straight ramp, waits for the outputs to settle, drives
 the return edge and waits again. The settling time after each ramp is 1 ns plus 25 ns for each pF of

@@ -7,6 +7,7 @@ from pathlib import Path
 
 from .characterise.function import FunctionError, load_function, verilog_expression
 from .characterise.liberty import LibertyError, read_library, values_of
+from .files import write_whole
 
 GENERATOR = "make verilog (python -m sluice.verilog)"
 
@@ -110,12 +111,7 @@ def write_model(name, liberty, out, cells_dir="cells"):
     if cell is None:
         raise VerilogError(f"{liberty} has no cell {name}")
     text = model(function, cell, Path(liberty).as_posix())
-    path = Path(out) / f"{name}.v"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(".v.part")
-    temporary.write_text(text)
-    temporary.replace(path)
-    return path
+    return write_whole(Path(out) / f"{name}.v", text)
 
 
 def main(argv=None):

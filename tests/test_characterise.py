@@ -128,6 +128,26 @@ def test_ngspice_failure_names_cell_arc_and_point(c2x1, setup, typical, tmp_path
     assert "ngspice" in message
 
 
+def test_failure_inside_a_sweep_names_the_point_it_reached(c2x1, setup, typical, tmp_path, monkeypatch):
+    """ngspice writes the first point and then stops: the error names the second."""
+    import sluice.characterise.trial as trial
+
+    def stopping(text, folder, stem, what):
+        if stem == "walk":
+            (folder / "side.ic").write_text("")
+        else:
+            (folder / "point0.txt").write_text("0 0\n")
+            raise SimulationError(f"{what}: ngspice exited with 1")
+        return ""
+
+    monkeypatch.setattr(trial, "run_deck", stopping)
+    with pytest.raises(SimulationError) as error:
+        run_sweep(c2x1, A_RISE, CASES / "C2X1_stuck.spice", typical, setup.options, [point(1, 1), point(1, 2)], tmp_path)
+    print(error.value)
+    assert str(error.value).startswith("C2X1 A rise from A=0 B=1 (A->Z rise) at tt_1p20V_25C, "
+                                       "point slew 0.174 ns load 0.0648 pF: ngspice exited with 1")
+
+
 def test_netlist_without_a_port_fails(c2x1, setup, typical, tmp_path):
     with pytest.raises(SimulationError) as error:
         run_sweep(c2x1, A_RISE, CASES / "C2X1_noport.spice", typical, setup.options, [point(1, 1)], tmp_path)

@@ -179,6 +179,13 @@ class Function:
             stored = after
         return State(vector, stored)
 
+    def walk(self, path):
+        """The state that a path of input vectors reaches from power-up."""
+        state = self.settle(path[0], (None,) * len(self.states))
+        for vector in path[1:]:
+            state = self.settle(vector, state.stored)
+        return state
+
     def levels(self, state):
         """Every input, state and output level of a state."""
         levels = dict(zip(self.inputs, state.vector)) | dict(zip(self.states, state.stored))

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+from ..files import write_whole
 from .function import EDGES
 from .trial import DELAY_SHARE, LOADS_PF, SLEW_SHARES, SLEWS_NS
 
@@ -134,13 +135,7 @@ def cell_group(function, tables, area):
 
 def write_library(path, name, corner, cells):
     """cells is a list of (function, tables, area in um2). Written to a temporary name, then renamed."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    text = header(name, corner) + "".join(cell_group(*cell) for cell in cells) + "}\n"
-    temporary = path.with_suffix(".lib.part")
-    temporary.write_text(text)
-    temporary.replace(path)
-    return path
+    return write_whole(path, header(name, corner) + "".join(cell_group(*cell) for cell in cells) + "}\n")
 
 
 # Reading

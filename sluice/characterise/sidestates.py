@@ -5,6 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..files import write_whole
 from .function import EDGES, FunctionError
 from .trial import LOADS_PF, SLEWS_NS, Sweep, run_sweep
 
@@ -88,9 +89,7 @@ def write_sidestates(function, corner, chosen, delays, path):
                                       if arc in measured)}
                  for arc in arcs],
     }
-    temporary = Path(path).with_suffix(".json.part")
-    temporary.write_text(json.dumps(document, indent=1) + "\n")
-    temporary.replace(path)
+    write_whole(path, json.dumps(document, indent=1) + "\n")
 
 
 def read_sidestates(function, path):
@@ -130,9 +129,7 @@ def makes(function, path, moved, arc):
     if len(path) < 2 or any(len(vector) != len(function.inputs) for vector in path):
         return False
     try:
-        state = function.settle(path[0], (None,) * len(function.states))
-        for vector in path[1:-1]:
-            state = function.settle(vector, state.stored)
+        state = function.walk(path[:-1])
     except (FunctionError, IndexError):
         return False
     flipped = [pin for pin, old, new in zip(function.inputs, path[-2], path[-1]) if old != new]

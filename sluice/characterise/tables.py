@@ -28,14 +28,7 @@ def plan(function, chosen):
         groups.setdefault(key, []).append(arc)
     keys = sorted(groups, key=lambda key: (function.inputs.index(key[1]), key[0]))
 
-    def before(key):
-        path = key[0]
-        state = function.settle(path[0], (None,) * len(function.states))
-        for vector in path[1:-1]:
-            state = function.settle(vector, state.stored)
-        return state
-
-    starts = {key: before(key) for key in keys}
+    starts = {key: function.walk(key[0][:-1]) for key in keys}
     planned, served = [], set()
     for key in keys:
         if key in served:

@@ -280,7 +280,7 @@ def run_sweep(function, sweep, netlist, corner, options, points, folder, step_sc
         run_deck(text, folder, "sweep", what)
     except SimulationError as error:
         reached = next((index for index in range(len(points)) if not (folder / f"point{index}.txt").is_file()), 0)
-        raise SimulationError(f"{point_name(*points[reached])}: {error}") from None
+        raise SimulationError(str(error).replace(what, f"{what}, {point_name(*points[reached])}", 1)) from None
 
     before = function.levels(function.settle(sweep.before, stored))
     after_state = function.settle(sweep.after, stored)
@@ -301,9 +301,7 @@ def run_sweep(function, sweep, netlist, corner, options, points, folder, step_sc
 
 def side_state(function, sweep):
     """Stored values at the side state, by walking the sweep's path."""
-    state = function.settle(sweep.path[0], (None,) * len(function.states))
-    for vector in sweep.path[1:-1]:
-        state = function.settle(vector, state.stored)
+    state = function.walk(sweep.path[:-1])
     if not state.known:
         raise MeasureError(f"{function.name} {sweep.label}: the path leaves a stored value unknown")
     return state.stored
