@@ -99,18 +99,17 @@ each pin and the blocks drawn flipped (see `cells/DRORX1/floorplan.py` and `doc/
 `.ci/run` installs what it uses, builds the Python environment and runs `make test`. It prints the
 wall time of each stage, the core count and `signoff/pending`.
 
-The last measured run was `.ci/run` on a clean clone of commit 446953c with an empty HOME, started
-2026-12-20 06:42 UTC on 8 cores. Its stages took 618 s in all, and it ended with `SIGNOFF OPEN`,
-every open item being a row of `signoff/pending`. Its characterisation printed 19.2 core-minutes in
-2.6 minutes of wall time. Two runs before it, of commits d71ee08 and 96f1c06, printed 15.6 and 19.3
-core-minutes.
+The last measured run was `.ci/run` on a clean clone of commit 79156f3 with an empty HOME, started
+2026-12-20 07:09 UTC on 8 cores. Its stages took 681 s in all, and it ended with `SIGNOFF OPEN`,
+every open item being a row of `signoff/pending`. Its characterisation printed 19.4 core-minutes in
+2.6 minutes of wall time. Earlier runs that day printed 15.6 to 20.9 core-minutes.
 
 | Stage | Wall time (s) |
 |---|---|
 | system packages (all present, nothing installed) | 0.0 |
-| python environment (venv, klayout-pex, `kpex --help`) | 46.9 |
-| unit tests (279) | 75.9 |
-| views (netlist, layout, pin check, site file, LEF and LEF pin check of C2X1, C2P1X1, RSLATRX1 and DRORX1) | 139.9 |
-| characterisation (extraction, 40 sweeps and 8 leakage runs at the two 1.2 V corners, Verilog models) | 167.0 |
-| kit area (Yosys maps of the four cells) | 1.7 |
-| signoff run (logic and arcs side by side with the other checks) | 186.9 |
+| python environment (venv, klayout-pex, `kpex --help`) | 54.7 |
+| unit tests (280) | 101.9 |
+| views (netlist, layout, pin check, site file, LEF and LEF pin check of C2X1, C2P1X1, RSLATRX1 and DRORX1) | 134.1 |
+| characterisation (extraction, 40 sweeps and 8 leakage runs at the two 1.2 V corners, Verilog models) | 171.4 |
+| kit area (Yosys maps of the four cells) | 1.5 |
+| signoff run (logic and arcs side by side with the other checks) | 217.3 |
