@@ -16,7 +16,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
-SOURCES := $(wildcard sluice/*.py sluice/layout/*.py)
+SOURCES := $(filter-out sluice/block.py,$(wildcard sluice/*.py sluice/layout/*.py))
 SITES := build/lef/sluice_sites.lef
 
 CORNERS := tt_1p20V_25C ss_1p08V_125C
@@ -25,8 +25,11 @@ TYPICAL := lib/sluice_tt_1p20V_25C.lib
 MODELS := $(CELLS:%=build/verilog/%.v)
 CHARACTERISER := $(wildcard sluice/characterise/*.py)
 
+BLOCK_RESULTS := build/block/results/ihp-sg13g2/first/base
+BLOCK_VIEWS := $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v
+
 .PHONY: all venv views signoff test unit pending template lef-commit search kit-area sites clean mkdir-home \
-	extracted liberty verilog sidestates lib-commit
+	extracted liberty verilog sidestates lib-commit block block-test
 .SECONDEXPANSION:
 
 all: signoff
@@ -93,6 +96,19 @@ lib-commit: $(LIBS)
 	$(MAKE) --no-print-directory verilog
 	cp $(MODELS) verilog/
 
+# First block, synthesis to GDS in OpenROAD-flow-scripts, from the committed LEF and Liberty
+$(BLOCK_VIEWS) &: block/first/first.v block/first/config.mk block/first/constraint.sdc \
+		block/first/straps.tcl $(LAYOUTS) $(CELLS:%=lef/%.lef) lef/sluice_sites.lef $(TYPICAL) \
+		sluice/block.py $(STAMP)
+	$(PYTHON) -m sluice.block first
+
+block: $(BLOCK_VIEWS)
+
+# Testbench on the source netlist and on the flow's final netlist
+block-test: $(BLOCK_VIEWS) $(STAMP)
+	$(PYTHON) -m sluice.block first --testbench block/first/first.v
+	$(PYTHON) -m sluice.block first --testbench $(BLOCK_RESULTS)/6_final.v
+
 # Copy rebuilt LEF over the committed views after a deliberate change
 lef-commit: $(LEFS) $(SITES)
 	cp $(LEFS) $(SITES) lef/
@@ -107,7 +123,7 @@ template: $(STAMP)
 search: $(NETLISTS)
 	$(PYTHON) -m sluice.layout --search $(CELLS)
 
-signoff: views liberty verilog
+signoff: views liberty verilog block
 	signoff run $(CONFIG)
 
 unit: $(STAMP) | mkdir-home
@@ -119,6 +135,7 @@ test:
 	@.ci/stage "views" $(MAKE) --no-print-directory views
 	@.ci/stage "characterisation" $(MAKE) --no-print-directory liberty verilog
 	@.ci/stage "kit area" $(MAKE) --no-print-directory kit-area
+	@.ci/stage "block" $(MAKE) --no-print-directory block block-test
 	@.ci/stage "signoff run" $(MAKE) --no-print-directory signoff
 
 pending:

@@ -34,8 +34,10 @@ covers it. A row is marked covered only when that test or run exists and passes.
      - RSLATRX1 is a statetable, tried first as a stub with signoff, OpenSTA and that Yosys read.
      - ``tests/test_liberty.py`` makes the flow's Yosys read on every committed Liberty file and
        fails on a cut one; the stubs and the generated files passed signoff's liberty and logic
-       checks on 2026-12-20 (``doc/liberty.rst``). Still open: the first block's synthesis.
-     - partly (first block open)
+       checks on 2026-12-20 (``doc/liberty.rst``). ``make block`` synthesises the first block
+       with the flow's Yosys and the committed typical Liberty, and its netlist keeps
+       RSLATRX1 as the alarm latch (``make block block-test`` on 2026-12-20, ``doc/block.rst``).
+     - yes
    * - R3
      - high
      - Characterisation counted by input events misses the four sweeps each DRFAX1 data rail
@@ -166,9 +168,10 @@ covers it. A row is marked covered only when that test or run exists and passes.
        check in ``make views`` and passing drc, abutment, lvs and lef in ``signoff run``; the
        placement probe with DRORX1 fixed under the VDD and the VSS strap, 0 kit DRC errors and no
        Metal2 touching the grid (``doc/block.rst``, 2026-12-20). The probe found the grid's Metal2
-       piece to be 1.84 um by 0.29 um, narrower than stated here. Still open: the routed first
-       block with a DRORX1 under a strap.
-     - partly (routed block open)
+       piece to be 1.84 um by 0.29 um, narrower than stated here. The first block fixes one
+       DRORX1 under a VSS strap and one under the VDD strap, and its routed GDS passed signoff's
+       routed DRC and LVS on 2026-12-20 (``doc/block.rst``).
+     - yes
    * - V3
      - high
      - Fault copies redraw at a floorplan setting chosen for the clean netlist only, so a patched

@@ -74,7 +74,25 @@ The timing arcs run from the inputs to the outputs only, as ``combinational`` ar
 loop inside each cell, from the output inverter back into the keeper or the gate, is the internal
 node of the statetable and not a timing arc. No loop therefore reaches OpenSTA from a single cell,
 and OpenSTA has nothing to break. A loop that a block closes through several cells is cut in that
-block's SDC, and each cut is listed below when the block exists.
+block's SDC with ``set_disable_timing`` on one named arc, with its reason written above it, and
+the table below lists every cut. No loop is left for OpenSTA to break on its own.
+
+.. list-table:: Loop cuts in blocks
+   :header-rows: 1
+
+   * - Block
+     - Loop
+     - Cut arc
+     - Reason
+   * - first
+     - alarm latch Q, alarm insert (kit OR2), alarm detect (kit AND2 and OR4), latch S
+     - ``alarm_latch`` S to Q
+     - A latched alarm holds every inserted rail high until RST, so no path through the set arc
+       has a deadline.
+
+The first block has no other loop, because its handshakes close through the environment. OpenSTA's
+``check_setup -loops`` still lists the alarm loop after the SDC is read, with its cut point on the
+disabled arc, and ``report_disabled_edges`` shows that arc as disabled by the constraint.
 
 .. list-table:: Arcs
    :header-rows: 1

@@ -143,10 +143,28 @@ The characteriser and its tests are held to these limits:
    * - Characterisation of C2X1, C2P1X1, RSLATRX1 and DRORX1
      - at most 15 core-minutes for four corners
 
+First block
+-----------
+
+The first block (``block/first``) is held to these limits:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Limit
+   * - Routed block, kit DRC deck and LVS against the cells' schematics
+     - no violation and no mismatch (signoff's routed check)
+   * - Testbench on the source netlist and on the flow's final netlist, with the cells' Verilog
+       models
+     - no wrong output, and every awaited output within 20 ns
+   * - Place and route, synthesis to GDS
+     - at most 10 core-minutes
+
 Reset
 -----
 
-A block with alarm latches (the adder4 block) must hold RST high, with every external input pair at
+A block with alarm latches (the first and the adder4 block) must hold RST high, with every external input pair at
 clear, until every output pair, the alarm-detect result and done are low. An environment that sends
 data as soon as RST falls would otherwise read a stale done as an acknowledgement. Power-up follows
 the same rule. A shorter pulse can release

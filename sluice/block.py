@@ -1,0 +1,385 @@
+"""Block build"""
+
+import argparse
+import json
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from . import kit
+from .files import write_whole
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_PREFIX = "sg13g2_"
+FLOW_TIMEOUT_S = 1800
+PRINT_TIMEOUT_S = 60
+TESTBENCH_TIMEOUT_S = 300
+MODELS = ROOT / "verilog"
+KIT_VERILOG = ("sg13g2_udp.v", "sg13g2_stdcell.v")
+
+# Views the flow reads for the library's cells
+VIEW_VARIABLES = ("ADDITIONAL_LEFS", "ADDITIONAL_LIBS", "ADDITIONAL_GDS")
+SETTINGS = ("VERILOG_FILES", "RESULTS_DIR", "LOG_DIR", "OBJECTS_DIR", "REPORTS_DIR", "TECH_LEF", "SC_LEF",
+            "FILL_CELLS", "PLACE_SITE")
+
+# The flow's figures, by stage report and key
+METRICS = {
+    "instances": ("6_report.json", "finish__design__instance__count"),
+    "instance_area_um2": ("6_report.json", "finish__design__instance__area"),
+    "core_area_um2": ("6_report.json", "finish__design__core__area"),
+    "utilisation": ("6_report.json", "finish__design__instance__utilization"),
+    "wire_length_um": ("5_2_route.json", "detailedroute__route__wirelength"),
+}
+
+# How far the flow's figures may lie from the ones counted here from its DEF
+AGREEMENT = {"instances": 0.0, "instance_area_um2": 0.001, "core_area_um2": 0.001,
+             "utilisation": 0.002, "wire_length_um": 0.01}
+
+
+class BlockError(Exception):
+    """A view of the block is missing or the flow failed."""
+
+
+@dataclass
+class Flow:
+    """How to call OpenROAD-flow-scripts on one block."""
+
+    name: str
+    config: Path
+    work: Path
+    flow_home: Path
+
+    def command(self, *targets, cores=None):
+        command = ["make", "--no-print-directory", "-f", str(self.flow_home / "Makefile"),
+                   f"DESIGN_CONFIG={self.config}", f"WORK_HOME={self.work}"]
+        if cores:
+            command.append(f"NUM_CORES={cores}")
+        return command + list(targets)
+
+    def variables(self, names):
+        """Values of the flow's variables, as its Makefile computes them from the block's config."""
+        run = subprocess.run(self.command(*(f"print-{name}" for name in names)), capture_output=True,
+                             text=True, timeout=PRINT_TIMEOUT_S, cwd=ROOT, env=flow_environment())
+        if run.returncode != 0:
+            raise BlockError(f"{self.name}: the flow cannot read {self.config}: {run.stderr.strip()[-400:]}")
+        values = {}
+        for line in run.stdout.splitlines():
+            name, colon, value = line.partition(": ")
+            if colon and name in names:
+                values[name] = value.split()
+        missing = [name for name in names if name not in values]
+        if missing:
+            raise BlockError(f"{self.name}: the flow printed no value of {', '.join(missing)}")
+        return values
+
+
+def block_flow(name, work=None):
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home:
+        raise BlockError(f"{name}: FLOW_HOME is not set")
+    config = ROOT / "block" / name / "config.mk"
+    if not config.is_file():
+        raise BlockError(f"{name}: missing {config}")
+    return Flow(name, config, Path(work or ROOT / "build" / "block").resolve(), Path(flow_home))
+
+
+def instance_masters(verilog_paths):
+    """Cell names instantiated in structural Verilog."""
+    masters = set()
+    for path in verilog_paths:
+        text = re.sub(r"//[^\n]*|/\*.*?\*/", "", Path(path).read_text(), flags=re.S)
+        for master, _ in re.findall(r"^\s*([A-Za-z_]\w*)\s+([A-Za-z_]\w*)\s*\(", text, flags=re.M):
+            if master not in ("module", "input", "output", "inout", "wire", "assign", "reg"):
+                masters.add(master)
+    return masters
+
+
+def lef_macros(path):
+    return set(re.findall(r"^\s*MACRO\s+(\S+)", Path(path).read_text(errors="replace"), flags=re.M))
+
+
+def liberty_cells(path):
+    return set(re.findall(r"^\s*cell\s*\(\s*\"?([^\s\")]+)\"?\s*\)", Path(path).read_text(errors="replace"), flags=re.M))
+
+
+def gds_cells(path):
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise BlockError(f"cannot read {path}: {error}") from None
+    return {cell.name for cell in layout.each_cell()}
+
+
+def check_views(name, values):
+    """Every view file exists and holds each library cell that the block instantiates."""
+    for variable in VIEW_VARIABLES + ("VERILOG_FILES",):
+        for path in values[variable]:
+            if not Path(path).is_file():
+                raise BlockError(f"{name}: missing {path} ({variable})")
+
+    library = sorted(master for master in instance_masters(values["VERILOG_FILES"])
+                     if not master.startswith(KIT_PREFIX))
+    if not library:
+        raise BlockError(f"{name}: the block instantiates no library cell")
+
+    readers = {"ADDITIONAL_LEFS": ("LEF", lef_macros), "ADDITIONAL_LIBS": ("Liberty", liberty_cells),
+               "ADDITIONAL_GDS": ("GDS", gds_cells)}
+    for variable, (view, reader) in readers.items():
+        held = set()
+        for path in values[variable]:
+            held |= reader(path)
+        for cell in library:
+            if cell not in held:
+                raise BlockError(f"{name}: no {view} of {cell} in {' '.join(values[variable]) or variable + ' (empty)'}")
+    return library
+
+
+def read_metrics(folder):
+    """The flow's figures from its stage reports."""
+    figures = {}
+    for figure, (report, key) in METRICS.items():
+        path = Path(folder) / report
+        if not path.is_file():
+            raise BlockError(f"missing {path}")
+        try:
+            data = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise BlockError(f"{path} is not JSON: {error}") from None
+        value = data.get(key)
+        if not isinstance(value, (int, float)) or isinstance(value, bool):
+            raise BlockError(f"{path} has no number {key}")
+        figures[figure] = value
+    return figures
+
+
+def testbench(name, netlist, folder):
+    """Compile and run the block's testbench on one netlist with the cells' Verilog models."""
+    bench = ROOT / "block" / name / f"{name}_tb.v"
+    netlist = Path(netlist)
+    for path in (bench, netlist):
+        if not path.is_file():
+            raise BlockError(f"{name}: missing {path}")
+    models = sorted(MODELS.glob("*.v"))
+    if not models:
+        raise BlockError(f"{name}: no cell model in {MODELS}")
+    try:
+        kit_models = [kit.kit_file("libs.ref", "sg13g2_stdcell", "verilog", file) for file in KIT_VERILOG]
+    except kit.KitError as error:
+        raise BlockError(f"{name}: {error}") from None
+
+    # Specify delays are on, so the models run with their Liberty delays
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / f"{netlist.stem}.vvp"
+    compile_run = subprocess.run(["iverilog", "-g2005", "-gspecify", "-o", str(image), str(bench), str(netlist),
+                                  *map(str, models), *map(str, kit_models)],
+                                 capture_output=True, text=True, timeout=TESTBENCH_TIMEOUT_S)
+    if compile_run.returncode != 0:
+        errors = [line for line in compile_run.stderr.splitlines() if "error" in line.lower()]
+        raise BlockError(f"{name}: iverilog cannot compile {netlist}: {'; '.join(errors[:3]) or compile_run.stderr[-300:]}")
+
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=TESTBENCH_TIMEOUT_S)
+    lines = [line for line in run.stdout.splitlines() if line.startswith(f"{name}_tb: ")]
+    for line in lines:
+        print(line, flush=True)
+    verdicts = [line for line in lines if re.match(rf"{name}_tb: (PASS|FAIL), ", line)]
+    if run.returncode != 0 or not verdicts:
+        raise BlockError(f"{name}: the testbench on {netlist} ended without a verdict (exit {run.returncode})")
+    if not verdicts[-1].startswith(f"{name}_tb: PASS"):
+        raise BlockError(f"{name}: the testbench fails on {netlist}: {verdicts[-1]}")
+    return verdicts[-1]
+
+
+def lef_sizes(paths):
+    """Width and height of every MACRO and SITE in LEF files, in um."""
+    sizes = {}
+    for path in paths:
+        text = Path(path).read_text(errors="replace")
+        # A MACRO names its SITE in a one-line statement, which is no definition
+        for kind, name, body in re.findall(r"^\s*(MACRO|SITE)\s+(\S+)\s*\n(.*?)^\s*END\s+\2\b", text, flags=re.M | re.S):
+            size = re.search(r"\bSIZE\s+([\d.]+)\s+BY\s+([\d.]+)", body)
+            if not size:
+                raise BlockError(f"{path}: {kind} {name} has no SIZE")
+            sizes[name] = (float(size[1]), float(size[2]))
+    return sizes
+
+
+def def_section(text, name, source):
+    found = re.search(rf"^{name} \d+ ;(.*?)^END {name}\b", text, flags=re.M | re.S)
+    if not found:
+        raise BlockError(f"{source} has no {name} section")
+    return [entry.strip() for entry in found[1].split(";") if entry.strip()]
+
+
+POINT = re.compile(r"\(\s*(-?\d+|\*)\s+(-?\d+|\*)(?:\s+-?\d+)?\s*\)")
+
+
+def path_length(statement, source):
+    """Length of one routed path of DEF points, in database units."""
+    statement = re.sub(r"\bRECT\s*\([^)]*\)", "", statement)
+    if "VIRTUAL" in statement:
+        raise BlockError(f"{source}: a VIRTUAL point is not read here: {statement[:80]}")
+    points = POINT.findall(statement)
+    if statement.count("(") != len(points):
+        raise BlockError(f"{source}: cannot read the points of {statement[:80]}")
+    length, last = 0, None
+    for x, y in points:
+        if last is None:
+            if "*" in (x, y):
+                raise BlockError(f"{source}: a path starts at a repeated coordinate: {statement[:80]}")
+            last = (int(x), int(y))
+            continue
+        here = (last[0] if x == "*" else int(x), last[1] if y == "*" else int(y))
+        length += abs(here[0] - last[0]) + abs(here[1] - last[1])
+        last = here
+    return length
+
+
+def def_figures(path, sizes, fill_cells, site):
+    """Instances, their area, the core area, utilisation and signal wire length, counted from a routed DEF."""
+    text = Path(path).read_text(errors="replace")
+    units = re.search(r"^UNITS DISTANCE MICRONS (\d+) ;", text, flags=re.M)
+    if not units:
+        raise BlockError(f"{path} has no UNITS DISTANCE MICRONS")
+    scale = int(units[1])
+
+    # Instances that are not fill
+    count, area = 0, 0.0
+    for entry in def_section(text, "COMPONENTS", path):
+        words = entry.split()
+        if len(words) < 3 or words[0] != "-":
+            raise BlockError(f"{path}: cannot read the component {entry[:80]}")
+        master = words[2]
+        if master in fill_cells:
+            continue
+        if master not in sizes:
+            raise BlockError(f"{path}: no LEF size of {master}")
+        count += 1
+        area += sizes[master][0] * sizes[master][1]
+
+    # Core from the rows of the placement site
+    rows = re.findall(rf"^ROW \S+ {re.escape(site)} (-?\d+) (-?\d+) \S+ DO (\d+) BY 1 STEP (\d+) 0 ;", text, flags=re.M)
+    if not rows:
+        raise BlockError(f"{path} has no ROW of site {site}")
+    if site not in sizes:
+        raise BlockError(f"no LEF size of site {site}")
+    left = min(int(x) for x, _, _, _ in rows) / scale
+    right = max(int(x) + int(number) * int(step) for x, _, number, step in rows) / scale
+    bottom = min(int(y) for _, y, _, _ in rows) / scale
+    top = max(int(y) for _, y, _, _ in rows) / scale + sizes[site][1]
+    core = (right - left) * (top - bottom)
+
+    # Signal wiring
+    length = 0
+    for entry in def_section(text, "NETS", path):
+        routing = re.split(r"\+\s+(?:ROUTED|FIXED|COVER|NOSHIELD)\b", entry, maxsplit=1)
+        if len(routing) < 2:
+            continue
+        wires = re.split(r"\s\+\s", routing[1])[0]
+        for statement in re.split(r"\bNEW\b", wires):
+            length += path_length(statement, path)
+
+    return {"instances": count, "instance_area_um2": area, "core_area_um2": core,
+            "utilisation": area / core, "wire_length_um": length / scale}
+
+
+def compare_figures(flow_figures, counted, source):
+    """The flow's figures against the ones counted from its DEF."""
+    for figure, tolerance in AGREEMENT.items():
+        reported, own = flow_figures[figure], counted[figure]
+        if abs(reported - own) > tolerance * max(abs(own), abs(reported)):
+            raise BlockError(f"{source}: the flow reports {figure} {reported}, the DEF gives {own:.6g} "
+                             f"(allowed {tolerance:.1%})")
+
+
+def flow_environment():
+    """The caller's environment without the settings of an outer make, whose job server the flow can't reach."""
+    return {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+
+
+def run_flow(flow, cores, folders):
+    """Synthesis to GDS from an empty folder, with the wall and CPU time of every process the flow starts."""
+    for folder in folders:
+        shutil.rmtree(folder, ignore_errors=True)
+    log_path = flow.work / f"{flow.name}.flow.log"
+    log_path.parent.mkdir(parents=True, exist_ok=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = time.monotonic()
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(flow.command("finish", cores=cores), stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True, cwd=ROOT, env=flow_environment())
+        for line in process.stdout:
+            log.write(line)
+
+            # Progress: the flow's table of finished steps
+            if re.match(r"^\d_\d_\w+\s+\d+\s+\d+", line) or line.startswith(("[ERROR", "straps: ")):
+                print(f"block {flow.name}: {line.rstrip()}", flush=True)
+        try:
+            status = process.wait(timeout=FLOW_TIMEOUT_S)
+        except subprocess.TimeoutExpired:
+            process.kill()
+            raise BlockError(f"{flow.name}: the flow ran past {FLOW_TIMEOUT_S} s, see {log_path}") from None
+    wall = time.monotonic() - start
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if status != 0:
+        raise BlockError(f"{flow.name}: the flow exited {status}, see {log_path}")
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return wall, cpu
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m sluice.block", description=__doc__)
+    parser.add_argument("name", help="block folder under block/")
+    parser.add_argument("--work", help="the flow's WORK_HOME (default build/block)")
+    parser.add_argument("--cores", type=int, default=os.cpu_count())
+    parser.add_argument("--check", action="store_true", help="check the views and stop")
+    parser.add_argument("--testbench", metavar="NETLIST", help="run the block's testbench on a netlist and stop")
+    arguments = parser.parse_args(argv)
+
+    try:
+        if arguments.testbench:
+            folder = Path(arguments.work or ROOT / "build" / "block") / f"{arguments.name}.testbench"
+            testbench(arguments.name, arguments.testbench, folder)
+            return 0
+
+        flow = block_flow(arguments.name, arguments.work)
+        values = flow.variables(VIEW_VARIABLES + SETTINGS)
+        library = check_views(flow.name, values)
+        print(f"block {flow.name}: views of {', '.join(library)} found", flush=True)
+        if arguments.check:
+            return 0
+
+        figures_path = flow.work / f"{flow.name}.figures.json"
+        figures_path.unlink(missing_ok=True)
+        folders = [values[name][0] for name in ("RESULTS_DIR", "LOG_DIR", "OBJECTS_DIR", "REPORTS_DIR")]
+        wall, cpu = run_flow(flow, arguments.cores, folders)
+        results, logs = Path(values["RESULTS_DIR"][0]), Path(values["LOG_DIR"][0])
+        for final in ("6_final.odb", "6_final.gds", "6_final.v", "6_final.def"):
+            if not (results / final).is_file():
+                raise BlockError(f"{flow.name}: the flow wrote no {results / final}")
+        figures = read_metrics(logs)
+        sizes = lef_sizes(values["TECH_LEF"] + values["SC_LEF"] + values["ADDITIONAL_LEFS"])
+        counted = def_figures(results / "6_final.def", sizes, set(values["FILL_CELLS"]), values["PLACE_SITE"][0])
+        compare_figures(figures, counted, results / "6_final.def")
+    except BlockError as error:
+        print(f"block: {error}", file=sys.stderr)
+        return 1
+
+    figures |= {"flow_wall_s": round(wall, 1), "flow_core_minutes": round(cpu / 60, 2), "cores": arguments.cores}
+    write_whole(figures_path, json.dumps(figures, indent=2) + "\n")
+    for figure, value in figures.items():
+        print(f"block {flow.name}: {figure} {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,275 @@
+"""Block build tests"""
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from sluice import block
+from sluice.block import BlockError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "block"
+SOURCE = ROOT / "block" / "first" / "first.v"
+
+# Every testbench case but the one that stays inside the wait limit
+CAUGHT = ["swapped_rails", "no_half_buffer", "ack_ignores_alarm", "latch_without_reset", "no_alarm_insert",
+          "slow_alarm_fail"]
+
+HAND = {"instances": 2, "instance_area_um2": 0.96 * 3.78 + 1.44 * 3.78, "core_area_um2": 4.8 * 7.56,
+        "utilisation": 0.25, "wire_length_um": 4.5 + 2.0}
+
+
+@pytest.fixture(autouse=True)
+def kit_name(monkeypatch):
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+
+
+def tiny_figures(path=CASES / "tiny.def.txt"):
+    sizes = block.lef_sizes([CASES / "tiny.lef"])
+    return block.def_figures(path, sizes, {"FILLA"}, "CoreSite")
+
+
+def patched(tmp_path, case):
+    """The block's source with one testbench case applied, in a copy."""
+    copy = tmp_path / "project"
+    (copy / "block" / "first").mkdir(parents=True)
+    shutil.copy(SOURCE, copy / "block" / "first" / "first.v")
+    patch = CASES / f"{case}.patch"
+    subprocess.run(["patch", "-p1", "-s", "-d", str(copy), "-i", str(patch)], check=True)
+    return copy / "block" / "first" / "first.v"
+
+
+# Figures counted from a DEF
+
+def test_def_figures_match_the_hand_count():
+    figures = tiny_figures()
+    print(f"tiny block: {figures}")
+    for figure, value in HAND.items():
+        assert figures[figure] == pytest.approx(value, rel=1e-9), figure
+
+
+def test_lef_sizes_skip_a_macro_site_statement():
+    sizes = block.lef_sizes([CASES / "tiny.lef"])
+    assert sizes["CoreSite"] == (0.48, 3.78)
+    assert sizes["DoubleSite"] == (0.48, 7.56)
+    assert sizes["CELLB"] == (1.44, 3.78)
+
+
+def test_lef_without_size_fails(tmp_path):
+    lef = tmp_path / "nosize.lef"
+    lef.write_text("MACRO CELLC\n  CLASS CORE ;\nEND CELLC\n")
+    with pytest.raises(BlockError, match="MACRO CELLC has no SIZE"):
+        block.lef_sizes([lef])
+
+
+@pytest.mark.parametrize("change, message", [
+    (("UNITS DISTANCE MICRONS 1000 ;", ""), "no UNITS"),
+    (("COMPONENTS 3 ;", "COMPONENT 3 ;"), "no COMPONENTS section"),
+    (("u2 CELLB", "u2 CELLZ"), "no LEF size of CELLZ"),
+    (("( 500 1500 )", "( 500 )"), "cannot read the points"),
+    (("( 1500 * )", "VIRTUAL ( 1500 1500 )"), "VIRTUAL point"),
+    (("Metal2 ( 500 500 )", "Metal2 ( * 500 )"), "starts at a repeated coordinate"),
+])
+def test_garbled_def_fails(tmp_path, change, message):
+    text = (CASES / "tiny.def.txt").read_text()
+    assert change[0] in text
+    path = tmp_path / "garbled.def.txt"
+    path.write_text(text.replace(change[0], change[1]))
+    with pytest.raises(BlockError, match=message):
+        tiny_figures(path)
+
+
+def test_core_is_the_rows_of_the_placement_site(tmp_path):
+    path = tmp_path / "onerow.def.txt"
+    path.write_text((CASES / "tiny.def.txt").read_text().replace("ROW ROW_0 CoreSite", "ROW ROW_0 OtherSite"))
+    assert tiny_figures(path)["core_area_um2"] == pytest.approx(4.8 * 3.78)
+
+
+def test_def_without_rows_of_the_site_fails(tmp_path):
+    path = tmp_path / "norows.def.txt"
+    path.write_text((CASES / "tiny.def.txt").read_text().replace("CoreSite", "OtherSite"))
+    with pytest.raises(BlockError, match="no ROW of site CoreSite"):
+        tiny_figures(path)
+
+
+# The flow's figures against the counted ones
+
+def test_agreeing_figures_pass():
+    block.compare_figures(dict(HAND), tiny_figures(), "tiny")
+
+
+@pytest.mark.parametrize("figure", ["wire_length_um", "instance_area_um2", "core_area_um2"])
+@pytest.mark.parametrize("factor", [1.0 + 1.5e-2, 1.0 - 1.5e-2])
+def test_figure_past_its_agreement_fails_either_way(figure, factor):
+    reported = dict(HAND)
+    reported[figure] *= factor
+    with pytest.raises(BlockError, match=f"reports {figure}"):
+        block.compare_figures(reported, tiny_figures(), "tiny")
+
+
+@pytest.mark.parametrize("factor", [1.009, 0.991])
+def test_wire_length_just_inside_passes(factor):
+    reported = dict(HAND, wire_length_um=HAND["wire_length_um"] * factor)
+    block.compare_figures(reported, tiny_figures(), "tiny")
+
+
+@pytest.mark.parametrize("factor", [1.011, 0.989])
+def test_wire_length_just_past_fails(factor):
+    reported = dict(HAND, wire_length_um=HAND["wire_length_um"] * factor)
+    with pytest.raises(BlockError, match="wire_length_um"):
+        block.compare_figures(reported, tiny_figures(), "tiny")
+
+
+@pytest.mark.parametrize("count", [1, 3])
+def test_instance_count_off_by_one_fails(count):
+    with pytest.raises(BlockError, match="instances"):
+        block.compare_figures(dict(HAND, instances=count), tiny_figures(), "tiny")
+
+
+# The flow's reports
+
+def test_metrics_are_read():
+    figures = block.read_metrics(CASES / "metrics")
+    assert figures == {"instances": 2, "instance_area_um2": 9.072, "core_area_um2": 36.288,
+                       "utilisation": 0.25, "wire_length_um": 6.5}
+
+
+@pytest.mark.parametrize("report, text, message", [
+    ("6_report.json", None, "missing"),
+    ("5_2_route.json", "{ not json", "is not JSON"),
+    ("6_report.json", '{"finish__design__instance__count": 2}', "no number finish__design__instance__area"),
+    ("5_2_route.json", '{"detailedroute__route__wirelength": "1065"}', "no number detailedroute__route__wirelength"),
+])
+def test_missing_or_garbled_metrics_fail(tmp_path, report, text, message):
+    folder = tmp_path / "metrics"
+    shutil.copytree(CASES / "metrics", folder)
+    if text is None:
+        (folder / report).unlink()
+    else:
+        (folder / report).write_text(text)
+    with pytest.raises(BlockError, match=message):
+        block.read_metrics(folder)
+
+
+# Views of the library cells
+
+@pytest.fixture
+def views(tmp_path):
+    """A block of one library cell with its LEF, Liberty and GDS."""
+    import klayout.db as db
+
+    verilog = tmp_path / "top.v"
+    verilog.write_text("module top (input a, output z);\n  wire b;\n  sg13g2_inv_1 i0 (.A(a), .Y(b));\n"
+                       "  CELLA u1 (.A(b), .X(z));\nendmodule\n")
+    lef = tmp_path / "cella.lef"
+    lef.write_text("MACRO CELLA\n  SIZE 0.96 BY 3.78 ;\nEND CELLA\n")
+    liberty = tmp_path / "cella.lib"
+    liberty.write_text("library (tiny) {\n  cell (CELLA) {\n  }\n}\n")
+    gds = tmp_path / "cella.gds"
+    layout = db.Layout()
+    layout.create_cell("CELLA")
+    layout.write(str(gds))
+    return {"VERILOG_FILES": [str(verilog)], "ADDITIONAL_LEFS": [str(lef)], "ADDITIONAL_LIBS": [str(liberty)],
+            "ADDITIONAL_GDS": [str(gds)]}
+
+
+def test_views_found(views):
+    assert block.check_views("tiny", views) == ["CELLA"]
+
+
+@pytest.mark.parametrize("variable", ["ADDITIONAL_LEFS", "ADDITIONAL_LIBS", "ADDITIONAL_GDS", "VERILOG_FILES"])
+def test_missing_view_file_is_named(views, variable):
+    Path(views[variable][0]).unlink()
+    with pytest.raises(BlockError, match=f"missing {views[variable][0]}"):
+        block.check_views("tiny", views)
+
+
+@pytest.mark.parametrize("variable, view", [("ADDITIONAL_LEFS", "LEF"), ("ADDITIONAL_LIBS", "Liberty"),
+                                            ("ADDITIONAL_GDS", "GDS")])
+def test_view_without_the_cell_fails(views, variable, view):
+    path = Path(views[variable][0])
+    if view == "GDS":
+        import klayout.db as db
+        layout = db.Layout()
+        layout.create_cell("OTHER")
+        layout.write(str(path))
+    else:
+        path.write_text(path.read_text().replace("CELLA", "OTHER"))
+    with pytest.raises(BlockError, match=f"no {view} of CELLA in {path}"):
+        block.check_views("tiny", views)
+
+
+def test_unreadable_gds_fails(views):
+    Path(views["ADDITIONAL_GDS"][0]).write_text("not a layout")
+    with pytest.raises(BlockError, match="cannot read"):
+        block.check_views("tiny", views)
+
+
+def test_block_of_kit_cells_only_fails(views):
+    Path(views["VERILOG_FILES"][0]).write_text("module top (input a, output z);\n"
+                                               "  sg13g2_inv_1 i0 (.A(a), .Y(z));\nendmodule\n")
+    with pytest.raises(BlockError, match="no library cell"):
+        block.check_views("tiny", views)
+
+
+def test_flow_names_a_missing_gds_before_it_starts(tmp_path, monkeypatch, capsys):
+    if not os.environ.get("FLOW_HOME"):
+        pytest.fail("FLOW_HOME is not set")
+    config = tmp_path / "config.mk"
+    missing = tmp_path / "DRORX1.gds"
+    config.write_text(f"include {ROOT / 'block' / 'first' / 'config.mk'}\n"
+                      f"export ADDITIONAL_GDS = {missing}\n")
+    flow = block.Flow("first", config, tmp_path / "work", Path(os.environ["FLOW_HOME"]))
+
+    def started(*arguments):
+        raise AssertionError("the flow started")
+
+    monkeypatch.setattr(block, "block_flow", lambda name, work=None: flow)
+    monkeypatch.setattr(block, "run_flow", started)
+    assert block.main(["first"]) == 1
+    assert f"missing {missing} (ADDITIONAL_GDS)" in capsys.readouterr().err
+
+
+def test_flow_home_is_needed(monkeypatch):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    with pytest.raises(BlockError, match="FLOW_HOME is not set"):
+        block.block_flow("first")
+
+
+# Testbench
+
+def test_testbench_passes_on_the_source(tmp_path):
+    verdict = block.testbench("first", SOURCE, tmp_path)
+    assert verdict.startswith("first_tb: PASS, 66 handshakes and 8 alarms")
+
+
+def test_testbench_passes_just_inside_its_wait(tmp_path):
+    assert block.testbench("first", patched(tmp_path, "slow_alarm_pass"), tmp_path).startswith("first_tb: PASS")
+
+
+@pytest.mark.parametrize("case", CAUGHT)
+def test_testbench_catches(tmp_path, case):
+    with pytest.raises(BlockError, match="the testbench fails"):
+        block.testbench("first", patched(tmp_path, case), tmp_path)
+
+
+def test_testbench_without_netlist_fails(tmp_path):
+    with pytest.raises(BlockError, match="missing"):
+        block.testbench("first", tmp_path / "absent.v", tmp_path)
+
+
+def test_testbench_on_garbled_netlist_fails(tmp_path):
+    netlist = tmp_path / "garbled.v"
+    netlist.write_text(SOURCE.read_text().replace("endmodule", ""))
+    with pytest.raises(BlockError, match="iverilog cannot compile"):
+        block.testbench("first", netlist, tmp_path)
+
+
+def test_testbench_without_verdict_fails(tmp_path):
+    netlist = tmp_path / "early.v"
+    netlist.write_text(SOURCE.read_text().replace("endmodule", "  initial #5 $finish;\nendmodule"))
+    with pytest.raises(BlockError, match="without a verdict"):
+        block.testbench("first", netlist, tmp_path)

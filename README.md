@@ -3,7 +3,8 @@
 sluice-rail is a library of dual-rail, speed-independent cells for the IHP SG13G2 process: Muller
 C-elements, an asymmetric C-element, a reset-dominant RS latch, an alarm insert, a completion
 detector, an alarm-propagating dual-rail OR and a dual-rail full adder. The cells sit in the rows of
-the kit's own sg13g2_stdcell library, abut its cells and tie their wells the same way.
+the kit's own sg13g2_stdcell library, abut its cells and tie their wells the same way, and they
+are proven in a block that OpenROAD-flow-scripts places and routes beside the kit's cells.
 
 Every cell starts as an xschem schematic in `cells/NAME/`. The netlist that xschem writes drives a
 klayout.db script, which draws the layout, so the layout is always checked against the schematic
@@ -12,7 +13,7 @@ net's Metal1, as the kit's pins do.
 
 | Cell | Function | Status |
 |---|---|---|
-| C2X1 | Muller C-element, Z follows A and B when they agree | drawn, signed off in DRC, abutment, LVS, extraction, LEF, originality, and logic, Liberty and arcs at the two 1.2 V corners |
+| C2X1 | Muller C-element, Z follows A and B when they agree | drawn, signed off in DRC, abutment, LVS, extraction, LEF, originality, and logic, Liberty and arcs at the two 1.2 V corners, and routed in the first block |
 | C2P1X1 | asymmetric C-element, Z' = A & (BP \| Z) | as C2X1, and its swapped-input fault is caught |
 | RSLATRX1 | reset-dominant RS latch, Q' = !R & (S \| Q) | as C2X1, and its set-dominant fault is caught |
 | DRORX1 | dual-rail OR with alarm propagation, double height on DoubleSite | composed of C2X1 and OR blocks, signed off as C2X1 |
@@ -22,7 +23,8 @@ Every other cell, corner, block, study and planted fault of the design is listed
 functions and their area beside the kit's own, `doc/spec.rst` gives the limits they are held to,
 `doc/template.rst` the row template read from the kit, `doc/lef.rst` the form of the LEF
 views, `doc/liberty.rst` the Liberty and Verilog models and how they are characterised, and
-`doc/block.rst` what a placement probe showed about the double-height cells in OpenROAD's rows.
+`doc/block.rst` the first block, its flow and its figures, and what a placement probe showed
+about the double-height cells in OpenROAD's rows.
 
 ## Getting started
 
@@ -49,7 +51,8 @@ and check `kpex --help` before they mark the environment complete. The Makefile 
 | Magic | LEF (`lef write -nomaster`) |
 | Yosys | the kit equivalent of each cell, mapped onto sg13g2_stdcell for the area comparison, and the flow's read of each Liberty file in the tests |
 | ngspice | the characteriser (`sluice.characterise`) and signoff's simulations |
-| Icarus Verilog | signoff's logic check of the Verilog models |
+| Icarus Verilog | signoff's logic check of the Verilog models, and the first block's testbench |
+| OpenROAD-flow-scripts | the first block, synthesis to GDS on the ihp-sg13g2 platform (`$FLOW_HOME`) |
 | Python 3.12 | the `sluice` package and klayout-pex |
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is
@@ -73,6 +76,8 @@ machine, so none was replaced.
 | Liberty | `make liberty` | `build/lib/sluice_CORNER.lib` for both 1.2 V corners |
 | Verilog | `make verilog` | `build/verilog/NAME.v` from the committed typical Liberty |
 | Kit area | `make kit-area` | report, fails when a cell is larger than the kit cells Yosys maps its function onto |
+| Block | `make block` | `build/block/results/ihp-sg13g2/first/base/6_final.{odb,gds,v}` and `build/block/first.figures.json`, stops before the flow when a cell's LEF, Liberty or GDS is missing |
+| Block testbench | `make block-test` | report, fails on any wrong output of the source or the final netlist |
 | Sign-off | `signoff run signoff/sluice.toml` | `build/signoff/sluice/report.json` |
 | Placement probe (outside CI) | `probes/placement/run.sh` | `build/probe/placement/`, see `doc/block.rst` |
 | Half-step study (outside CI) | `.venv/bin/python probes/halfstep/run.py NAME` | report, see `doc/liberty.rst` |
