@@ -104,8 +104,10 @@ $(BLOCK_VIEWS) &: block/first/first.v block/first/config.mk block/first/constrai
 
 block: $(BLOCK_VIEWS)
 
-# Testbench on the source netlist and on the flow's final netlist
+# Loop cuts and testbench on the source netlist and on the flow's final netlist
 block-test: $(BLOCK_VIEWS) $(STAMP)
+	$(PYTHON) -m sluice.block first --loops block/first/first.v block/first/constraint.sdc
+	$(PYTHON) -m sluice.block first --loops $(BLOCK_RESULTS)/6_final.v $(BLOCK_RESULTS)/6_final.sdc
 	$(PYTHON) -m sluice.block first --testbench block/first/first.v
 	$(PYTHON) -m sluice.block first --testbench $(BLOCK_RESULTS)/6_final.v
 

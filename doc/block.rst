@@ -106,17 +106,18 @@ You build the block with ``make block``, which runs ``python -m sluice.block fir
 flow for the files that the config gives, and stops with the file named when a LEF, Liberty or GDS
 of a library cell is missing or lacks the cell, before the flow starts. It then runs the flow from
 empty folders under ``build/block/``, counts the instances, areas and signal wire length again from
-the final DEF and fails when the flow's own figures differ from those counts by more than 0.1%
-(areas), 0.2% (utilisation) or 1% (wire length), or by one instance.
+the final DEF and fails when the flow's own figures differ from those counts by more than
+``doc/spec.rst`` allows (First block).
 
-``make block-test`` runs the Icarus testbench ``block/first/first_tb.v`` on the source netlist
-and on the flow's final netlist (``6_final.v``), with the cells' Verilog models and the kit's
-models, and with specify delays on. It starts from unknown states under RST, runs a handshake for
+``make block-test`` first checks the loop cuts of the source and the final netlist with OpenSTA
+(see ``doc/liberty.rst``). It then runs the Icarus testbench ``block/first/first_tb.v`` on the
+source netlist and on the flow's final netlist (``6_final.v``), with the cells' Verilog models and
+the kit's models, and with specify delays on. It starts from unknown states under RST, runs a handshake for
 each of the 16 data codes with each pair arriving last in turn, and puts an alarm on each pair,
 once with the other pairs clear and once with them carrying data. It checks that Z never shows a
 wrong code, that Z stays clear until the last pair arrives, that ACK never rises under an alarm,
 that the alarm is held while the inputs clear and ZACK rises, that RST clears it, and that every
-awaited output comes within 20 ns.
+awaited output comes within the wait that ``doc/spec.rst`` gives.
 
 Results
 ~~~~~~~

@@ -90,9 +90,14 @@ the table below lists every cut. No loop is left for OpenSTA to break on its own
      - A latched alarm holds every inserted rail high until RST, so no path through the set arc
        has a deadline.
 
-The first block has no other loop, because its handshakes close through the environment. OpenSTA's
-``check_setup -loops`` still lists the alarm loop after the SDC is read, with its cut point on the
-disabled arc, and ``report_disabled_edges`` shows that arc as disabled by the constraint.
+The first block has no other loop, because its handshakes close through the environment.
+
+OpenSTA finds loops without regard to the SDC and breaks each at an arc of its own choice, which
+``report_disabled_edges`` marks ``loop``. ``make block-test`` runs ``python -m sluice.block first
+--loops`` on the source netlist with ``block/first/constraint.sdc`` and on the flow's final netlist
+with its final SDC. It fails when any arc marked ``loop`` is not also marked ``constraint``, that
+is when OpenSTA would break a loop that the SDC leaves open. ``check_setup -loops`` still lists
+the alarm loop after the SDC is read, with its cut point on the disabled arc.
 
 .. list-table:: Arcs
    :header-rows: 1

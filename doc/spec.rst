@@ -158,6 +158,9 @@ The first block (``block/first``) is held to these limits:
    * - Testbench on the source netlist and on the flow's final netlist, with the cells' Verilog
        models
      - no wrong output, and every awaited output within 20 ns
+   * - The flow's instance count, cell area, core area, utilisation and signal wire length
+       against the same figures counted from its final DEF
+     - the same count, areas within 0.1%, utilisation within 0.2%, wire length within 1%
    * - Place and route, synthesis to GDS
      - at most 10 core-minutes
 

@@ -24,6 +24,9 @@ PRINT_TIMEOUT_S = 60
 TESTBENCH_TIMEOUT_S = 300
 MODELS = ROOT / "verilog"
 KIT_VERILOG = ("sg13g2_udp.v", "sg13g2_stdcell.v")
+KIT_LIBERTY = ("libs.ref", "sg13g2_stdcell", "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
+TYPICAL = ROOT / "lib" / "sluice_tt_1p20V_25C.lib"
+STA_TIMEOUT_S = 120
 
 # Views the flow reads for the library's cells
 VIEW_VARIABLES = ("ADDITIONAL_LEFS", "ADDITIONAL_LIBS", "ADDITIONAL_GDS")
@@ -199,6 +202,52 @@ def testbench(name, netlist, folder):
     return verdicts[-1]
 
 
+LOOP_SCRIPT = """
+read_liberty {kit}
+read_liberty {library}
+read_verilog {netlist}
+link_design {top}
+read_sdc {sdc}
+report_disabled_edges
+puts "loops: end"
+"""
+DISABLED = re.compile(r"^(\S+) (\S+) (\S+) ([a-z_]+(?:, [a-z_]+)*)$")
+
+
+def open_loops(name, netlist, sdc, folder):
+    """Arcs that OpenSTA disables to break a loop and the SDC does not disable."""
+    for path in (Path(netlist), Path(sdc), TYPICAL):
+        if not path.is_file():
+            raise BlockError(f"{name}: missing {path}")
+    try:
+        kit_liberty = kit.kit_file(*KIT_LIBERTY)
+    except kit.KitError as error:
+        raise BlockError(f"{name}: {error}") from None
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    script = folder / f"{Path(netlist).stem}.loops.tcl"
+    script.write_text(LOOP_SCRIPT.format(kit=kit_liberty, library=TYPICAL, netlist=Path(netlist).resolve(),
+                                         top=name, sdc=Path(sdc).resolve()))
+    run = subprocess.run(["sta", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
+                         timeout=STA_TIMEOUT_S)
+    lines = (run.stdout + run.stderr).splitlines()
+    if run.returncode != 0 or "loops: end" not in lines:
+        raise BlockError(f"{name}: OpenSTA did not finish on {netlist} with {sdc}: {' | '.join(lines[-3:])}")
+
+    # OpenSTA marks each arc it breaks a loop at with "loop", and each arc the SDC disables with "constraint"
+    open_arcs = []
+    for line in lines[:lines.index("loops: end")]:
+        found = DISABLED.match(line)
+        if not found:
+            raise BlockError(f"{name}: cannot read OpenSTA's line {line!r}")
+        instance, start, end, reasons = found.groups()
+        reasons = reasons.split(", ")
+        if "loop" in reasons and "constraint" not in reasons:
+            open_arcs.append(f"{instance} {start} to {end}")
+    return open_arcs
+
+
 def lef_sizes(paths):
     """Width and height of every MACRO and SITE in LEF files, in um."""
     sizes = {}
@@ -343,9 +392,20 @@ def main(argv=None):
     parser.add_argument("--cores", type=int, default=os.cpu_count())
     parser.add_argument("--check", action="store_true", help="check the views and stop")
     parser.add_argument("--testbench", metavar="NETLIST", help="run the block's testbench on a netlist and stop")
+    parser.add_argument("--loops", nargs=2, metavar=("NETLIST", "SDC"),
+                        help="check that the SDC cuts every loop of a netlist and stop")
     arguments = parser.parse_args(argv)
 
     try:
+        if arguments.loops:
+            folder = Path(arguments.work or ROOT / "build" / "block") / f"{arguments.name}.loops"
+            open_arcs = open_loops(arguments.name, *arguments.loops, folder)
+            if open_arcs:
+                raise BlockError(f"{arguments.name}: OpenSTA breaks loops that the SDC leaves open, at "
+                                 f"{', '.join(open_arcs)}")
+            print(f"block {arguments.name}: every loop of {arguments.loops[0]} is cut in {arguments.loops[1]}")
+            return 0
+
         if arguments.testbench:
             folder = Path(arguments.work or ROOT / "build" / "block") / f"{arguments.name}.testbench"
             testbench(arguments.name, arguments.testbench, folder)

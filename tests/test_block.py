@@ -273,3 +273,41 @@ def test_testbench_without_verdict_fails(tmp_path):
     netlist.write_text(SOURCE.read_text().replace("endmodule", "  initial #5 $finish;\nendmodule"))
     with pytest.raises(BlockError, match="without a verdict"):
         block.testbench("first", netlist, tmp_path)
+
+
+# Loop cuts
+
+SDC = ROOT / "block" / "first" / "constraint.sdc"
+
+
+def test_every_loop_of_the_block_is_cut(tmp_path):
+    assert block.open_loops("first", SOURCE, SDC, tmp_path) == []
+
+
+def test_loop_cut_at_one_insert_rail_is_open(tmp_path):
+    assert block.open_loops("first", SOURCE, CASES / "partial_cut.sdc", tmp_path) == ["alarm_latch S to Q"]
+
+
+def test_sdc_without_cut_leaves_the_loop_open(tmp_path):
+    sdc = tmp_path / "uncut.sdc"
+    sdc.write_text("\n".join(line for line in SDC.read_text().splitlines() if "set_disable_timing" not in line))
+    assert block.open_loops("first", SOURCE, sdc, tmp_path) == ["alarm_latch S to Q"]
+
+
+def test_loop_check_without_sdc_fails(tmp_path):
+    with pytest.raises(BlockError, match="missing"):
+        block.open_loops("first", SOURCE, tmp_path / "absent.sdc", tmp_path)
+
+
+def test_loop_check_on_garbled_sdc_fails(tmp_path):
+    sdc = tmp_path / "garbled.sdc"
+    sdc.write_text(SDC.read_text() + "\nset_disable_timing -from S -to Q [get_cells\n")
+    with pytest.raises(BlockError, match="did not finish"):
+        block.open_loops("first", SOURCE, sdc, tmp_path)
+
+
+def test_loop_check_stops_on_an_unread_line(tmp_path):
+    netlist = tmp_path / "unknown.v"
+    netlist.write_text(SOURCE.read_text().replace("endmodule", "  MISSINGX1 spare (.A(clean));\nendmodule"))
+    with pytest.raises(BlockError, match="cannot read OpenSTA's line"):
+        block.open_loops("first", netlist, SDC, tmp_path)

@@ -77,7 +77,7 @@ machine, so none was replaced.
 | Verilog | `make verilog` | `build/verilog/NAME.v` from the committed typical Liberty |
 | Kit area | `make kit-area` | report, fails when a cell is larger than the kit cells Yosys maps its function onto |
 | Block | `make block` | `build/block/results/ihp-sg13g2/first/base/6_final.{odb,gds,v}` and `build/block/first.figures.json`, stops before the flow when a cell's LEF, Liberty or GDS is missing |
-| Block testbench | `make block-test` | report, fails on any wrong output of the source or the final netlist |
+| Block loop cuts and testbench | `make block-test` | report, fails on a loop that the SDC leaves to OpenSTA or on any wrong output, for the source and the final netlist |
 | Sign-off | `signoff run signoff/sluice.toml` | `build/signoff/sluice/report.json` |
 | Placement probe (outside CI) | `probes/placement/run.sh` | `build/probe/placement/`, see `doc/block.rst` |
 | Half-step study (outside CI) | `.venv/bin/python probes/halfstep/run.py NAME` | report, see `doc/liberty.rst` |
