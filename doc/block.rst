@@ -97,9 +97,10 @@ committed typical Liberty and the drawn GDS in ``build/gds`` to the platform's f
 ``ADDITIONAL_SITES = DoubleSite``. ``block/first/straps.tcl`` runs after the power grid
 (``POST_PDN_TCL``) and fixes or_left under a VSS TopMetal1 strap on a DoubleSite R0 row and
 or_right under the VDD strap on an MX row, so that the routed block holds the grid's via stacks on
-both outer rails of one DRORX1 and on the middle rail of another. The die is 150 um square with a core of about 100 um, because
-the platform's power ring needs that much. The rows are filled with sg13g2_fill_1 and
-sg13g2_fill_2 alone, because the kit's decap cells break rule M1.b beside other cells. The flow's
+both outer rails of one DRORX1 and on the middle rail of another. The die is 150 um square with
+a core of about 100 um, because the platform's power ring needs that much. The rows are filled
+with sg13g2_fill_1 and sg13g2_fill_2 alone, because the kit's decap cells break rule M1.b beside
+other cells. The flow's
 ``make lvs`` is not used. Signoff's ``routed`` check makes the block's DRC and LVS instead.
 
 You build the block with ``make block``, which runs ``python -m sluice.block first``. It asks the
@@ -112,19 +113,19 @@ the final DEF and fails when the flow's own figures differ from those counts by 
 ``make block-test`` first checks the loop cuts of the source and the final netlist with OpenSTA
 (see ``doc/liberty.rst``). It then runs the Icarus testbench ``block/first/first_tb.v`` on the
 source netlist and on the flow's final netlist (``6_final.v``), with the cells' Verilog models and
-the kit's models, and with specify delays on. It starts from unknown states under RST, runs a handshake for
-each of the 16 data codes with each pair arriving last in turn, and puts an alarm on each pair,
-once with the other pairs clear and once with them carrying data. It checks that Z never shows a
-wrong code, that Z stays clear until the last pair arrives, that ACK never rises under an alarm,
-that the alarm is held while the inputs clear and ZACK rises, that RST clears it, and that every
-awaited output comes within the wait that ``doc/spec.rst`` gives.
+the kit's models, and with specify delays on. It starts from unknown states under RST, runs a
+handshake for each of the 16 data codes with each pair arriving last in turn, and puts an alarm on
+each pair, once with the other pairs clear and once with them carrying data. It checks that Z
+never shows a wrong code, that Z stays clear until the last pair arrives, that ACK never rises
+under an alarm, that the alarm is held while the inputs clear and ZACK rises, that RST clears it,
+and that every awaited output comes within the wait that ``doc/spec.rst`` gives.
 
 Results
 ~~~~~~~
 
 The figures below are from ``make block block-test`` on 2026-12-20 on 8 cores, with the views
-built by ``make views`` the same day. CI prints the same figures from ``build/block/first.figures.json``
-at the end of each run.
+built by ``make views`` the same day. CI prints the same figures from
+``build/block/first.figures.json`` at the end of each run.
 
 .. list-table:: First block
    :header-rows: 1
