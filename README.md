@@ -57,7 +57,9 @@ and check `kpex --help` before they mark the environment complete. The Makefile 
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its
-reason, so the library is not yet complete. Every package the customer named is served on this
+reason. `SIGNOFF PASS` covers the cells, corners and block that `signoff/sluice.toml` lists now.
+The library is complete, and a release can be cut, only when `signoff/pending` is empty too,
+because it also lists every cell, corner, block, study and figure that is not built or met yet. Every package the customer named is served on this
 machine, so none was replaced.
 
 ## Build steps
@@ -102,7 +104,8 @@ each pin and the blocks drawn flipped (see `cells/DRORX1/floorplan.py` and `doc/
 ## CI
 
 `.ci/run` installs what it uses, builds the Python environment and runs `make test`. It prints the
-wall time of each stage, the core count and `signoff/pending`.
+wall time of each stage, the core count, the characterisation's cost, the first block's figures
+and `signoff/pending`.
 
 The last measured run was `.ci/run` on a clean clone of commit 79156f3 with an empty HOME, started
 2026-12-20 07:09 UTC on 8 cores. Its stages took 681 s in all, and it ended with `SIGNOFF OPEN`,
