@@ -311,3 +311,30 @@ def test_loop_check_stops_on_an_unread_line(tmp_path):
     netlist.write_text(SOURCE.read_text().replace("endmodule", "  MISSINGX1 spare (.A(clean));\nendmodule"))
     with pytest.raises(BlockError, match="cannot read OpenSTA's line"):
         block.open_loops("first", netlist, SDC, tmp_path)
+
+
+# Flow runs
+
+def fake_flow(tmp_path, recipe):
+    """A flow whose Makefile runs one recipe for the target finish."""
+    home = tmp_path / "flow"
+    home.mkdir()
+    (home / "Makefile").write_text(f"finish:\n\t{recipe}\n")
+    return block.Flow("first", tmp_path / "config.mk", tmp_path / "work", home)
+
+
+def test_flow_run_empties_its_folders_and_counts_time(tmp_path):
+    stale = tmp_path / "results"
+    stale.mkdir()
+    (stale / "6_final.odb").write_text("old")
+    flow = fake_flow(tmp_path, "@echo '5_2_route 63 713 d2d0c302'")
+    wall, cpu = block.run_flow(flow, 1, [stale])
+    assert not stale.exists()
+    assert wall >= 0 and cpu >= 0
+    assert "5_2_route" in (tmp_path / "work" / "first.flow.log").read_text()
+
+
+def test_flow_that_fails_is_named(tmp_path):
+    flow = fake_flow(tmp_path, "@echo '[ERROR GRT-0000] no route'; exit 3")
+    with pytest.raises(BlockError, match="the flow exited 2"):
+        block.run_flow(flow, 1, [])
