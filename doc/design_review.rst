@@ -4,7 +4,8 @@ Design review
 Before any design work, reviewers who had only the requirements and the architecture worked concrete
 cases through it. A second set of cases, found by reading the architecture and the specification
 without simulation, added S1 and S2. V1 was found by reading the first landed LEF, and V2 to V5 by
-reading the architecture again after widening and composed large cells were added to it. Each row
+reading the architecture again after widening and composed large cells were added to it. F1 was
+found by reasoning about the first block's handshake when it was built. Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. A row is marked covered only when that test or run exists and passes.
 
@@ -200,3 +201,18 @@ covers it. A row is marked covered only when that test or run exists and passes.
        same rule.
      - A simulation of the adder4 reset at the minimum width at ss_VRED_m40C.
      - no
+   * - F1
+     - medium
+     - In the first block, an alarm on one pair while the other pairs carry data reaches Z
+       through the tree while it sets the latch. ACK stays low only if the latch path (alarm
+       detect, latch, inverter) lowers C2P1X1's plus input before the completion of Z rises, so
+       ACK under an alarm rests on a timing assumption and not on speed independence. The kit
+       cells' Verilog models have zero delay, so the testbench decides that race on the models
+       of the library cells alone.
+     - None in the first block, whose latch path is three gates against two DRORX1 levels. The
+       assumption is stated in ``doc/block.rst``. A later block that must not acknowledge under
+       an alarm in any order needs the alarm in the completion itself.
+     - ``make block-test``: the testbench puts an alarm on each pair with the others carrying
+       data and fails if ACK rises, on the source and the final netlist, at the models' delays. No
+       run covers the race at extracted delays.
+     - partly

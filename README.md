@@ -107,17 +107,19 @@ each pin and the blocks drawn flipped (see `cells/DRORX1/floorplan.py` and `doc/
 wall time of each stage, the core count, the characterisation's cost, the first block's figures
 and `signoff/pending`.
 
-The last measured run was `.ci/run` on a clean clone of commit 79156f3 with an empty HOME, started
-2026-12-20 07:09 UTC on 8 cores. Its stages took 681 s in all, and it ended with `SIGNOFF OPEN`,
-every open item being a row of `signoff/pending`. Its characterisation printed 19.4 core-minutes in
-2.6 minutes of wall time. Earlier runs that day printed 15.6 to 20.9 core-minutes.
+The last measured run was `.ci/run` on a clean clone of commit 6c716fa with an empty HOME, started
+2026-12-20 10:07 UTC on 8 cores. Its stages took 971 s in all, and it ended with `SIGNOFF PASS`
+for the four cells, their two corners and the first block, with the rest of the library in
+`signoff/pending`. Its characterisation printed 21.1 core-minutes in 2.8 minutes of wall time
+(15.6 to 20.9 in earlier runs that day), and the first block's flow 5.28 core-minutes in 181 s.
 
 | Stage | Wall time (s) |
 |---|---|
 | system packages (all present, nothing installed) | 0.0 |
-| python environment (venv, klayout-pex, `kpex --help`) | 54.7 |
-| unit tests (280) | 101.9 |
-| views (netlist, layout, pin check, site file, LEF and LEF pin check of C2X1, C2P1X1, RSLATRX1 and DRORX1) | 134.1 |
-| characterisation (extraction, 40 sweeps and 8 leakage runs at the two 1.2 V corners, Verilog models) | 171.4 |
+| python environment (venv, klayout-pex, `kpex --help`) | 58.7 |
+| unit tests (340) | 111.4 |
+| views (netlist, layout, pin check, site file, LEF and LEF pin check of C2X1, C2P1X1, RSLATRX1 and DRORX1) | 165.1 |
+| characterisation (extraction, 40 sweeps and 8 leakage runs at the two 1.2 V corners, Verilog models) | 185.1 |
 | kit area (Yosys maps of the four cells) | 1.5 |
-| signoff run (logic and arcs side by side with the other checks) | 217.3 |
+| block (first block from synthesis to GDS, loop cuts, testbench on the source and final netlist) | 185.9 |
+| signoff run (logic and arcs side by side with the other checks, routed on the first block) | 262.8 |
