@@ -167,10 +167,10 @@ The first block (``block/first``) is held to these limits:
 Reset
 -----
 
-A block with alarm latches (the first and the adder4 block) must hold RST high, with every external input pair at
-clear, until every output pair, the alarm-detect result and done are low. An environment that sends
-data as soon as RST falls would otherwise read a stale done as an acknowledgement. Power-up follows
-the same rule. A shorter pulse can release
+A block with alarm latches (the first and the adder4 block) must hold RST high, with every external
+input pair at clear, until every output pair, the alarm-detect result and done are low. An
+environment that sends data as soon as RST falls would otherwise read a stale done as an
+acknowledgement. Power-up follows the same rule. A shorter pulse can release
 the latches while a carry or alarm insert still holds 11, and the loop then sets them again. The
 minimum RST width is the release time simulated at ss_VRED_m40C, the slowest corner, and it is
 stated here once the adder4 block exists.
