@@ -107,19 +107,19 @@ each pin and the blocks drawn flipped (see `cells/DRORX1/floorplan.py` and `doc/
 wall time of each stage, the core count, the characterisation's cost, the first block's figures
 and `signoff/pending`.
 
-The last measured run was `.ci/run` on a clean clone of commit 6c716fa with an empty HOME, started
-2026-12-20 10:07 UTC on 8 cores. Its stages took 971 s in all, and it ended with `SIGNOFF PASS`
+The last measured run was `.ci/run` on a clean clone of commit be1e82b with an empty HOME, started
+2026-12-20 10:24 UTC on 8 cores. Its stages took 1016 s in all, and it ended with `SIGNOFF PASS`
 for the four cells, their two corners and the first block, with the rest of the library in
-`signoff/pending`. Its characterisation printed 21.1 core-minutes in 2.8 minutes of wall time
-(15.6 to 20.9 in earlier runs that day), and the first block's flow 5.28 core-minutes in 181 s.
+`signoff/pending`. Its characterisation printed 24.2 core-minutes in 3.2 minutes of wall time
+(15.6 to 21.1 in earlier runs that day), and the first block's flow 5.19 core-minutes in 174 s.
 
 | Stage | Wall time (s) |
 |---|---|
 | system packages (all present, nothing installed) | 0.0 |
-| python environment (venv, klayout-pex, `kpex --help`) | 58.7 |
-| unit tests (340) | 111.4 |
-| views (netlist, layout, pin check, site file, LEF and LEF pin check of C2X1, C2P1X1, RSLATRX1 and DRORX1) | 165.1 |
-| characterisation (extraction, 40 sweeps and 8 leakage runs at the two 1.2 V corners, Verilog models) | 185.1 |
-| kit area (Yosys maps of the four cells) | 1.5 |
-| block (first block from synthesis to GDS, loop cuts, testbench on the source and final netlist) | 185.9 |
-| signoff run (logic and arcs side by side with the other checks, routed on the first block) | 262.8 |
+| python environment (venv, klayout-pex, `kpex --help`) | 54.9 |
+| unit tests (340) | 94.8 |
+| views (netlist, layout, pin check, site file, LEF and LEF pin check of C2X1, C2P1X1, RSLATRX1 and DRORX1) | 191.9 |
+| characterisation (extraction, 40 sweeps and 8 leakage runs at the two 1.2 V corners, Verilog models) | 212.2 |
+| kit area (Yosys maps of the four cells) | 1.8 |
+| block (first block from synthesis to GDS, loop cuts, testbench on the source and final netlist) | 178.7 |
+| signoff run (logic and arcs side by side with the other checks, routed on the first block) | 281.6 |
