@@ -15,16 +15,15 @@ from pathlib import Path
 import klayout.db as db
 
 from . import kit
+from .characterise.liberty import LibertyError, read_library
 from .files import write_whole
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT_PREFIX = "sg13g2_"
 FLOW_TIMEOUT_S = 1800
 PRINT_TIMEOUT_S = 60
 TESTBENCH_TIMEOUT_S = 300
 MODELS = ROOT / "verilog"
 KIT_VERILOG = ("sg13g2_udp.v", "sg13g2_stdcell.v")
-KIT_LIBERTY = ("libs.ref", "sg13g2_stdcell", "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
 TYPICAL = ROOT / "lib" / "sluice_tt_1p20V_25C.lib"
 STA_TIMEOUT_S = 120
 
@@ -110,7 +109,10 @@ def lef_macros(path):
 
 
 def liberty_cells(path):
-    return set(re.findall(r"^\s*cell\s*\(\s*\"?([^\s\")]+)\"?\s*\)", Path(path).read_text(errors="replace"), flags=re.M))
+    try:
+        return {cell.name for cell in read_library(path).all("cell")}
+    except LibertyError as error:
+        raise BlockError(f"cannot read {error}") from None
 
 
 def gds_cells(path):
@@ -130,7 +132,7 @@ def check_views(name, values):
                 raise BlockError(f"{name}: missing {path} ({variable})")
 
     library = sorted(master for master in instance_masters(values["VERILOG_FILES"])
-                     if not master.startswith(KIT_PREFIX))
+                     if not master.startswith(kit.CELL_PREFIX))
     if not library:
         raise BlockError(f"{name}: the block instantiates no library cell")
 
@@ -220,7 +222,7 @@ def open_loops(name, netlist, sdc, folder):
         if not path.is_file():
             raise BlockError(f"{name}: missing {path}")
     try:
-        kit_liberty = kit.kit_file(*KIT_LIBERTY)
+        kit_liberty = kit.stdcell_liberty()
     except kit.KitError as error:
         raise BlockError(f"{name}: {error}") from None
 
@@ -355,7 +357,7 @@ def flow_environment():
     return {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
 
 
-def run_flow(flow, cores, folders):
+def run_flow(flow, cores, folders, time_limit=FLOW_TIMEOUT_S):
     """Synthesis to GDS from an empty folder, with the wall and CPU time of every process the flow starts."""
     for folder in folders:
         shutil.rmtree(folder, ignore_errors=True)
@@ -363,22 +365,22 @@ def run_flow(flow, cores, folders):
     log_path.parent.mkdir(parents=True, exist_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.monotonic()
+    # timeout ends the flow's whole process group, even while the flow prints nothing
+    command = ["timeout", "--kill-after=30", str(time_limit)] + flow.command("finish", cores=cores)
     with open(log_path, "w") as log:
-        process = subprocess.Popen(flow.command("finish", cores=cores), stdout=subprocess.PIPE,
-                                   stderr=subprocess.STDOUT, text=True, cwd=ROOT, env=flow_environment())
+        process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, cwd=ROOT,
+                                   env=flow_environment())
         for line in process.stdout:
             log.write(line)
 
             # Progress: the flow's table of finished steps
             if re.match(r"^\d_\d_\w+\s+\d+\s+\d+", line) or line.startswith(("[ERROR", "straps: ")):
                 print(f"block {flow.name}: {line.rstrip()}", flush=True)
-        try:
-            status = process.wait(timeout=FLOW_TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            process.kill()
-            raise BlockError(f"{flow.name}: the flow ran past {FLOW_TIMEOUT_S} s, see {log_path}") from None
+        status = process.wait()
     wall = time.monotonic() - start
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if status in (124, 137):
+        raise BlockError(f"{flow.name}: the flow ran past {time_limit} s, see {log_path}")
     if status != 0:
         raise BlockError(f"{flow.name}: the flow exited {status}, see {log_path}")
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)

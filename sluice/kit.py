@@ -7,6 +7,7 @@ from functools import lru_cache
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
+CELL_PREFIX = "sg13g2_"
 
 
 class KitError(Exception):
@@ -32,6 +33,10 @@ def kit_file(*parts):
 
 def stdcell_gds():
     return kit_file("libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")
+
+
+def stdcell_liberty():
+    return kit_file("libs.ref", "sg13g2_stdcell", "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
 
 
 def xschemrc():

@@ -13,8 +13,6 @@ from . import kit
 from .layout import template_values as template
 from .lefcheck import LefError, read_lef
 
-LIBERTY = ("libs.ref", "sg13g2_stdcell", "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
-KIT_PREFIX = "sg13g2_"
 YOSYS_TIMEOUT = 120
 
 # stat prints areas to three decimals, so each printed figure may differ by half a unit in the
@@ -71,7 +69,7 @@ def parse_stat(text, cell, source):
         match = CELL_LINE.match(line)
         if match:
             name = match.group(3)
-            if not name.startswith(KIT_PREFIX):
+            if not name.startswith(kit.CELL_PREFIX):
                 raise KitAreaError(f"{where}: {name} is not a kit cell, so the mapping is incomplete")
             kit_cells[name] = kit_cells.get(name, 0) + int(match.group(1))
             parts_um2 += float(match.group(2))
@@ -101,7 +99,7 @@ def map_equivalent(cell, verilog, work):
         raise KitAreaError(f"{cell}: {verilog} not found")
     if shutil.which("yosys") is None:
         raise KitAreaError(f"{cell}: yosys is not on the PATH")
-    liberty = kit.kit_file(*LIBERTY)
+    liberty = kit.stdcell_liberty()
     stat = Path(work) / f"{cell}.stat"
     script = (f"read_verilog {verilog}; hierarchy -check -top {cell}; "
               f"synth -top {cell} -flatten; abc -liberty {liberty}; opt_clean; "

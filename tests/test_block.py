@@ -202,6 +202,12 @@ def test_view_without_the_cell_fails(views, variable, view):
         block.check_views("tiny", views)
 
 
+def test_garbled_liberty_fails(views):
+    Path(views["ADDITIONAL_LIBS"][0]).write_text("library (tiny) {\n  cell (CELLA) {\n")
+    with pytest.raises(BlockError, match="cannot read .*cella.lib"):
+        block.check_views("tiny", views)
+
+
 def test_unreadable_gds_fails(views):
     Path(views["ADDITIONAL_GDS"][0]).write_text("not a layout")
     with pytest.raises(BlockError, match="cannot read"):
@@ -332,6 +338,12 @@ def test_flow_run_empties_its_folders_and_counts_time(tmp_path):
     assert not stale.exists()
     assert wall >= 0 and cpu >= 0
     assert "5_2_route" in (tmp_path / "work" / "first.flow.log").read_text()
+
+
+def test_silent_flow_past_its_time_limit_fails(tmp_path):
+    flow = fake_flow(tmp_path, "@sleep 30")
+    with pytest.raises(BlockError, match="ran past 1 s"):
+        block.run_flow(flow, 1, [], time_limit=1)
 
 
 def test_flow_that_fails_is_named(tmp_path):
