@@ -107,19 +107,19 @@ each pin and the blocks drawn flipped (see `cells/DRORX1/floorplan.py` and `doc/
 wall time of each stage, the core count, the characterisation's cost, the first block's figures
 and `signoff/pending`.
 
-The last measured run was `.ci/run` on a clean clone of commit be1e82b with an empty HOME, started
-2026-12-20 10:24 UTC on 8 cores. Its stages took 1016 s in all, and it ended with `SIGNOFF PASS`
+The last measured run was `.ci/run` on a clean clone of commit 8113fff with an empty HOME, started
+2026-12-20 10:43 UTC on 8 cores. Its stages took 824 s in all, and it ended with `SIGNOFF PASS`
 for the four cells, their two corners and the first block, with the rest of the library in
-`signoff/pending`. Its characterisation printed 24.2 core-minutes in 3.2 minutes of wall time
-(15.6 to 21.1 in earlier runs that day), and the first block's flow 5.19 core-minutes in 174 s.
+`signoff/pending`. Its characterisation printed 18.7 core-minutes in 2.5 minutes of wall time
+(15.6 to 24.2 in the other runs that day), and the first block's flow 4.22 core-minutes in 139 s.
 
 | Stage | Wall time (s) |
 |---|---|
 | system packages (all present, nothing installed) | 0.0 |
-| python environment (venv, klayout-pex, `kpex --help`) | 54.9 |
-| unit tests (340) | 94.8 |
-| views (netlist, layout, pin check, site file, LEF and LEF pin check of C2X1, C2P1X1, RSLATRX1 and DRORX1) | 191.9 |
-| characterisation (extraction, 40 sweeps and 8 leakage runs at the two 1.2 V corners, Verilog models) | 212.2 |
-| kit area (Yosys maps of the four cells) | 1.8 |
-| block (first block from synthesis to GDS, loop cuts, testbench on the source and final netlist) | 178.7 |
-| signoff run (logic and arcs side by side with the other checks, routed on the first block) | 281.6 |
+| python environment (venv, klayout-pex, `kpex --help`) | 63.0 |
+| unit tests (342) | 97.5 |
+| views (netlist, layout, pin check, site file, LEF and LEF pin check of C2X1, C2P1X1, RSLATRX1 and DRORX1) | 147.4 |
+| characterisation (extraction, 40 sweeps and 8 leakage runs at the two 1.2 V corners, Verilog models) | 163.0 |
+| kit area (Yosys maps of the four cells) | 1.6 |
+| block (first block from synthesis to GDS, loop cuts, testbench on the source and final netlist) | 144.6 |
+| signoff run (logic and arcs side by side with the other checks, routed on the first block) | 206.4 |
