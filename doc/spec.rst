@@ -164,6 +164,46 @@ The first block (``block/first``) is held to these limits:
    * - Place and route, synthesis to GDS
      - at most 10 core-minutes
 
+Rail balance
+------------
+
+A dual-rail cell must take the same time and draw the same energy whatever data it carries. The
+rail-balance study (``make balance``, ``doc/balance.rst``) holds every dual-rail cell to these limits
+at tt_1p20V_25C. Each input rail is driven by sg13g2_inv_1 then sg13g2_inv_2, and each output rail
+drives four sg13g2_inv_1. One four-phase cycle runs from clear for every code, once with each input
+pair arriving last: the first pair rises, then the last pair, then the first pair returns, then the
+last. The input events are 1 ns apart, so every output settles between them. A delay runs from the
+50% crossing of the input rail that moved last before an output crossed 50% to that crossing. The
+energy of a code is the charge drawn over the cycle from the cell's supply plus that from the input
+drivers' supply, times the supply voltage. Both parts are tabled, and the sum is bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Limit
+   * - Rise delay and return delay of the output rail that moves, for each data code and each pair
+       arriving last
+     - within 5% of their mean over the data codes
+   * - Energy of the cell and the input drivers, for each data code and each pair arriving last
+     - within 5% of its mean over the data codes
+   * - For each alarm position and each pair arriving last, the two codes that differ only in the
+       other pair's data: each output edge's delay and the energy
+     - within 5% of each other (the difference over their mean)
+   * - The same figures on the schematic netlist, while a cell is designed and before it is drawn
+     - within 3%, which leaves 2 points of the 5% for wiring
+
+The extracted netlist is the one that ``signoff extract`` writes, and it must meet the 5% limits
+outright. A miss on it stands in ``signoff/pending`` as a row ``balance:CELL:ITEM`` that quotes the
+figure, and the study fails on a miss without a row and on a row without a miss. Alarm codes are
+bound only against each other, because an alarm propagates as soon as its pair arrives. The code
+with both pairs at alarm is run and tabled, and has no partner to be bound against.
+
+The study's own energy is checked once against a hand calculation, C times V squared of the nets
+that switch in one code with the loads included, within 30%. One delay is checked against a deck of
+its own in ``tests/cases/balance`` within 2%. Both bounds are tight enough to catch a factor of 2 or
+a swapped edge. The study of DRORX1 takes at most 5 core-minutes.
+
 Reset
 -----
 
