@@ -7,7 +7,11 @@ E {}
 T {Alarm-propagating dual-rail OR. Four C-elements form the minterms of A and B, and two more
 detect the alarm code (11) on A and on B. Z0 ORs m00 with both alarm terms, Z1 ORs m01, m10
 and m11 with them. Both OR stages have five inputs, and the two unused inputs of the Z0 stage
-are tied to VSS, so each rail sees one C-element level and an equal OR stack.} -200 -700 0 0 0.3 0.3 {}
+are tied to VSS, so each rail sees one C-element level and an equal OR stack.
+The minterms enter each NOR's PMOS stack at the supply end, and the alarm terms and the tied
+inputs next to the output. The stack nodes below the active input are discharged while data
+is held and charged again on the return, so a minterm next to the output would return faster
+than one at the supply end.} -200 -700 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=A0}
 C {devices/ipin.sym} -400 -360 0 0 {name=p2 lab=A1}
 C {devices/ipin.sym} -400 -320 0 0 {name=p3 lab=B0}
@@ -54,19 +58,19 @@ C {devices/lab_pin.sym} -80 820 0 0 {name=l27 sig_type=std_logic lab=B1}
 C {devices/lab_pin.sym} 80 800 2 0 {name=l28 sig_type=std_logic lab=alarm_b}
 C {devices/lab_pin.sym} 0 720 3 0 {name=l29 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 0 880 1 0 {name=l30 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 420 -240 0 0 {name=l31 sig_type=std_logic lab=m00}
-C {devices/lab_pin.sym} 420 -220 0 0 {name=l32 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 -240 0 0 {name=l31 sig_type=std_logic lab=alarm_a}
+C {devices/lab_pin.sym} 420 -220 0 0 {name=l32 sig_type=std_logic lab=alarm_b}
 C {devices/lab_pin.sym} 420 -200 0 0 {name=l33 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 420 -180 0 0 {name=l34 sig_type=std_logic lab=alarm_a}
-C {devices/lab_pin.sym} 420 -160 0 0 {name=l35 sig_type=std_logic lab=alarm_b}
+C {devices/lab_pin.sym} 420 -180 0 0 {name=l34 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 -160 0 0 {name=l35 sig_type=std_logic lab=m00}
 C {devices/lab_pin.sym} 580 -200 2 0 {name=l36 sig_type=std_logic lab=Z0}
 C {devices/lab_pin.sym} 500 -300 3 0 {name=l37 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 500 -100 1 0 {name=l38 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 420 160 0 0 {name=l39 sig_type=std_logic lab=m01}
-C {devices/lab_pin.sym} 420 180 0 0 {name=l40 sig_type=std_logic lab=m10}
-C {devices/lab_pin.sym} 420 200 0 0 {name=l41 sig_type=std_logic lab=m11}
-C {devices/lab_pin.sym} 420 220 0 0 {name=l42 sig_type=std_logic lab=alarm_a}
-C {devices/lab_pin.sym} 420 240 0 0 {name=l43 sig_type=std_logic lab=alarm_b}
+C {devices/lab_pin.sym} 420 160 0 0 {name=l39 sig_type=std_logic lab=alarm_a}
+C {devices/lab_pin.sym} 420 180 0 0 {name=l40 sig_type=std_logic lab=alarm_b}
+C {devices/lab_pin.sym} 420 200 0 0 {name=l41 sig_type=std_logic lab=m01}
+C {devices/lab_pin.sym} 420 220 0 0 {name=l42 sig_type=std_logic lab=m10}
+C {devices/lab_pin.sym} 420 240 0 0 {name=l43 sig_type=std_logic lab=m11}
 C {devices/lab_pin.sym} 580 200 2 0 {name=l44 sig_type=std_logic lab=Z1}
 C {devices/lab_pin.sym} 500 100 3 0 {name=l45 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 500 300 1 0 {name=l46 sig_type=std_logic lab=VSS}
