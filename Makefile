@@ -24,12 +24,13 @@ LIBS := $(CORNERS:%=build/lib/sluice_%.lib)
 TYPICAL := lib/sluice_tt_1p20V_25C.lib
 MODELS := $(CELLS:%=build/verilog/%.v)
 CHARACTERISER := $(wildcard sluice/characterise/*.py)
+STUDIES := $(wildcard sluice/study/*.py)
 
 BLOCK_RESULTS := build/block/results/ihp-sg13g2/first/base
 BLOCK_VIEWS := $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v
 
 .PHONY: all venv views signoff test unit pending template lef-commit search kit-area sites clean mkdir-home \
-	extracted liberty verilog sidestates lib-commit block block-test
+	extracted liberty verilog sidestates lib-commit block block-test balance balance-schematic
 .SECONDEXPANSION:
 
 all: signoff
@@ -96,6 +97,14 @@ lib-commit: $(LIBS)
 	$(MAKE) --no-print-directory verilog
 	cp $(MODELS) verilog/
 
+# Delay and energy of every code of each dual-rail cell, from its extracted netlist
+balance: $(EXTRACTED) $(CELLS:%=cells/%/function.py) $(STUDIES) $(CHARACTERISER) $(STAMP)
+	$(PYTHON) -m sluice.study.balance
+
+# The same on the schematic netlists with the design margin, while a cell is designed (outside CI)
+balance-schematic: $(NETLISTS) $(CELLS:%=cells/%/function.py) $(STUDIES) $(CHARACTERISER) $(STAMP)
+	$(PYTHON) -m sluice.study.balance --schematic
+
 # First block, synthesis to GDS in OpenROAD-flow-scripts, from the committed LEF and Liberty
 $(BLOCK_VIEWS) &: block/first/first.v block/first/config.mk block/first/constraint.sdc \
 		block/first/straps.tcl $(LAYOUTS) $(CELLS:%=lef/%.lef) lef/sluice_sites.lef $(TYPICAL) \
@@ -137,6 +146,7 @@ test:
 	@.ci/stage "views" $(MAKE) --no-print-directory views
 	@.ci/stage "characterisation" $(MAKE) --no-print-directory liberty verilog
 	@.ci/stage "kit area" $(MAKE) --no-print-directory kit-area
+	@.ci/stage "rail balance" $(MAKE) --no-print-directory balance
 	@.ci/stage "block" $(MAKE) --no-print-directory block block-test
 	@.ci/stage "signoff run" $(MAKE) --no-print-directory signoff
 

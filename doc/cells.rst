@@ -306,14 +306,24 @@ Self-timed Circuits", section 7. Six C-elements decode the two input pairs: four
 m00 = C(A0, B0), m01 = C(A0, B1), m10 = C(B0, A1) and m11 = C(A1, B1), and two detect the alarm
 code, alarm_a = C(A1, A0) and alarm_b = C(B0, B1). Two OR stages then give Z0 = m00 | alarm_a |
 alarm_b and Z1 = m01 | m10 | m11 | alarm_a | alarm_b. Every output rail passes through exactly one
-C-element and one OR stage, whatever the data, so the cell's delay does not depend on its inputs.
-When either input pair carries 11, both output rails rise.
+C-element and one OR stage, whatever the data. When either input pair carries 11, both output rails
+rise. The delay and energy still vary a little with the data, and ``doc/balance.rst`` gives the
+measured spread for every code (see Rail balance below).
 
 Each C-element is a C2X1 and each OR stage is the block OR5, a five-input NOR with an output
 inverter, sized as the kit's or4_1 (PMOS of 1.00 um in series, NMOS of 0.55 um, output inverter of
-sg13g2_inv_1 size). The Z0 stage has two unused inputs, tied to VSS at the same places of its stack
-where the Z1 stage takes m10 and m11, so both rails see the same gate stack, the same sizes and the
-same fan-in. The alarm terms enter both stacks at the same places.
+sg13g2_inv_1 size). The rising data edge of an output rail passes through the NOR's parallel NMOS,
+and the return through its series PMOS. The minterms enter the PMOS stack at the supply end and the
+alarm terms next to the NOR output, in the same places on both rails. The Z0 stage has two unused
+inputs, tied to VSS between its alarm terms and m00, where the Z1 stage takes m01 and m10, so both
+rails see the same gate stack, the same sizes and the same fan-in.
+
+The order matters because the stack nodes between the active input and the NOR output are
+discharged while data is held and must be charged again on the return. With m01 next to the output
+and m10 and m11 further down, as first drawn, the return delay of the schematic netlist ran 364.8 to
+424.5 ps over the data codes (9.0% from the mean). With every minterm at the supply end it runs 424.2
+to 440.9 ps (2.5%), about 46 ps slower on the mean. Both figures come from ``make
+balance-schematic`` on 2026-12-20, run on the schematic netlists before and after the change.
 
 .. list-table:: Ports
    :header-rows: 1

@@ -61,9 +61,14 @@ def test_dror_flattens_to_96_transistors(dror):
     assert len(devices) == 96
     by_name = {device.name: device for device in devices}
 
-    # The Z0 stage has its two unused inputs on VSS, in the same stack places as Z1's
-    assert by_name["xor0/MP2"].gate == "VSS" and by_name["xor0/MP3"].gate == "VSS"
-    assert by_name["xor1/MP2"].gate == "m10" and by_name["xor1/MP3"].gate == "m11"
+    # Alarm terms next to the NOR output, minterms at the supply end
+    for stage in ("xor0", "xor1"):
+        assert by_name[f"{stage}/MP1"].gate == "alarm_a" and by_name[f"{stage}/MP2"].gate == "alarm_b"
+    assert by_name["xor0/MP5"].gate == "m00" and by_name["xor1/MP5"].gate == "m11"
+
+    # The Z0 stage has its two unused inputs on VSS, in the same stack places as Z1's m01 and m10
+    assert by_name["xor0/MP3"].gate == "VSS" and by_name["xor0/MP4"].gate == "VSS"
+    assert by_name["xor1/MP3"].gate == "m01" and by_name["xor1/MP4"].gate == "m10"
     for name in ("MP1", "MP2", "MP3", "MP4", "MP5", "MN1", "MN6"):
         first, second = by_name[f"xor0/{name}"], by_name[f"xor1/{name}"]
         assert (first.w_nm, first.l_nm) == (second.w_nm, second.l_nm)

@@ -29,3 +29,15 @@ outputs = {
 
 # Net of the extracted netlist that carries each state
 nets = {name: name for name in states}
+
+# Dual-rail pairs, rail 0 then rail 1
+rails = {"A": ("A0", "A1"), "B": ("B0", "B1"), "Z": ("Z0", "Z1")}
+
+# Nets that take each other's role from one data code to the next
+mirrors = {
+    "minterms": ["m00", "m01", "m10", "m11"],
+    "A": ["A0", "A1"],
+    "B": ["B0", "B1"],
+    "Z": ["Z0", "Z1"],
+    "alarms": ["alarm_a", "alarm_b"],
+}

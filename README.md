@@ -77,6 +77,8 @@ machine, so none was replaced.
 | Side states (outside CI) | `make sidestates` | `cells/NAME/sidestates.json` (committed) |
 | Liberty | `make liberty` | `build/lib/sluice_CORNER.lib` for both 1.2 V corners |
 | Verilog | `make verilog` | `build/verilog/NAME.v` from the committed typical Liberty |
+| Rail balance | `make balance` | `doc/balance.rst`, delay and energy of every code of each dual-rail cell from its extracted netlist, fails on a miss without its row in `signoff/pending` or a row without a miss |
+| Rail balance of a schematic (outside CI) | `make balance-schematic` | `build/balance/schematic.rst`, fails on a spread past the design margin of `doc/spec.rst` |
 | Kit area | `make kit-area` | report, fails when a cell is larger than the kit cells Yosys maps its function onto |
 | Block | `make block` | `build/block/results/ihp-sg13g2/first/base/6_final.{odb,gds,v}` and `build/block/first.figures.json`, stops before the flow when a cell's LEF, Liberty or GDS is missing |
 | Block loop cuts and testbench | `make block-test` | report, fails on a loop that the SDC leaves to OpenSTA or on any wrong output, for the source and the final netlist |
@@ -95,6 +97,8 @@ statetable rows and output functions (see `doc/liberty.rst`), and a `kit_equival
 next-state function for the area comparison. Sizes and connections always come from the
 netlist. If the cell leaves spare width, `make search` tells you which `spare_after` column lets
 it route. Keep a setting only when the netlists of the cell's planned faults route there too.
+A dual-rail cell also names its pairs (`rails`) and its mirror groups (`mirrors`) in
+`function.py`, and must pass `make balance-schematic` before it is drawn.
 
 A large cell is composed of blocks on the double-height template: its schematic instantiates the
 blocks' symbols, and its `floorplan.py` sets `rows = 2` and gives the width in sites, the blocks of
