@@ -124,7 +124,7 @@ Results
 ~~~~~~~
 
 The figures below are from ``make block block-test`` on 2026-12-20 on 8 cores, with the views
-built by ``make views`` the same day. CI prints the same figures from
+built by ``make views`` the same day and DRORX1 as redrawn for rail balance. CI prints the same figures from
 ``build/block/first.figures.json`` at the end of each run.
 
 .. list-table:: First block
@@ -142,14 +142,15 @@ built by ``make views`` the same day. CI prints the same figures from
    * - Utilisation
      - 7.8%
    * - Signal wire length
-     - 1061 um (1061.6 um counted from the DEF)
+     - 1178 um (1061 um with the first drawing of DRORX1), and the count from the DEF agrees
+       within the spec's 1%
    * - Flow, synthesis to GDS
-     - 186 s of wall time, 5.4 core-minutes (7.6 in the run before it, without the fixed cells)
+     - 209 s of wall time, 5.7 core-minutes (4.2 to 7.6 in the runs with the first drawing)
    * - Testbench, source and final netlist
      - pass, 66 handshakes and 8 alarms each
 
-Most of the flow's time goes to pin access, which the global router (46 s) and the detailed router
-(63 s) each run. ``signoff run signoff/sluice.toml --only routed`` on that block on 2026-12-20
+Most of the flow's time goes to pin access, which the global router (64 s) and the detailed router
+(85 s) each run. ``signoff run signoff/sluice.toml`` (``make signoff``) on that block on 2026-12-20
 found no violation in the kit's DRC deck, 480 matching devices in LVS, and every cell as now
 drawn. or_left has the VSS via stacks on both outer rails and or_right the VDD stack on its middle
 rail.

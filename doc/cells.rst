@@ -440,36 +440,85 @@ flat layout with the hierarchical netlist.
 
    * - Row
      - Blocks
+     - Flipped left to right
    * - lower
-     - xm00, xalarma, xm01, xor0
+     - xalarma, xm00, xor0, xm11
+     - xor0
    * - upper (mirrored)
-     - xm10, xalarmb, xm11, xor1
+     - xalarmb, xm10, xor1, xm01
+     - xalarmb, xor1, xm01
 
-The C-element blocks use the floorplan of C2X1. A block that carries a cell pin (one of B0, A0, B1
-and A1 in xm00, xalarma, xm01 and xm10) is drawn with its B port on two pin bars, one in each half
-of the block, so that the cell's Metal2 can land on one and leave the other free for the router.
-The OR blocks are flipped left to right, which brings their m01 and m10 inputs next to the
-crossings and their Z pins to the right edge. Seven one-site crossings (sites 8, 18 and 28 to 32)
-cut the well tap under the middle rail, and each carries a GatPoly line from a contact pad in the
-lower row to one in the upper row. Six nets cross there (A1, B0, B1, m01, alarm_a and alarm_b).
-The crossing sites also hold Metal1 columns, on which a net can change rows under the Metal2, and
-each end of a crossing is a Metal1 pad of its own, so a net can use a pad as a link in its own row
-without drawing the GatPoly (m10 does so in the upper row).
+The C-element blocks use the floorplan of C2X1. A block that carries a cell pin (A0, B0, A1 and B1
+in xalarma, xm00, xm10 and xalarmb) is drawn with its B port on two pin bars, one in each half of
+the block, so that the cell's Metal2 can land on one and leave the other free for the router. Each
+of those pins enters its block at the B port, because a C2X1 drawn with twin A bars does not route.
+The OR blocks sit in the third column of both rows, flipped so that their alarm inputs face the
+alarm blocks on the left and their Z pins lie on the right. Seven one-site crossings (site 9, sites
+19 to 21 and sites 31 to 33) cut the well tap under the middle rail, and each carries a GatPoly line
+from a contact pad in the lower row to one in the upper row. Seven nets cross there: A0, A1, B0, B1,
+alarm_a, alarm_b and m11. The crossing sites also hold Metal1 columns, on which a net can change
+rows under the Metal2, and each end of a crossing is a Metal1 pad of its own, so a net can use a pad
+as a link in its own row without drawing the GatPoly.
+
+The order was chosen for rail balance. The four minterm blocks stand around the OR column, xm00 and
+xm10 on its left and xm11 and xm01 on its right, so every minterm block is a neighbour of its OR
+block. Each input rail meets one minterm block in each row and crosses the middle rail once, and
+m11 is the only minterm that crosses, next to xor1. The first drawing (lower row xm00, xalarma,
+xm01, xor0, upper row xm10, xalarmb, xm11, xor1) gave m10 twice the wiring of m01. The wiring of
+each net below is the sum of the extracted capacitors that touch it:
+
+.. list-table:: Extracted wiring of the mirror groups (fF), from the rail-balance study on 2026-12-20
+   :header-rows: 1
+
+   * - Group
+     - First drawing
+     - Drawing kept
+   * - m00, m01, m10, m11
+     - 6.63, 4.44, 8.56, 4.26
+     - 4.05, 3.94, 4.34, 4.38
+   * - A0, A1
+     - 7.24, 9.13
+     - 9.47, 10.09
+   * - B0, B1
+     - 6.46, 8.38
+     - 7.73, 9.33
+   * - alarm_a, alarm_b
+     - 6.45, 9.23
+     - 7.30, 8.36
+   * - Z0, Z1
+     - 0.54, 0.61
+     - 0.75, 0.68
+
+B1 carries more than B0 because its three blocks span the whole width, where B0's stay in the left
+half. The NOR node of xor0 carries 2.03 fF against 1.74 fF on xor1, because the Z0 stage is drawn
+with two inputs tied to VSS, which gives its NOR node more Metal1.
+
+The floorplan came from a search with a probe script over the drawing library (not kept). An
+estimate of each net's length ranked block orders, flips and crossing sites, the best were drawn
+and extracted, and a climb over single changes (a flip, a swap, a crossing moved) kept the drawing
+with the smallest worst spread of wiring. Most orders with the minterms around the OR column did not
+route in 80 passes, and none of those tried with the cell pin of B1 on xm01 or xm11 routed. Another
+candidate (lower row xm10, xm01, xm00, xor0, upper row xor1, xm11, xalarma, xalarmb, nine crossings)
+simulated better in the rail-balance study, with the return delay within 2.6% and four alarm misses
+against 3.0% and six. It was clean in DRC, LVS and abutment, but in the first block the detailed
+router kept one Metal2 short at one of its pins through more than 50 passes, and the run was
+stopped, so it was not kept. The cell kept routes in 69
+passes.
 
 A block that carries a cell pin is placed with its pin bars on the router's Metal2 tracks (x =
 0.42 k um). Blocks keep clear of the crossing sites. Every setting is recorded in
 ``cells/DRORX1/floorplan.py`` (rows, width, block order, crossings, pins, flipped blocks), so CI
 draws the cell once and never searches.
 
-The settings were found on 2026-12-20 by drawing candidate floorplans with the drawing library (a
-probe script over ``ComposedBuilder``, not kept). A flat drawing was not tried, because a
+The settings of the first drawing were found on 2026-12-20 by drawing candidate floorplans with
+the drawing library (a probe script over ``ComposedBuilder``, not kept). A flat drawing was not tried, because a
 16-transistor C3X1 in the style of C2X1 did not route flat at any spare position. The first
 compositions, without Metal1 columns in the crossings and with the OR blocks unflipped at the right
 or in the middle of each row, left 96 to 322 clashing Metal2 elements. With the Metal1 columns and
 both OR blocks flipped, the cell routed in 41 sites, but the flipped OR blocks then sat 60 nm off
 the Metal2 tracks and the Z0 pin held a single Via1 position on them. Moved onto the tracks, the
 41-site cell still had 37 clashing elements after 80 passes, and one more crossing site, 42 sites in
-all, let it route. ``make views`` draws it in about 2 minutes, most of it the blocks.
+all, let it route. ``make views`` draws the cell kept in about 2 minutes, most of it the blocks.
 
 Function check
 ~~~~~~~~~~~~~~
@@ -478,8 +527,43 @@ The table above was compared on 2026-12-20 with an ngspice run (tt, 1.2 V, 25 C,
 output) of the netlist that ``signoff extract`` writes from the layout. The bench stepped through
 all 16 codes of the table, each for 2 ns and each followed by 2 ns of clear on both inputs. Every
 output level matched the table, within 1 uV of its rail, and every clear returned both outputs to
-within 1 uV of VSS. The bench was a one-off probe and is not kept: signoff's ``logic`` check makes
-this comparison on every run against ``verilog/DRORX1.v`` and the Liberty function.
+within 1 uV of VSS. The bench was a one-off probe on the first drawing and is not kept. Signoff's
+``logic`` check makes this comparison on every run, on the drawing kept, against
+``verilog/DRORX1.v`` and the Liberty function.
+
+Rail balance
+~~~~~~~~~~~~
+
+``make balance`` runs every code of DRORX1 from its extracted netlist, with each pair arriving last
+in turn, and writes ``doc/balance.rst``. On the drawing kept (2026-12-20), the data codes give:
+
+.. list-table:: Spread over the data codes, tt, 1.2 V, 25 C
+   :header-rows: 1
+
+   * - Figure
+     - Range over the data codes
+     - Largest share from the mean
+     - Limit
+   * - Rise delay of the output rail
+     - 250.5 to 260.6 ps
+     - 1.7%
+     - 5%
+   * - Return delay of the output rail
+     - 418.1 to 443.4 ps
+     - 3.0%
+     - 5%
+   * - Energy, cell and input drivers, per cycle
+     - 156.6 to 160.5 fJ
+     - 1.6%
+     - 5%
+
+Under an alarm, the codes that differ only in the other pair's data are bound against each other.
+Six of those figures miss. Four are rising edges with the alarm pair arriving last. The other
+pair's data has already completed a minterm, which then pulls a NOR down beside the alarm term, so
+a rail rises through one device in one code and through two or three in the other. With B at 0, Z0
+rose 241.1 ps after an alarm on A, and with B at 1 it rose in 290.7 ps (18.7%). The other two are
+returns, where the term that releases the NOR last sits at a different place of the PMOS stack in
+the two codes (5.4% and 6.1%). Each miss stands in ``signoff/pending`` with its figure.
 
 Choosing the floorplans
 -----------------------

@@ -4,8 +4,9 @@ Design review
 Before any design work, reviewers who had only the requirements and the architecture worked concrete
 cases through it. A second set of cases, found by reading the architecture and the specification
 without simulation, added S1 and S2. V1 was found by reading the first landed LEF, and V2 to V5 by
-reading the architecture again after widening and composed large cells were added to it. F1 was
-found by reasoning about the first block's handshake when it was built. Each row
+reading the architecture again after widening and composed large cells were added to it. V6 was
+found by simulating the first drawn DRORX1, and V7 to V10 by reading the rail-balance plan that V6
+led to. F1 was found by reasoning about the first block's handshake when it was built. Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. A row is marked covered only when that test or run exists and passes.
 
@@ -201,6 +202,64 @@ covers it. A row is marked covered only when that test or run exists and passes.
        same rule.
      - A simulation of the adder4 reset at the minimum width at ss_VRED_m40C.
      - no
+   * - V6
+     - high
+     - The first DRORX1 had 8.56 fF of wiring on m10 against 4.44 fF on m01, and its rise delay ran
+       245.6 to 272.3 ps over the data codes, its return 384 to 425 ps and its own energy 66.3 to
+       78.3 fJ a cycle. Nothing measured this, and nothing listed it as unmet.
+     - The rail-balance study binds delay per edge and summed energy per data code to 5% of their
+       mean (``doc/spec.rst``, Rail balance). DRORX1 was redrawn with a floorplan chosen for alike
+       wiring in each mirror group. A miss stands in ``signoff/pending``.
+     - ``make balance`` in CI writes ``doc/balance.rst``. On 2026-12-20 the redrawn cell's data
+       codes spread at most 1.7% in rise delay, 3.0% in return delay and 1.6% in energy. Run on the
+       first drawing's extracted netlist, the study gave a rise of 245.5 to 272.3 ps, a return of
+       380.5 to 427.7 ps and a cell energy of 66.2 to 78.1 fJ, with the same wiring figures.
+       ``tests/test_balance.py`` holds the study's limits, pending rows and failures.
+     - yes
+   * - V7
+     - high
+     - In the first DRORX1, Z1's OR took m01, m10 and m11 at different places of its PMOS stack,
+       so no layout could bring the return delay within 5%. The plan also claimed that DRORX1's
+       delay does not depend on its data.
+     - The minterms enter each stack at the supply end, and the alarm and tied inputs next to the
+       output. The study runs on the schematic before drawing, within 3% to leave a margin for
+       wiring. ``doc/cells.rst`` gives the measured spread in place of the claim.
+     - ``make balance-schematic`` on 2026-12-20: the return delay over the data codes went from
+       9.0% to 2.5% of the mean with the new order, and every data figure was within 3%.
+       ``tests/test_compose.py`` checks the order in the netlist.
+     - yes
+   * - V8
+     - medium
+     - The energy bound counted only the cell's own supply, while code-dependent input wiring
+       moves charge onto the input drivers, partly in the opposite sense.
+     - The study integrates the cell's and the drivers' supplies apart, tables both, and binds the
+       sum. The hand check is on the sum.
+     - ``doc/balance.rst`` tables both parts. ``tests/test_balance.py`` compares one summed energy
+       with C times V squared of the nets that switch, within 30%.
+     - yes
+   * - V9
+     - medium
+     - A rule of mirror nets within 10% failed on tiny nets and had no meaning where rails differ
+       in fan-in.
+     - Wiring is tabled by mirror group, as C times V squared beside the cell's energy, to explain
+       a miss. The binding limits are delay and summed energy.
+     - The mirror-group table of ``doc/balance.rst``, and the wiring tests of
+       ``tests/test_balance.py``.
+     - yes
+   * - V10
+     - medium
+     - Alarm codes were unbound, yet after an alarm on one pair the output timing depends on the
+       other pair's data.
+     - For each alarm position and each pair arriving last, the two codes that differ only in the
+       other pair's data are bound to 5% of each other. DRORX1 misses on the rise where the alarm
+       pair arrives last: the minterm that the other pair's data completes pulls the same NOR
+       down beside the alarm term, so one rail rises through one device in one code and two in
+       the other. That race belongs to the OR structure, and widening the alarm NMOS threefold on
+       the schematic only brought the worst spread from 17.2% to 10.4%. Two returns miss too,
+       because the term that releases the NOR last sits at another place of the stack.
+     - The study's alarm figures in CI. Six misses (5.4% to 19.0%) stand as
+       ``balance:DRORX1:alarm_*`` rows in ``signoff/pending``.
+     - partly
    * - F1
      - medium
      - In the first block, an alarm on one pair while the other pairs carry data reaches Z

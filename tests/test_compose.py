@@ -88,9 +88,9 @@ def test_floorplan_loads(dror):
     ("rows = 3", r"rows = 3; a composed cell is drawn on the double-height template"),
     ("rows = 1", r"rows = 1"),
     ("lower = []", r"no list 'lower'"),
-    ("upper = ['xm10', 'xalarmb', 'xm11']", r"blocks xor1 are not in the floorplan"),
-    ("upper = ['xm10', 'xalarmb', 'xm11', 'xor1', 'xm00']", r"places a block twice"),
-    ("upper = ['xm10', 'xalarmb', 'xm11', 'xor9']", r"block xor9 is not in the netlist"),
+    ("upper = ['xalarmb', 'xm10', 'xm01']", r"blocks xor1 are not in the floorplan"),
+    ("upper = ['xalarmb', 'xm10', 'xor1', 'xm01', 'xm00']", r"places a block twice"),
+    ("upper = ['xalarmb', 'xm10', 'xor9', 'xm01']", r"block xor9 is not in the netlist"),
     ("crossings = [42]", r"puts a crossing outside its 42 sites"),
     ("width = 0", r"gives no width in sites"),
     ("flipped = ['xor7']", r"flips xor7"),
@@ -121,7 +121,7 @@ def test_blocks_past_the_width_fail(dror, edited, monkeypatch):
     drawn = SimpleNamespace(placement=SimpleNamespace(width=3840), pin_bars=[], routed=[])
     monkeypatch.setattr(compose, "route_cell", lambda *arguments, **keywords: drawn)
     builder = ComposedBuilder("DRORX1", dror.path, path)
-    with pytest.raises(LayoutError, match=r"block xor0 ends at .* past the 19.68 um that .*test_floorplan"):
+    with pytest.raises(LayoutError, match=r"block xm11 ends at .* past the 19.68 um that .*test_floorplan"):
         builder.draw_blocks()
 
 
@@ -137,7 +137,7 @@ def test_blocks_stay_on_tracks_and_clear_of_crossings(dror, monkeypatch):
             edge = placed.x + placed.width if placed.flipped else placed.x
             assert edge % 420 == 0, placed.name
     uppers = {placed.name for placed in builder.placed if placed.upper}
-    assert uppers == {"xm10", "xalarmb", "xm11", "xor1"}
+    assert uppers == {"xalarmb", "xm10", "xor1", "xm01"}
 
 
 # Double-height frame

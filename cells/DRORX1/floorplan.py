@@ -14,12 +14,12 @@ blocks = {
 }
 
 # Blocks from left to right in each half
-lower = ["xm00", "xalarma", "xm01", "xor0"]
-upper = ["xm10", "xalarmb", "xm11", "xor1"]
+lower = ["xalarma", "xm00", "xor0", "xm11"]
+upper = ["xalarmb", "xm10", "xor1", "xm01"]
 
 # Sites where nets cross the middle rail in GatPoly
-crossings = [8, 18, 28, 29, 30, 31, 32]
+crossings = [9, 19, 20, 21, 31, 32, 33]
 
 # Block whose pin bar carries each port
-pins = {"A0": "xalarma", "A1": "xm10", "B0": "xm00", "B1": "xm01", "Z0": "xor0", "Z1": "xor1"}
-flipped = ["xor0", "xor1"]
+pins = {"A0": "xalarma", "A1": "xm10", "B0": "xm00", "B1": "xalarmb", "Z0": "xor0", "Z1": "xor1"}
+flipped = ["xalarmb", "xor0", "xor1", "xm01"]
