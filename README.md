@@ -16,7 +16,7 @@ net's Metal1, as the kit's pins do.
 | C2X1 | Muller C-element, Z follows A and B when they agree | drawn, signed off in DRC, abutment, LVS, extraction, LEF, originality, and logic, Liberty and arcs at the two 1.2 V corners, and routed in the first block |
 | C2P1X1 | asymmetric C-element, Z' = A & (BP \| Z) | as C2X1, and its swapped-input fault is caught |
 | RSLATRX1 | reset-dominant RS latch, Q' = !R & (S \| Q) | as C2X1, and its set-dominant fault is caught |
-| DRORX1 | dual-rail OR with alarm propagation, double height on DoubleSite | composed of C2X1 and OR blocks, signed off as C2X1 |
+| DRORX1 | dual-rail OR with alarm propagation, double height on DoubleSite | composed of C2X1 and OR blocks, signed off as C2X1; its data codes within 3% in delay and 1.6% in energy (`doc/balance.rst`), six alarm figures pending |
 
 Every other cell, corner, block, study and planted fault of the design is listed in
 `signoff/pending` with the reason it is still open. `doc/cells.rst` describes the cells, their
@@ -108,22 +108,24 @@ each pin and the blocks drawn flipped (see `cells/DRORX1/floorplan.py` and `doc/
 ## CI
 
 `.ci/run` installs what it uses, builds the Python environment and runs `make test`. It prints the
-wall time of each stage, the core count, the characterisation's cost, the first block's figures
-and `signoff/pending`.
+wall time of each stage, the core count, the costs of the characterisation and the rail-balance
+study, the first block's figures and `signoff/pending`.
 
-The last measured run was `.ci/run` on a clean clone of commit 8113fff with an empty HOME, started
-2026-12-20 10:43 UTC on 8 cores. Its stages took 824 s in all, and it ended with `SIGNOFF PASS`
+The last measured run was `.ci/run` on a clean clone of commit 730d165 with an empty HOME, started
+2026-12-20 13:43 UTC on 8 cores. Its stages took 977 s in all, and it ended with `SIGNOFF PASS`
 for the four cells, their two corners and the first block, with the rest of the library in
-`signoff/pending`. Its characterisation printed 18.7 core-minutes in 2.5 minutes of wall time
-(15.6 to 24.2 in the other runs that day), and the first block's flow 4.22 core-minutes in 139 s.
+`signoff/pending`. Its characterisation printed 20.2 core-minutes in 2.6 minutes of wall time, the
+rail-balance study 2.4 core-minutes for the 18 cycles of DRORX1, and the first block's flow 6.06
+core-minutes in 219 s.
 
 | Stage | Wall time (s) |
 |---|---|
 | system packages (all present, nothing installed) | 0.0 |
-| python environment (venv, klayout-pex, `kpex --help`) | 63.0 |
-| unit tests (342) | 97.5 |
-| views (netlist, layout, pin check, site file, LEF and LEF pin check of C2X1, C2P1X1, RSLATRX1 and DRORX1) | 147.4 |
-| characterisation (extraction, 40 sweeps and 8 leakage runs at the two 1.2 V corners, Verilog models) | 163.0 |
-| kit area (Yosys maps of the four cells) | 1.6 |
-| block (first block from synthesis to GDS, loop cuts, testbench on the source and final netlist) | 144.6 |
-| signoff run (logic and arcs side by side with the other checks, routed on the first block) | 206.4 |
+| python environment (venv, klayout-pex, `kpex --help`) | 56.0 |
+| unit tests (371) | 120.0 |
+| views (netlist, layout, pin check, site file, LEF and LEF pin check of C2X1, C2P1X1, RSLATRX1 and DRORX1) | 147.8 |
+| characterisation (extraction, 50 sweeps and leakage runs at the two 1.2 V corners, Verilog models) | 173.0 |
+| kit area (Yosys maps of the four cells) | 1.7 |
+| rail balance (every code of DRORX1 from its extracted netlist, `doc/balance.rst`) | 22.0 |
+| block (first block from synthesis to GDS, loop cuts, testbench on the source and final netlist) | 224.7 |
+| signoff run (logic and arcs side by side with the other checks, routed on the first block) | 231.8 |
