@@ -124,8 +124,8 @@ Results
 ~~~~~~~
 
 The figures below are from ``make block block-test`` on 2026-12-20 on 8 cores, with the views
-built by ``make views`` the same day and DRORX1 as redrawn for rail balance. CI prints the same figures from
-``build/block/first.figures.json`` at the end of each run.
+built by ``make views`` the same day and DRORX1 as redrawn for rail balance. CI prints the same
+figures from ``build/block/first.figures.json`` at the end of each run.
 
 .. list-table:: First block
    :header-rows: 1
