@@ -29,7 +29,7 @@ SHAPES = {
 }
 
 SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
-               "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+               "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 
 class NetlistError(Exception):
@@ -324,7 +324,7 @@ def spice_number(text):
     if not match:
         raise ValueError(f"{text!r} is not a number")
     value, suffix = float(match.group(1)), match.group(2).lower()
-    for unit in ("meg", "t", "g", "k", "m", "u", "n", "p", "f"):
+    for unit in ("meg", "t", "g", "k", "m", "u", "n", "p", "f", "a"):
         if suffix.startswith(unit):
             return value * SPICE_SCALE[unit]
     return value

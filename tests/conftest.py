@@ -7,12 +7,24 @@ from types import SimpleNamespace
 
 import pytest
 
+from sluice.characterise.setup import corner_of, read_setup
 from sluice.layout.__main__ import draw_cell
 from sluice.lef import write_lef
 from sluice.netlist import netlist_cell
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
+
+
+@pytest.fixture(scope="session")
+def setup():
+    """Corners, cells and simulator options of the sign-off configuration."""
+    return read_setup(ROOT / "signoff" / "sluice.toml")
+
+
+@pytest.fixture(scope="session")
+def typical(setup):
+    return corner_of(setup, "tt_1p20V_25C")
 
 
 @pytest.fixture(scope="session")

@@ -8,7 +8,6 @@ import pytest
 
 from sluice import kit
 from sluice.characterise.ngspice import header, run_deck
-from sluice.characterise.setup import corner_of, read_setup
 from sluice.study import balance
 from sluice.study.balance import BalanceError, Code, Figure, Result, Run
 
@@ -19,16 +18,6 @@ CASES = ROOT / "tests" / "cases" / "balance"
 @pytest.fixture(autouse=True)
 def kit_name(monkeypatch):
     monkeypatch.setenv("PDK", "ihp-sg13g2")
-
-
-@pytest.fixture(scope="module")
-def setup():
-    return read_setup(ROOT / "signoff" / "sluice.toml")
-
-
-@pytest.fixture(scope="module")
-def typical(setup):
-    return corner_of(setup, balance.CORNER)
 
 
 @pytest.fixture(scope="module")
@@ -73,27 +62,22 @@ def test_worst_code_is_farthest_from_mean_in_any_order(order):
 
 
 def test_figures_pick_the_worst_data_code_in_both_orders(drorx1):
-    """The same four delays handed over in two orders name the same worst code."""
-    delays = {"0 0": 400.0, "0 1": 430.0, "1 0": 401.0, "1 1": 402.0}
-    for order in (list(delays), list(reversed(delays))):
-        results = []
-        for code in balance.codes(drorx1):
-            for last in drorx1.inputs:
-                result = Result(Run(code, last), cell_fj=70.0, driver_fj=70.0)
-                key = " ".join(code.values)
-                for rail in ("Z0", "Z1"):
-                    for edge in ("rise", "fall"):
-                        if code.is_data and (rail == "Z0") == (key == "0 0"):
-                            result.delays[f"{rail}_{edge}"] = (delays[key] * 1e-12, "B0")
-                        elif not code.is_data:
-                            result.delays[f"{rail}_{edge}"] = (300e-12, "A0")
-                results.append(result)
-        ranked = sorted(results, key=lambda result: order.index(" ".join(result.run.code.values))
-                        if result.run.code.is_data else -1)
-        found = {figure.key: figure for figure in balance.figures(drorx1, ranked, balance.LIMIT)}
-        figure = found["data:Z_fall:B_last"]
-        assert figure.worst == "A=0 B=1"
-        assert figure.missed
+    """The same return delays handed over in two orders name the same worst code."""
+    falls = {("0", "0"): 400.0, ("0", "1"): 430.0, ("1", "0"): 401.0, ("1", "1"): 402.0}
+    results = []
+    for code in balance.codes(drorx1):
+        for last in drorx1.inputs:
+            result = Result(Run(code, last), cell_fj=70.0, driver_fj=70.0)
+            rails = ["Z0"] if code.values == ("0", "0") else ["Z1"] if code.is_data else ["Z0", "Z1"]
+            for rail in rails:
+                fall = falls.get(code.values, 300.0)
+                result.delays |= {f"{rail}_rise": (250e-12, "B0"), f"{rail}_fall": (fall * 1e-12, "B0")}
+            results.append(result)
+    for order in (results, list(reversed(results))):
+        found = {figure.key: figure for figure in balance.figures(drorx1, order, balance.LIMIT)}
+        assert found["data:Z_fall:B_last"].worst == "A=0 B=1"
+        assert found["data:Z_fall:B_last"].missed
+        assert not found["data:Z_rise:B_last"].missed
 
 
 def test_spread_of_one_value_fails():
@@ -249,7 +233,7 @@ def test_missing_netlist_fails_with_cell(setup, typical, tmp_path):
 def test_netlist_without_the_cell_fails(setup, typical, tmp_path):
     netlist = tmp_path / "DRORX1.spice"
     netlist.write_text("* nothing here\n.subckt OTHER A Z\n.ends\n")
-    with pytest.raises(Exception, match="DRORX1.*no .subckt DRORX1"):
+    with pytest.raises(BalanceError, match="DRORX1.*no .subckt DRORX1"):
         balance.study("DRORX1", netlist, typical, setup.options, tmp_path, 1, balance.LIMIT, ROOT / "cells")
 
 

@@ -26,16 +26,6 @@ def kit_name(monkeypatch):
 
 
 @pytest.fixture(scope="module")
-def setup():
-    return read_setup(ROOT / "signoff" / "sluice.toml")
-
-
-@pytest.fixture(scope="module")
-def typical(setup):
-    return corner_of(setup, "tt_1p20V_25C")
-
-
-@pytest.fixture(scope="module")
 def c2x1():
     return load_function("C2X1", ROOT / "cells")
 

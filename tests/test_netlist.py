@@ -271,3 +271,14 @@ def test_block_with_wrong_net_count_fails(netlists, tmp_path):
     broken.write_text(text.replace("xm00 A0 B0 m00 VDD VSS C2X1", "xm00 A0 B0 VDD VSS C2X1"))
     with pytest.raises(NetlistError, match=r"DRORX1: .*xm00 gives 4 nets to C2X1, which has 5 ports"):
         read_netlist(broken, "DRORX1")
+
+
+@pytest.mark.parametrize("text, value", [("0.74u", 0.74e-6), ("5.2088e-16", 5.2088e-16), ("45f", 45e-15),
+                                         ("1.5fF", 1.5e-15), ("300a", 300e-18), ("2meg", 2e6)])
+def test_spice_numbers_take_their_scale(text, value):
+    assert netlist.spice_number(text) == pytest.approx(value)
+
+
+def test_garbled_spice_number_fails():
+    with pytest.raises(ValueError, match="not a number"):
+        netlist.spice_number("lots")

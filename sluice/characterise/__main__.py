@@ -3,7 +3,6 @@
 import argparse
 import os
 import sys
-import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -12,7 +11,7 @@ from ..lefcheck import LefError, read_lef
 from .function import FunctionError, load_function
 from .leakage import measure_leakage
 from .liberty import LibertyError, write_library
-from .ngspice import SimulationError
+from .ngspice import Clock, SimulationError
 from .setup import SetupError, corner_of, read_setup
 from .sidestates import SideStateError, read_sidestates, search, write_sidestates
 from .tables import POINTS, assemble, plan
@@ -28,25 +27,6 @@ def cell_area(name, lef_dir):
 
 def library_name(corner):
     return f"sluice_{corner.name}"
-
-
-class Clock:
-    """Core-seconds of the ngspice work, one thread a job."""
-
-    def __init__(self):
-        self.seconds = 0.0
-        self.jobs = 0
-        self.lock = threading.Lock()
-
-    def timed(self, work, text):
-        start = time.monotonic()
-        result = work()
-        spent = time.monotonic() - start
-        with self.lock:
-            self.seconds += spent
-            self.jobs += 1
-        print(f"  {text} ({spent:.1f} s)", flush=True)
-        return result
 
 
 def characterise(setup, corners, names, arguments):

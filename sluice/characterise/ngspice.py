@@ -4,6 +4,8 @@ import os
 import re
 import shutil
 import subprocess
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +17,25 @@ SEED = 1
 
 class SimulationError(Exception):
     """ngspice failed, or its output cannot be read."""
+
+
+class Clock:
+    """Core-seconds of the ngspice work, one thread a job."""
+
+    def __init__(self):
+        self.seconds = 0.0
+        self.jobs = 0
+        self.lock = threading.Lock()
+
+    def timed(self, work, text):
+        start = time.monotonic()
+        result = work()
+        spent = time.monotonic() - start
+        with self.lock:
+            self.seconds += spent
+            self.jobs += 1
+        print(f"  {text} ({spent:.1f} s)", flush=True)
+        return result
 
 
 def model_lines(corner):

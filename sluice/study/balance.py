@@ -7,7 +7,6 @@ import re
 import runpy
 import sys
 import textwrap
-import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -17,8 +16,9 @@ from pathlib import Path
 import numpy as np
 
 from .. import kit
+from ..netlist import spice_number
 from ..characterise.function import FunctionError, load_function
-from ..characterise.ngspice import SimulationError, header, read_columns, run_deck, subckt_ports
+from ..characterise.ngspice import Clock, SimulationError, header, read_columns, run_deck, subckt_ports
 from ..characterise.setup import SetupError, corner_of, read_setup
 
 CORNER = "tt_1p20V_25C"
@@ -255,7 +255,7 @@ def crossings(time_s, volts, level):
 
 def charge(time_s, current):
     """Charge drawn from a source, whose current ngspice gives as flowing into it."""
-    return -float(np.sum((current[1:] + current[:-1]) / 2 * np.diff(time_s)))
+    return -float(np.trapezoid(current, time_s))
 
 
 def measure(cell, run, columns, vdd, what):
@@ -315,8 +315,8 @@ def simulate(cell, run, netlist, corner, options, folder):
     what = f"{cell.name} {run.label}"
     folder = Path(folder) / run.tag
     names = [*cell.input_pins, *cell.output_pins, "i(Vcell)", "i(Vdrive)"]
-    text = deck(cell, run, netlist, corner, options, "cycle.txt")
     try:
+        text = deck(cell, run, netlist, corner, options, "cycle.txt")
         run_deck(text, folder, "cycle", what)
         columns = read_columns(folder / "cycle.txt", names, what)
     except SimulationError as error:
@@ -455,17 +455,6 @@ def check_pending(cell, found, rows):
 # Wiring of the mirror groups
 
 CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)", re.I)
-UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
-
-
-def value_of(text, where):
-    match = re.fullmatch(r"([-+0-9.eE]+)([fpnua]?)F?", text, re.I)
-    if not match:
-        raise BalanceError(f"{where}: capacitor value {text} cannot be read")
-    try:
-        return float(match.group(1)) * UNITS.get(match.group(2).lower(), 1.0)
-    except ValueError:
-        raise BalanceError(f"{where}: capacitor value {text} cannot be read") from None
 
 
 def wiring(cell, netlist):
@@ -483,7 +472,10 @@ def wiring(cell, netlist):
         seen.update(words[1:-1])
         match = CAPACITOR.match(line)
         if match:
-            farads = value_of(match.group(3), f"{path} line {number}")
+            try:
+                farads = spice_number(match.group(3))
+            except ValueError:
+                raise BalanceError(f"{path} line {number}: capacitor value {match.group(3)} cannot be read") from None
             for net in (match.group(1), match.group(2)):
                 total[net] = total.get(net, 0.0) + farads
     for group, members in cell.mirrors.items():
@@ -552,26 +544,12 @@ def report(studies, command, netlist_kind, limit, date):
 
 # Runs
 
-class Clock:
-    def __init__(self):
-        self.seconds = 0.0
-        self.lock = threading.Lock()
-
-    def timed(self, work, text):
-        start = time.monotonic()
-        result = work()
-        spent = time.monotonic() - start
-        with self.lock:
-            self.seconds += spent
-        print(f"  {text} ({spent:.1f} s)", flush=True)
-        return result
-
-
 def study(name, netlist, corner, options, work, jobs, limit, cells_dir="cells"):
     cell = load_cell(name, cells_dir)
-    if not Path(netlist).is_file():
-        raise BalanceError(f"{name}: netlist {netlist} not found")
-    subckt_ports(netlist, name)
+    try:
+        subckt_ports(netlist, name)
+    except SimulationError as error:
+        raise BalanceError(str(error)) from None
     clock = Clock()
     planned = runs(cell)
     print(f"balance {name}: {len(planned)} cycles on {jobs} workers from {netlist}", flush=True)
