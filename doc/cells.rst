@@ -499,8 +499,8 @@ and extracted, and a climb over single changes (a flip, a swap, a crossing moved
 with the smallest worst spread of wiring. Most orders with the minterms around the OR column did not
 route in 80 passes, and none of those tried with the cell pin of B1 on xm01 or xm11 routed. Another
 candidate (lower row xm10, xm01, xm00, xor0, upper row xor1, xm11, xalarma, xalarmb, nine crossings)
-simulated better in the rail-balance study, with the return delay within 2.6% and four alarm misses
-against 3.0% and six. It was clean in DRC, LVS and abutment, but in the first block the detailed
+simulated better in the rail-balance study (``make balance`` on that drawing, 2026-12-20), with the
+return delay within 2.6% and four alarm misses against 3.0% and six. It was clean in DRC, LVS and abutment, but in the first block the detailed
 router kept one Metal2 short at one of its pins through more than 50 passes, and the run was
 stopped, so it was not kept. The cell kept routes in 69
 passes.

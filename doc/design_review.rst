@@ -211,8 +211,9 @@ covers it. A row is marked covered only when that test or run exists and passes.
        mean (``doc/spec.rst``, Rail balance). DRORX1 was redrawn with a floorplan chosen for alike
        wiring in each mirror group. A miss stands in ``signoff/pending``.
      - ``make balance`` in CI writes ``doc/balance.rst``. On 2026-12-20 the redrawn cell's data
-       codes spread at most 1.7% in rise delay, 3.0% in return delay and 1.6% in energy. Run on the
-       first drawing's extracted netlist, the study gave a rise of 245.5 to 272.3 ps, a return of
+       codes spread at most 1.7% in rise delay, 3.0% in return delay and 1.6% in energy. Run the same
+       day on the first drawing's extracted netlist (``python -m sluice.study.balance
+       --netlists``), the study gave a rise of 245.5 to 272.3 ps, a return of
        380.5 to 427.7 ps and a cell energy of 66.2 to 78.1 fJ, with the same wiring figures.
        ``tests/test_balance.py`` holds the study's limits, pending rows and failures.
      - yes
@@ -255,9 +256,11 @@ covers it. A row is marked covered only when that test or run exists and passes.
        pair arrives last: the minterm that the other pair's data completes pulls the same NOR
        down beside the alarm term, so one rail rises through one device in one code and two in
        the other. That race belongs to the OR structure, and widening the alarm NMOS threefold on
-       the schematic only brought the worst spread from 17.2% to 10.4%. Two returns miss too,
+       the schematic only brought the worst spread from 17.2% to 10.4% (the study's schematic run on
+       an edited copy of the netlist, 2026-12-20). Two returns miss too,
        because the term that releases the NOR last sits at another place of the stack.
-     - The study's alarm figures in CI. Six misses (5.4% to 19.0%) stand as
+     - The study's alarm figures in CI. Six misses (5.4% to 19.0%, ``make balance`` on 2026-12-20)
+       stand as
        ``balance:DRORX1:alarm_*`` rows in ``signoff/pending``.
      - partly
    * - F1

@@ -111,21 +111,21 @@ each pin and the blocks drawn flipped (see `cells/DRORX1/floorplan.py` and `doc/
 wall time of each stage, the core count, the costs of the characterisation and the rail-balance
 study, the first block's figures and `signoff/pending`.
 
-The last measured run was `.ci/run` on a clean clone of commit 730d165 with an empty HOME, started
-2026-12-20 13:43 UTC on 8 cores. Its stages took 977 s in all, and it ended with `SIGNOFF PASS`
+The last measured run was `.ci/run` on a clean clone of commit 211285c with an empty HOME, started
+2026-12-20 14:26 UTC on 8 cores. Its stages took 783 s in all, and it ended with `SIGNOFF PASS`
 for the four cells, their two corners and the first block, with the rest of the library in
-`signoff/pending`. Its characterisation printed 20.2 core-minutes in 2.6 minutes of wall time, the
-rail-balance study 2.4 core-minutes for the 18 cycles of DRORX1, and the first block's flow 6.06
-core-minutes in 219 s.
+`signoff/pending`. Its characterisation printed 16.5 core-minutes in 2.2 minutes of wall time
+(20.2 in the run of 730d165 that day), the rail-balance study 2.2 core-minutes for the 18 cycles of
+DRORX1, and the first block's flow 5.48 core-minutes in 195 s.
 
 | Stage | Wall time (s) |
 |---|---|
 | system packages (all present, nothing installed) | 0.0 |
-| python environment (venv, klayout-pex, `kpex --help`) | 56.0 |
-| unit tests (371) | 120.0 |
-| views (netlist, layout, pin check, site file, LEF and LEF pin check of C2X1, C2P1X1, RSLATRX1 and DRORX1) | 147.8 |
-| characterisation (extraction, 50 sweeps and leakage runs at the two 1.2 V corners, Verilog models) | 173.0 |
-| kit area (Yosys maps of the four cells) | 1.7 |
-| rail balance (every code of DRORX1 from its extracted netlist, `doc/balance.rst`) | 22.0 |
-| block (first block from synthesis to GDS, loop cuts, testbench on the source and final netlist) | 224.7 |
-| signoff run (logic and arcs side by side with the other checks, routed on the first block) | 231.8 |
+| python environment (venv, klayout-pex, `kpex --help`) | 40.0 |
+| unit tests (378) | 92.8 |
+| views (netlist, layout, pin check, site file, LEF and LEF pin check of C2X1, C2P1X1, RSLATRX1 and DRORX1) | 116.9 |
+| characterisation (extraction, 50 sweeps and leakage runs at the two 1.2 V corners, Verilog models) | 143.6 |
+| kit area (Yosys maps of the four cells) | 1.5 |
+| rail balance (every code of DRORX1 from its extracted netlist, `doc/balance.rst`) | 20.4 |
+| block (first block from synthesis to GDS, loop cuts, testbench on the source and final netlist) | 200.0 |
+| signoff run (logic and arcs side by side with the other checks, routed on the first block) | 167.7 |
