@@ -73,6 +73,50 @@ with the Metal1 enclosure V1.c on every side and the end cap V1.c1 on both ends 
 positions on one track count as two only when their centres are at least V1.a + V1.b (0.41 um)
 apart. ``python -m sluice.pins`` checks this on every build.
 
+Pin access
+~~~~~~~~~~
+
+In a block the router reaches a pin from the platform's vertical Metal2 tracks (0.42 um pitch)
+through a Via1. The cells sit on the 0.48 um site, so a track can cross a placed cell at any x, and
+the cell cannot choose where a via lands. The platform's single-cut Via1 definitions give the via a
+Metal1 pad of 0.29 um by 0.21 um, either way round, and a Metal2 pad of 0.20 um by 0.29 um, long
+in y. Where the Metal2 pad stands alone under a Via2, the router adds a patch to reach Mn.d
+(0.144 um2), a 0.20 um by 0.72 um piece along the track that covers the pad.
+
+A *place* is a point where the router can centre such a via on a pin. It is any point where the
+Metal1 pad, either way round, lies wholly inside the pin, and any point of a part of the pin where
+no whole pad fits, because the router still drops a via there and lets the pad stick out. The
+pin is all Metal1 of its net, as the LEF gives it. Every cell must meet these three rules:
+
+.. list-table:: Pin rule
+   :header-rows: 1
+
+   * - Rule
+     - Limit
+     - Reason
+   * - Side clearance: every Metal1 pad centred on a place, either way round
+     - at least 0.09 um (half of M1.b) from the cell's left and right sides
+     - A neighbour's pad can come as close on its own side, and the two must keep M1.b. In the
+       dense probe a pad on C2X1's Z came 0.14 um from an abutting sg13g2_and2_1's X pin.
+   * - Play: the largest p for which a pad grown by p in x and in y fits wholly inside the pin,
+       either way round
+     - at least 0.02 um on every signal pin
+     - A pin that only just holds a pad leaves the router one line of places. 0.02 um is the
+       least that a kit cell of the first block offers (sg13g2_inv_1's Y), so the kit's own cells
+       pass. Eight of the first four cells' pins offered none, and their pin access took 16 times
+       longer than the kit's in the dense probe.
+   * - Metal2: at every place where the Metal2 pad keeps Mn.b from the cell's Metal2, every patch
+       that covers the pad
+     - at least Mn.b (0.21 um) from the cell's Metal2
+     - The router accepts a place against the cell's obstructions and adds the patch later. In
+       the dense probe a patch on DRORX1's A0 ended 0.09 um from the cell's Metal2.
+
+The drawing library checks the rule on every cell it draws, after the Metal2 keep-out, and stops
+the build with the cell, the pin and the position named. ``python -m sluice.pinrule`` applies the
+same rule to the macros of a LEF file. The rule counts the single-cut vias only. The platform's
+square and double-cut Via1 definitions have larger Metal1 pads, which the router can place only
+where they fit.
+
 LEF pins
 --------
 
@@ -146,13 +190,18 @@ The characteriser and its tests are held to these limits:
 First block
 -----------
 
-The first block (``block/first``) is held to these limits:
+The first block (``block/first``) is an eight-bit dual-rail stage that fills its core, so that it
+tests pin access at the density at which the cells are used. It is held to these limits:
 
 .. list-table::
    :header-rows: 1
 
    * - Item
      - Limit
+   * - Core utilisation set for placement (``CORE_UTILIZATION``)
+     - at least 65%
+   * - Detailed routing, with ``DETAILED_ROUTE_END_ITERATION = 20``
+     - no violation in the flow's route report
    * - Routed block, kit DRC deck and LVS against the cells' schematics
      - no violation and no mismatch (signoff's routed check)
    * - Testbench on the source netlist and on the flow's final netlist, with the cells' Verilog
@@ -162,7 +211,10 @@ The first block (``block/first``) is held to these limits:
        against the same figures counted from its final DEF
      - the same count, areas within 0.1%, utilisation within 0.2%, wire length within 1%
    * - Place and route, synthesis to GDS
-     - at most 10 core-minutes
+     - at most 15 core-minutes
+
+The sparse first block of 37 instances was held to 10 core-minutes. The dense stage has about six
+times as many instances, and the architecture's budget gives the block 15 core-minutes.
 
 Rail balance
 ------------
