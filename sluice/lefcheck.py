@@ -55,8 +55,11 @@ def to_dbu(text, dbu, where):
     return int(value)
 
 
-def read_lef(path, cell, dbu=0.001):
-    """One MACRO of a LEF file, with every PIN and OBS rectangle in database units."""
+def read_lef(path, cell, dbu=0.001, among=False):
+    """One MACRO of a LEF file, with every PIN and OBS rectangle in database units.
+
+    With among set, the file may hold other macros and definitions, which are skipped.
+    """
     path = Path(path)
     if not path.is_file():
         raise LefError(f"{cell}: {path} not found")
@@ -65,6 +68,7 @@ def read_lef(path, cell, dbu=0.001):
     target = None
     layer = None
     ended = False
+    skipping = None
 
     for number, raw in enumerate(path.read_text(errors="replace").splitlines(), start=1):
         line = raw.split("#", 1)[0].strip()
@@ -75,6 +79,18 @@ def read_lef(path, cell, dbu=0.001):
         if not words:
             raise LefError(f"{where}: '{line}' is not understood")
         word = words[0]
+
+        # Another macro or definition of a library file
+        if skipping is not None:
+            if word == "END" and words[1:] == [skipping]:
+                skipping = None
+            continue
+        if among and (macro is None or ended) and word in ("MACRO", "SITE", "PROPERTYDEFINITIONS", "UNITS") \
+                and words[1:] != [cell]:
+            skipping = words[1] if word in ("MACRO", "SITE") and len(words) > 1 else word
+            continue
+        if among and (macro is None or ended) and word != "MACRO":
+            continue
 
         # Outside the macro
         if macro is None or ended:

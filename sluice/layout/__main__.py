@@ -9,6 +9,7 @@ import klayout.db as db
 
 from .. import kit
 from ..netlist import NetlistError
+from ..pinrule import PinRuleError, check_drawn
 from .compose import ComposedBuilder
 from .draw import CellBuilder, route_cell
 from .keepout import check_layout
@@ -34,6 +35,7 @@ def draw_composed(cell, netlist, floorplan, out):
     builder.build()
     layout = builder.layout()
     check_layout(layout, cell, floorplan, builder.plan.rows)
+    check_drawn(cell, builder.width, builder.netlist.ports, builder.final, floorplan)
     if out is not None:
         write_gds(layout, out)
     print(f"layout {cell}: {out}, {builder.width / 1000:.2f} um wide "
@@ -50,6 +52,7 @@ def draw_cell(cell, netlist, floorplan, out, slack=None):
     builder = route_cell(cell, netlist, floorplan, slack=slack)
     layout = builder.layout()
     check_layout(layout, cell, floorplan, 1)
+    check_drawn(cell, builder.placement.width, builder.placement.ports, builder.final, floorplan)
     if out is not None:
         write_gds(layout, out)
     width = builder.placement.width
@@ -70,7 +73,7 @@ def search(cell, netlist, floorplan):
         try:
             draw_cell(cell, netlist, floorplan, None, slack=column - 1)
             print(f"search {cell}: spare_after = {column} routes")
-        except LayoutError as error:
+        except (LayoutError, PinRuleError) as error:
             print(f"search {cell}: spare_after = {column} fails ({str(error).splitlines()[-1].strip()})")
 
 
@@ -91,7 +94,7 @@ def main(argv=None):
                 search(cell, netlist, floorplan)
             else:
                 draw_cell(cell, netlist, floorplan, Path(arguments.out) / f"{cell}.gds")
-    except (LayoutError, NetlistError, kit.KitError) as error:
+    except (LayoutError, PinRuleError, NetlistError, kit.KitError) as error:
         print(f"layout: {error}", file=sys.stderr)
         return 1
     return 0

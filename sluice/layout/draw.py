@@ -4,7 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import kit
+from .. import kit, pinrule
 from ..netlist import read_netlist
 from . import template_values as template
 from .place import LayoutError, place, snap
@@ -49,12 +49,17 @@ def spread(keys, least):
     return points
 
 
-def route_cell(cell, netlist_path, floorplan, slack=None, ties=None, twins=()):
-    """Route on the coarse grid, then on the fine one, and return the first builder that finishes."""
+def route_cell(cell, netlist_path, floorplan, slack=None, ties=None, twins=(), sides=True, split=(), long=()):
+    """Route on the coarse grid, then on the fine one, and return the first builder that finishes.
+
+    sides names the ports that keep the pin rule's room from the cell's sides (True for every
+    port), split names the ports whose gate columns each end on a landing pad of their own, and
+    long the ports that end on a bar over three Metal2 tracks.
+    """
     failures = []
     for fine in (False, True):
         builder = CellBuilder(cell, netlist_path, floorplan, slack=slack, fine=fine, ties=ties,
-                              twins=twins)
+                              twins=twins, sides=sides, split=split, long=long)
         try:
             builder.build(PASSES)
             builder.finish()
@@ -93,8 +98,10 @@ def write_nets(layout, top, final, ports):
 
 class CellBuilder:
     def __init__(self, cell, netlist_path, floorplan_path, slack=None, fine=False, ties=None,
-                 twins=()):
+                 twins=(), sides=True, split=(), long=()):
         self.fine = fine
+        self.split = tuple(split)
+        self.long = tuple(long)
         self.cell = cell
         self.netlist_path = Path(netlist_path)
         self.floorplan_path = floorplan_path
@@ -109,6 +116,8 @@ class CellBuilder:
                 net = getattr(device, terminal)
                 setattr(device, terminal, ties.get(net, net))
         self.netlist.ports = [port for port in self.netlist.ports if port not in ties]
+        signals = [port for port in self.netlist.ports if port not in ("VDD", "VSS")]
+        self.sides = signals if sides is True else [port for port in (sides or ()) if port in signals]
         self.placement = place(cell, self.netlist, self.floorplan_path, slack)
         self.metal_width = kit.rule("M1.a")
         self.contact = kit.rule("Cnt.a")
@@ -148,6 +157,18 @@ class CellBuilder:
         else:
             columns = spread(keys + tracks, self.metal_width)
         self.edge = edge
+
+        # A port's contact column near a side is drawn wide enough to hold a whole Via1 pad, so the
+        # router's pad on it stays inside the Metal1 and clear of the side
+        self.wide = {}
+        if self.sides:
+            half_long, half_short = pinrule.metal1_pads()[0]
+            least = pinrule.side_limit() + half_long + half
+            wide_half = half_short + pinrule.PLAY_LEAST // 2
+            for region in placement.regions:
+                near = region.contact_x < least or region.contact_x > width - least
+                if region.contacted and near and region.net in self.sides:
+                    self.wide[region.contact_x] = wide_half
         return columns, rows, nmos_top, pmos_bottom
 
     # Graph
@@ -183,13 +204,13 @@ class CellBuilder:
         metal = {}
         for x in columns:
             for y in rows:
-                box = centred(x, y, metal_half)
+                box = centred(x, y, self.wide.get(x, metal_half), metal_half)
                 metal[(x, y)] = router.add("m1", [("M1", box)], cost=10)
         for (x, y), index in metal.items():
             for net, rail in self.rail_boxes.items():
                 if touches(router.elements[index].shapes[0][1], rail):
                     router.join(index, self.rails[net], "rail-tap")
-        self._lattice(router, metal, columns, rows, "M1", metal_half, 1)
+        self._lattice(router, metal, columns, rows, "M1", metal_half, 1, self.wide)
 
         # Poly grid outside the diffusion rows
         poly = {}
@@ -205,6 +226,7 @@ class CellBuilder:
         self._lattice(router, poly, columns, rows, "PO", poly_half, 3)
 
         # Poly contacts
+        self.poly_contacts = {}
         pad_half = self.poly_pad // 2
         contact_half = self.contact // 2
         for (x, y), node in poly.items():
@@ -217,15 +239,17 @@ class CellBuilder:
             if pad[0] < edge_poly or pad[2] > placement.width - edge_poly:
                 continue
             for cap in self.end_caps(x, y):
-                router.join(node, metal[(x, y)], "poly-contact",
-                            [("CO", contact), ("PO", pad), ("M1", cap)], cost=120)
+                joint = router.join(node, metal[(x, y)], "poly-contact",
+                                    [("CO", contact), ("PO", pad), ("M1", cap)], cost=120)
+                self.poly_contacts.setdefault((x, y), []).append(joint)
 
         # Gates
         self.gate_nodes = {}
         extension = kit.rule("Gat.c")
         for gate in placement.gates:
             stub = (gate.x0, gate.y0 - extension, gate.x1, gate.y1 + extension)
-            node = router.add("gate", [("PO", stub)], owner=gate.net, cost=0)
+            owner = self.subnet(gate.net, gate.column) if gate.net in self.split else gate.net
+            node = router.add("gate", [("PO", stub)], owner=owner, cost=0)
             self.gate_nodes[gate.device.name] = node
             own = (gate.x0, gate.y0, gate.x1, gate.y1)
             others = [area for area in activ if area != own]
@@ -262,29 +286,39 @@ class CellBuilder:
             for y in rows:
                 if low <= y <= high and (region.contact_x, y) in metal:
                     contact = centred(region.contact_x, y, contact_half)
-                    for cap in self.end_caps(region.contact_x, y):
+                    caps = self.end_caps(region.contact_x, y)
+                    if region.contact_x in self.wide:
+                        across, along = self.wide[region.contact_x], caps[1][3] - y
+                        caps = [(region.contact_x - across, y - along, region.contact_x + across, y + along)]
+                    for cap in caps:
                         joint = router.join(node, metal[(region.contact_x, y)], "diffusion-contact",
                                             [("CO", contact), ("M1", cap)], cost=60)
                         self.region_contacts.setdefault(number, []).append((y, joint))
 
-        # Pin bars on two Metal2 tracks
+        # Pin bars on two Metal2 tracks, and on three for a long port
+        # Each bar gives a whole Via1 pad the play that the pin rule asks for
         self.pin_bars = []
+        self.long_bars = []
         via_half = kit.rule("V1.a") // 2
-        bar_half = via_half + kit.rule("V1.c")
+        bar_half = via_half + kit.rule("V1.c") + pinrule.PLAY_LEAST // 2
         bar_end = via_half + kit.rule("V1.c1")
         tracks = [track for track in range(0, placement.width, M2_PITCH)]
-        for first, second in zip(tracks, tracks[1:]):
-            for y in rows:
-                box = (first - bar_end, y - bar_half, second + bar_end, y + bar_half)
-                if box[0] < edge - metal_half or box[2] > placement.width - edge + metal_half:
-                    continue
-                inside = [metal[(x, y)] for x in columns if box[0] <= x - metal_half and x + metal_half <= box[2]]
-                if not inside:
-                    continue
-                bar = router.add("pin-bar", [("M1", box)], cost=20, passable=False)
-                self.pin_bars.append((bar, box, ((first, y), (second, y))))
-                for index in inside:
-                    router.join(bar, index, "pin-tap")
+        for span, bars in ((1, self.pin_bars), (2, self.long_bars if self.long else None)):
+            if bars is None:
+                continue
+            for first, last in zip(tracks, tracks[span:]):
+                for y in rows:
+                    box = (first - bar_end, y - bar_half, last + bar_end, y + bar_half)
+                    if box[0] < edge - metal_half or box[2] > placement.width - edge + metal_half:
+                        continue
+                    inside = [metal[(x, y)] for x in columns if box[0] <= x - metal_half and x + metal_half <= box[2]]
+                    if not inside:
+                        continue
+                    bar = router.add("pin-bar", [("M1", box)], cost=20, passable=False)
+                    ends = tuple((track, y) for track in tracks if first <= track <= last)
+                    bars.append((bar, box, ends))
+                    for index in inside:
+                        router.join(bar, index, "pin-tap")
         pitch = kit.rule("V1.a") + kit.rule("V1.b")
         for track in tracks:
             if track - bar_half < edge - metal_half or track + bar_half > placement.width - edge + metal_half:
@@ -307,6 +341,72 @@ class CellBuilder:
 
         self.metal = metal
         self.poly = poly
+        if self.sides:
+            self.keep_ports_from_sides()
+        self.landings = {}
+        if self.split:
+            self.make_landings()
+
+    def make_landings(self):
+        """Landing pads over poly contacts, the only Metal1 that a split port's columns may use.
+
+        The cell above lands a Via1 in the middle of each pad, whose Metal2 then covers every
+        place where the router could drop a via of its own.
+        """
+        router = self.router
+        half_x = kit.rule("V1.a") // 2 + kit.rule("V1.c1")
+        least = kit.rule("M1.d") * 1000
+        half_y = max(half_x, -(-least // (4 * half_x) // 5) * 5 + 5)
+        allowed = set()
+        for (x, y), joints in sorted(self.poly_contacts.items()):
+            box = (x - half_x, y - half_y, x + half_x, y + half_y)
+            if box[0] < pinrule.side_limit() or box[2] > self.placement.width - pinrule.side_limit():
+                continue
+            pad = router.add("landing", [("M1", box)], cost=20, passable=False)
+            router.join(pad, self.metal[(x, y)], "landing-tap")
+            self.landings[pad] = (box, (x, y))
+            allowed.update([pad, self.metal[(x, y)]] + joints)
+        names = [self.subnet(port, column) for port in self.split for column in range(len(self.placement.gates))]
+        for element in router.elements:
+            if element.index in allowed:
+                continue
+            if any(layer == "M1" for layer, _ in element.shapes) or element.kind == "pin-tap":
+                router.forbid(element.index, names)
+
+    @staticmethod
+    def subnet(port, column):
+        return f"{port}#{column}"
+
+    def keep_ports_from_sides(self):
+        """Keep every port off Metal1 where a router's Via1 pad would come too near a side.
+
+        A whole pad must keep the pin rule's side limit, and a part narrower than the pad lets
+        the router's pad stick out by half its length, so such a part keeps that much more. A
+        narrow piece that starts inside a wide column sticks out only past the column.
+        """
+        width = self.placement.width
+        limit = pinrule.side_limit()
+        half_long, half_short = pinrule.metal1_pads()[0]
+        ports = self.sides
+        spans = [(x - half, x + half) for x, half in self.wide.items()]
+        for element in self.router.elements:
+            for layer, box in element.shapes:
+                if layer != "M1":
+                    continue
+                left, right = box[0], box[2]
+                if any(low <= left and right <= high for low, high in spans):
+                    reach = limit
+                else:
+                    for low, high in spans:
+                        if low <= left <= high:
+                            left = high
+                        if low <= right <= high:
+                            right = low
+                    narrow = min(box[2] - box[0], box[3] - box[1]) < 2 * half_short
+                    reach = limit + (half_long if narrow else 0)
+                if left < reach or right > width - reach:
+                    self.router.forbid(element.index, ports)
+                    break
 
     def end_caps(self, x, y):
         """Metal1 over a contact with the end cap on either axis."""
@@ -314,7 +414,7 @@ class CellBuilder:
         reach = half + self.endcap
         return [(x - reach, y - half, x + reach, y + half), (x - half, y - reach, x + half, y + reach)]
 
-    def _lattice(self, router, nodes, columns, rows, layer, half, weight):
+    def _lattice(self, router, nodes, columns, rows, layer, half, weight, wide=None):
         for (x, y), index in nodes.items():
             position = columns.index(x)
             if position + 1 < len(columns) and (columns[position + 1], y) in nodes:
@@ -325,7 +425,8 @@ class CellBuilder:
             position = rows.index(y)
             if position + 1 < len(rows) and (x, rows[position + 1]) in nodes:
                 upper = rows[position + 1]
-                box = (x - half, y - half, x + half, upper + half)
+                across = (wide or {}).get(x, half)
+                box = (x - across, y - half, x + across, upper + half)
                 self.wires[(layer, x, y)] = router.join(
                     index, nodes[(x, upper)], layer.lower() + "-wire", [(layer, box)],
                     cost=weight * (upper - y) // 10, axis=2)
@@ -336,7 +437,15 @@ class CellBuilder:
         placement = self.placement
         groups = {}
         for gate in placement.gates:
-            groups.setdefault(gate.net, []).append([self.gate_nodes[gate.device.name]])
+            net = self.subnet(gate.net, gate.column) if gate.net in self.split else gate.net
+            groups.setdefault(net, []).append([self.gate_nodes[gate.device.name]])
+        landings = sorted(self.landings)
+        for port in self.split:
+            if not any(gate.net == port for gate in placement.gates):
+                raise LayoutError(f"{self.cell}: split port {port} drives no gate ({self.netlist_path})")
+            for net in groups:
+                if net.startswith(f"{port}#"):
+                    groups[net].append(landings)
         for number, node in self.region_nodes.items():
             groups.setdefault(placement.regions[number].net, []).append([node])
         for net in ("VSS", "VDD"):
@@ -345,11 +454,14 @@ class CellBuilder:
         pins = [bar for bar, _, _ in self.pin_bars]
         middle = placement.width // 2
         for port in placement.ports:
-            if port in ("VDD", "VSS"):
+            if port in ("VDD", "VSS") or port in self.split:
                 continue
             if port not in groups:
                 raise LayoutError(f"{self.cell}: port {port} connects to no device "
                                   f"({self.netlist_path})")
+            if port in self.long:
+                groups[port].append([bar for bar, _, _ in self.long_bars])
+                continue
             if port not in self.twins:
                 groups[port].append(pins)
                 continue
@@ -383,7 +495,7 @@ class CellBuilder:
                 owner[index] = element.owner
 
         def free(index, net):
-            if owner.get(index, net.name) != net.name:
+            if owner.get(index, net.name) != net.name or net.name in router.forbidden[index]:
                 return False
             if any(owner.get(other, net.name) != net.name for other in router.conflicts[index]):
                 return False
@@ -440,7 +552,8 @@ class CellBuilder:
         for gate in placement.gates:
             extension = kit.rule("Gat.c")
             stub = db.Box(gate.x0, gate.y0 - extension, gate.x1, gate.y1 + extension)
-            regions["PO"].setdefault(gate.net, db.Region()).insert(stub)
+            net = self.subnet(gate.net, gate.column) if gate.net in self.split else gate.net
+            regions["PO"].setdefault(net, db.Region()).insert(stub)
 
         # Close notches and necks within each net
         for layer, width, gap in (("M1", "M1.a", "M1.b"), ("PO", "Gat.a", "Gat.b")):

@@ -54,6 +54,7 @@ class Router:
         self.adjacent = []
         self.axis = []
         self.conflicts = None
+        self.forbidden = []
         self.bend = 150
 
     # Build the graph
@@ -63,7 +64,12 @@ class Router:
         self.elements.append(element)
         self.adjacent.append([])
         self.axis.append(0)
+        self.forbidden.append(set())
         return element.index
+
+    def forbid(self, index, nets):
+        """Keep the named nets off one element, which other nets may still use."""
+        self.forbidden[index].update(nets)
 
     def join(self, first, second, kind="wire", shapes=(), cost=0, axis=0):
         index = self.add(kind, shapes, cost)
@@ -211,6 +217,8 @@ class Router:
     def _element_cost(self, index, net, pressure, history, present, owner, path):
         element = self.elements[index]
         if index in owner and owner[index] != net.name:
+            return None
+        if net.name in self.forbidden[index]:
             return None
         if any(name != net.name for name in self.blocked[index]):
             return None
