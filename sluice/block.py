@@ -30,7 +30,7 @@ STA_TIMEOUT_S = 120
 # Views the flow reads for the library's cells
 VIEW_VARIABLES = ("ADDITIONAL_LEFS", "ADDITIONAL_LIBS", "ADDITIONAL_GDS")
 SETTINGS = ("VERILOG_FILES", "RESULTS_DIR", "LOG_DIR", "OBJECTS_DIR", "REPORTS_DIR", "TECH_LEF", "SC_LEF",
-            "FILL_CELLS", "PLACE_SITE")
+            "FILL_CELLS", "PLACE_SITE", "SLUICE_KIT_ONLY")
 
 # The flow's figures, by stage report and key
 METRICS = {
@@ -124,6 +124,14 @@ def gds_cells(path):
     return {cell.name for cell in layout.each_cell()}
 
 
+def kit_only(values):
+    """Whether the block's config declares it a control on kit cells alone."""
+    setting = values.get("SLUICE_KIT_ONLY", [])
+    if setting not in ([], ["1"]):
+        raise BlockError(f"SLUICE_KIT_ONLY is {' '.join(setting)}, where 1 or nothing is meant")
+    return setting == ["1"]
+
+
 def check_views(name, values):
     """Every view file exists and holds each library cell that the block instantiates."""
     for variable in VIEW_VARIABLES + ("VERILOG_FILES",):
@@ -133,6 +141,10 @@ def check_views(name, values):
 
     library = sorted(master for master in instance_masters(values["VERILOG_FILES"])
                      if not master.startswith(kit.CELL_PREFIX))
+    if kit_only(values):
+        if library:
+            raise BlockError(f"{name}: the kit-only control instantiates {', '.join(library)}")
+        return library
     if not library:
         raise BlockError(f"{name}: the block instantiates no library cell")
 
@@ -150,20 +162,94 @@ def check_views(name, values):
 
 def read_metrics(folder):
     """The flow's figures from its stage reports."""
-    figures = {}
-    for figure, (report, key) in METRICS.items():
-        path = Path(folder) / report
-        if not path.is_file():
-            raise BlockError(f"missing {path}")
-        try:
-            data = json.loads(path.read_text())
-        except json.JSONDecodeError as error:
-            raise BlockError(f"{path} is not JSON: {error}") from None
-        value = data.get(key)
-        if not isinstance(value, (int, float)) or isinstance(value, bool):
-            raise BlockError(f"{path} has no number {key}")
-        figures[figure] = value
-    return figures
+    return {figure: read_number(Path(folder) / report, key) for figure, (report, key) in METRICS.items()}
+
+
+ROUTE_METRICS = "5_2_route.json"
+ROUTE_REPORT = "5_route_drc.rpt"
+VIOLATION = re.compile(r"violation type: (.+)\n\s*srcs:(.*)\n\s*bbox = \(\s*([-\d.]+),\s*([-\d.]+)\s*\) - "
+                       r"\(\s*([-\d.]+),\s*([-\d.]+)\s*\) on Layer (\S+)\n")
+PIN_ACCESS = re.compile(r"^\[INFO DRT-0166\] Complete pin access\.\n\[INFO DRT-0267\] cpu time = [\d:]+, "
+                        r"elapsed time = (\d+):(\d\d):(\d\d)\b", flags=re.M)
+ITERATION = re.compile(r"^\[INFO DRT-0195\] Start \d+(?:st|nd|rd|th) [a-z ]*iteration\.$", flags=re.M)
+ROUTED = re.compile(r"^\[INFO DRT-0198\] Complete detail routing\.$", flags=re.M)
+
+
+def route_violations(logs, reports):
+    """The detailed router's violation count and the violations its route report lists.
+
+    The count is the router's own metric, because a clean route report is an empty file that a
+    truncated one would pass for. The report must list as many violations, and gives their places.
+    """
+    count = read_number(Path(logs) / ROUTE_METRICS, "detailedroute__route__drc_errors")
+    if not isinstance(count, int) or count < 0:
+        raise BlockError(f"{Path(logs) / ROUTE_METRICS}: the violation count {count} is no count")
+    report = Path(reports) / ROUTE_REPORT
+    if not report.is_file():
+        raise BlockError(f"missing {report}")
+    text = report.read_text(errors="replace")
+    violations = []
+    position = 0
+    for found in VIOLATION.finditer(text):
+        if text[position:found.start()].strip():
+            break
+        kind, sources, x1, y1, x2, y2, layer = found.groups()
+        violations.append(f"{kind.strip()} on {layer} at ({x1}, {y1}) to ({x2}, {y2}), {sources.strip() or 'no source'}")
+        position = found.end()
+    if text[position:].strip():
+        raise BlockError(f"{report}: cannot read {text[position:].strip().splitlines()[0][:80]!r}")
+    if len(violations) != count:
+        raise BlockError(f"{report} lists {len(violations)} violations where the router counted {count}")
+    return violations
+
+
+def read_number(path, key):
+    if not path.is_file():
+        raise BlockError(f"missing {path}")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise BlockError(f"{path} is not JSON: {error}") from None
+    value = data.get(key)
+    if not isinstance(value, (int, float)) or isinstance(value, bool):
+        raise BlockError(f"{path} has no number {key}")
+    return value
+
+
+def pin_access_s(log):
+    """Wall time of a router's pin access from its log, summed over its runs."""
+    log = Path(log)
+    if not log.is_file():
+        raise BlockError(f"missing {log}")
+    runs = PIN_ACCESS.findall(log.read_text(errors="replace"))
+    if not runs:
+        raise BlockError(f"{log} has no pin access time")
+    return sum(int(hours) * 3600 + int(minutes) * 60 + int(seconds) for hours, minutes, seconds in runs)
+
+
+def route_iterations(log):
+    """Iterations of each detailed routing run in the route log."""
+    log = Path(log)
+    if not log.is_file():
+        raise BlockError(f"missing {log}")
+    text = log.read_text(errors="replace")
+    runs, start = [], 0
+    for done in ROUTED.finditer(text):
+        runs.append(len(ITERATION.findall(text, start, done.start())))
+        start = done.end()
+    if not runs or 0 in runs:
+        raise BlockError(f"{log} has no complete detailed routing run with its iterations")
+    return runs
+
+
+def route_figures(logs, reports):
+    """Iterations, violations and pin access times of the routers."""
+    logs = Path(logs)
+    violations = route_violations(logs, reports)
+    figures = {"route_iterations": route_iterations(logs / "5_2_route.log"), "route_violations": len(violations),
+               "pin_access_global_s": pin_access_s(logs / "5_1_grt.log"),
+               "pin_access_detailed_s": pin_access_s(logs / "5_2_route.log")}
+    return figures, violations
 
 
 def testbench(name, netlist, folder):
@@ -210,14 +296,92 @@ read_liberty {library}
 read_verilog {netlist}
 link_design {top}
 read_sdc {sdc}
+foreach instance [get_cells *] {{
+  foreach edge [concat {{*}}[get_timing_edges -of_objects $instance]] {{
+    puts "arc [get_full_name [get_property $edge from_pin]] [get_full_name [get_property $edge to_pin]] [lindex [get_full_name $edge] end]"
+  }}
+}}
+foreach net [get_nets *] {{
+  foreach pin [get_pins -of_objects $net] {{
+    puts "net [get_full_name $net] [get_full_name $pin] [get_property $pin direction]"
+  }}
+  foreach port [get_ports -of_objects $net] {{
+    puts "net [get_full_name $net] [get_full_name $port] [expr {{ [get_property $port direction] eq "input" ? "output" : "input" }}]"
+  }}
+}}
 report_disabled_edges
 puts "loops: end"
 """
+ARC = re.compile(r"^arc (\S+) (\S+) (\S+)$")
+NET = re.compile(r"^net (\S+) (\S+) (input|output)$")
 DISABLED = re.compile(r"^(\S+) (\S+) (\S+) ([a-z_]+(?:, [a-z_]+)*)$")
+CHECK_ROLES = ("setup", "hold", "recovery", "removal", "width", "period", "skew", "nochange")
+
+
+def cycle_through(start, edges, members):
+    """The shortest loop from start back to itself inside one strongly connected set, as arcs."""
+    previous = {start: None}
+    queue = [start]
+    for node in queue:
+        for target, arc in edges.get(node, []):
+            if target not in members:
+                continue
+            if target == start:
+                loop = [arc]
+                while previous[node] is not None:
+                    node, arc = previous[node]
+                    loop.append(arc)
+                return list(reversed(loop))
+            if target not in previous:
+                previous[target] = (node, arc)
+                queue.append(target)
+    return []
+
+
+def strong_sets(edges):
+    """Strongly connected sets of more than one pin, found without recursion (Tarjan)."""
+    index, low, on_stack, stack, found = {}, {}, set(), [], []
+    nodes = sorted(set(edges) | {target for targets in edges.values() for target, _ in targets})
+    for root in nodes:
+        if root in index:
+            continue
+        work = [(root, iter(edges.get(root, [])))]
+        index[root] = low[root] = len(index)
+        stack.append(root)
+        on_stack.add(root)
+        while work:
+            node, targets = work[-1]
+            advanced = False
+            for target, _ in targets:
+                if target not in index:
+                    index[target] = low[target] = len(index)
+                    stack.append(target)
+                    on_stack.add(target)
+                    work.append((target, iter(edges.get(target, []))))
+                    advanced = True
+                    break
+                if target in on_stack:
+                    low[node] = min(low[node], index[target])
+            if advanced:
+                continue
+            work.pop()
+            if work:
+                low[work[-1][0]] = min(low[work[-1][0]], low[node])
+            if low[node] == index[node]:
+                members = set()
+                while True:
+                    member = stack.pop()
+                    on_stack.discard(member)
+                    members.add(member)
+                    if member == node:
+                        break
+                if len(members) > 1 or any(target == node for target, _ in edges.get(node, [])):
+                    found.append(members)
+    return found
 
 
 def open_loops(name, netlist, sdc, folder):
-    """Arcs that OpenSTA disables to break a loop and the SDC does not disable."""
+    """Loops of a netlist that the SDC leaves uncut, each as the cell arcs of one loop."""
     for path in (Path(netlist), Path(sdc), TYPICAL):
         if not path.is_file():
             raise BlockError(f"{name}: missing {path}")
@@ -237,17 +401,41 @@ def open_loops(name, netlist, sdc, folder):
     if run.returncode != 0 or "loops: end" not in lines:
         raise BlockError(f"{name}: OpenSTA did not finish on {netlist} with {sdc}: {' | '.join(lines[-3:])}")
 
-    # OpenSTA marks each arc it breaks a loop at with "loop", and each arc the SDC disables with "constraint"
-    open_arcs = []
+    # Cell arcs, net connections and the arcs that the SDC disables
+    # OpenSTA marks loop arcs of its own choice whatever the SDC disables, so its marks cannot tell
+    # whether the SDC cuts every loop. The graph left without the disabled arcs is searched here.
+    arcs, drivers, loads, cut = [], {}, {}, set()
     for line in lines[:lines.index("loops: end")]:
-        found = DISABLED.match(line)
-        if not found:
+        if found := ARC.match(line):
+            start, end, role = found.groups()
+            if role not in CHECK_ROLES:
+                arcs.append((start, end))
+        elif found := NET.match(line):
+            net, pin, direction = found.groups()
+            (drivers if direction == "output" else loads).setdefault(net, []).append(pin)
+        elif found := DISABLED.match(line):
+            instance, start, end, reasons = found.groups()
+            if "constraint" in reasons.split(", "):
+                cut.add((f"{instance}/{start}", f"{instance}/{end}"))
+        else:
             raise BlockError(f"{name}: cannot read OpenSTA's line {line!r}")
-        instance, start, end, reasons = found.groups()
-        reasons = reasons.split(", ")
-        if "loop" in reasons and "constraint" not in reasons:
-            open_arcs.append(f"{instance} {start} to {end}")
-    return open_arcs
+    if not arcs:
+        raise BlockError(f"{name}: OpenSTA gave no cell arc of {netlist}")
+
+    edges = {}
+    for start, end in arcs:
+        if (start, end) not in cut:
+            instance, _, start_pin = start.rpartition("/")
+            edges.setdefault(start, []).append((end, f"{instance} {start_pin} to {end.rpartition('/')[2]}"))
+    for net, sources in drivers.items():
+        for source in sources:
+            edges.setdefault(source, []).extend((load, None) for load in loads.get(net, []))
+
+    loops = []
+    for members in strong_sets(edges):
+        loop = [arc for arc in cycle_through(min(members), edges, members) if arc]
+        loops.append(loop)
+    return sorted(loops)
 
 
 def lef_sizes(paths):
@@ -401,10 +589,10 @@ def main(argv=None):
     try:
         if arguments.loops:
             folder = Path(arguments.work or ROOT / "build" / "block") / f"{arguments.name}.loops"
-            open_arcs = open_loops(arguments.name, *arguments.loops, folder)
-            if open_arcs:
-                raise BlockError(f"{arguments.name}: OpenSTA breaks loops that the SDC leaves open, at "
-                                 f"{', '.join(open_arcs)}")
+            loops = open_loops(arguments.name, *arguments.loops, folder)
+            if loops:
+                raise BlockError(f"{arguments.name}: {arguments.loops[1]} leaves loops of {arguments.loops[0]} "
+                                 f"uncut in {len(loops)} places, one through {', '.join(loops[0])}")
             print(f"block {arguments.name}: every loop of {arguments.loops[0]} is cut in {arguments.loops[1]}")
             return 0
 
@@ -416,12 +604,17 @@ def main(argv=None):
         flow = block_flow(arguments.name, arguments.work)
         values = flow.variables(VIEW_VARIABLES + SETTINGS)
         library = check_views(flow.name, values)
-        print(f"block {flow.name}: views of {', '.join(library)} found", flush=True)
+        if library:
+            print(f"block {flow.name}: views of {', '.join(library)} found", flush=True)
+        else:
+            print(f"block {flow.name}: kit cells alone, a control", flush=True)
         if arguments.check:
             return 0
 
         figures_path = flow.work / f"{flow.name}.figures.json"
+        passed = flow.work / f"{flow.name}.passed"
         figures_path.unlink(missing_ok=True)
+        passed.unlink(missing_ok=True)
         folders = [values[name][0] for name in ("RESULTS_DIR", "LOG_DIR", "OBJECTS_DIR", "REPORTS_DIR")]
         wall, cpu = run_flow(flow, arguments.cores, folders)
         results, logs = Path(values["RESULTS_DIR"][0]), Path(values["LOG_DIR"][0])
@@ -432,14 +625,24 @@ def main(argv=None):
         sizes = lef_sizes(values["TECH_LEF"] + values["SC_LEF"] + values["ADDITIONAL_LEFS"])
         counted = def_figures(results / "6_final.def", sizes, set(values["FILL_CELLS"]), values["PLACE_SITE"][0])
         compare_figures(figures, counted, results / "6_final.def")
+        route, violations = route_figures(logs, values["REPORTS_DIR"][0])
+
+        # Figures are kept whatever the route report says
+        figures |= route | {"flow_wall_s": round(wall, 1), "flow_core_minutes": round(cpu / 60, 2),
+                            "cores": arguments.cores}
+        write_whole(figures_path, json.dumps(figures, indent=2) + "\n")
+        for figure, value in figures.items():
+            print(f"block {flow.name}: {figure} {value}")
+        for violation in violations:
+            print(f"block {flow.name}: violation {violation}")
+        if violations:
+            raise BlockError(f"{flow.name}: detailed routing left {len(violations)} violations after "
+                             f"{route['route_iterations'][-1]} iterations, see {Path(values['REPORTS_DIR'][0]) / ROUTE_REPORT}")
     except BlockError as error:
         print(f"block: {error}", file=sys.stderr)
         return 1
 
-    figures |= {"flow_wall_s": round(wall, 1), "flow_core_minutes": round(cpu / 60, 2), "cores": arguments.cores}
-    write_whole(figures_path, json.dumps(figures, indent=2) + "\n")
-    for figure, value in figures.items():
-        print(f"block {flow.name}: {figure} {value}")
+    write_whole(passed, f"{flow.name}: flow, figures and route report passed\n")
     return 0
 
 

@@ -1,8 +1,10 @@
 """Block build tests"""
 
+import json
 import os
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -12,11 +14,16 @@ from sluice.block import BlockError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "block"
+FIXTURES = ROOT / "tests" / "fixtures" / "block"
 SOURCE = ROOT / "block" / "first" / "first.v"
 
 # Every testbench case but the one that stays inside the wait limit
 CAUGHT = ["swapped_rails", "no_half_buffer", "ack_ignores_alarm", "latch_without_reset", "no_alarm_insert",
-          "slow_alarm_fail"]
+          "slow_alarm_fail", "short_completion", "open_input_buffers", "no_output_detect"]
+
+# Settings that the kit-only control shares with the first block
+SHARED = ("CORE_UTILIZATION", "CORE_ASPECT_RATIO", "PLACE_DENSITY", "DETAILED_ROUTE_END_ITERATION", "FILL_CELLS",
+          "OR_SEED")
 
 HAND = {"instances": 2, "instance_area_um2": 0.96 * 3.78 + 1.44 * 3.78, "core_area_um2": 4.8 * 7.56,
         "utilisation": 0.25, "wire_length_um": 4.5 + 2.0}
@@ -221,6 +228,22 @@ def test_block_of_kit_cells_only_fails(views):
         block.check_views("tiny", views)
 
 
+def test_kit_only_control_passes_without_a_library_cell(views):
+    Path(views["VERILOG_FILES"][0]).write_text("module top (input a, output z);\n"
+                                               "  sg13g2_inv_1 i0 (.A(a), .Y(z));\nendmodule\n")
+    assert block.check_views("tiny", dict(views, SLUICE_KIT_ONLY=["1"])) == []
+
+
+def test_kit_only_control_with_a_library_cell_fails(views):
+    with pytest.raises(BlockError, match="the kit-only control instantiates CELLA"):
+        block.check_views("tiny", dict(views, SLUICE_KIT_ONLY=["1"]))
+
+
+def test_kit_only_setting_other_than_one_fails(views):
+    with pytest.raises(BlockError, match="SLUICE_KIT_ONLY is yes"):
+        block.check_views("tiny", dict(views, SLUICE_KIT_ONLY=["yes"]))
+
+
 def test_flow_names_a_missing_gds_before_it_starts(tmp_path, monkeypatch, capsys):
     if not os.environ.get("FLOW_HOME"):
         pytest.fail("FLOW_HOME is not set")
@@ -239,6 +262,28 @@ def test_flow_names_a_missing_gds_before_it_starts(tmp_path, monkeypatch, capsys
     assert f"missing {missing} (ADDITIONAL_GDS)" in capsys.readouterr().err
 
 
+def flow_settings(name):
+    if not os.environ.get("FLOW_HOME"):
+        pytest.fail("FLOW_HOME is not set")
+    return block.block_flow(name).variables(SHARED + ("SLUICE_KIT_ONLY", "VERILOG_FILES"))
+
+
+def test_first_block_settings_meet_the_spec():
+    settings = flow_settings("first")
+    print(f"first block: {settings}")
+    assert float(settings["CORE_UTILIZATION"][0]) >= 65
+    assert settings["DETAILED_ROUTE_END_ITERATION"] == ["20"]
+    assert settings["FILL_CELLS"] == ["sg13g2_fill_1", "sg13g2_fill_2"]
+    assert settings["SLUICE_KIT_ONLY"] == []
+
+
+def test_control_shares_the_first_block_settings():
+    first, control = flow_settings("first"), flow_settings("control")
+    for name in SHARED:
+        assert control[name] == first[name], name
+    assert control["SLUICE_KIT_ONLY"] == ["1"]
+
+
 def test_flow_home_is_needed(monkeypatch):
     monkeypatch.delenv("FLOW_HOME", raising=False)
     with pytest.raises(BlockError, match="FLOW_HOME is not set"):
@@ -247,9 +292,20 @@ def test_flow_home_is_needed(monkeypatch):
 
 # Testbench
 
+def test_generated_block_is_current(tmp_path):
+    sys.path.insert(0, str(ROOT / "block" / "first"))
+    try:
+        import stage
+    finally:
+        sys.path.pop(0)
+    assert stage.main(["--out", str(tmp_path)]) == 0
+    for path in ("first/first.v", "first/constraint.sdc", "control/control.v", "control/constraint.sdc"):
+        assert (tmp_path / path).read_text() == (ROOT / "block" / path).read_text(), path
+
+
 def test_testbench_passes_on_the_source(tmp_path):
     verdict = block.testbench("first", SOURCE, tmp_path)
-    assert verdict.startswith("first_tb: PASS, 66 handshakes and 8 alarms")
+    assert verdict.startswith("first_tb: PASS, 66 handshakes, 4 overlapped and 35 alarms")
 
 
 def test_testbench_passes_just_inside_its_wait(tmp_path):
@@ -291,13 +347,51 @@ def test_every_loop_of_the_block_is_cut(tmp_path):
 
 
 def test_loop_cut_at_one_insert_rail_is_open(tmp_path):
-    assert block.open_loops("first", SOURCE, CASES / "partial_cut.sdc", tmp_path) == ["alarm_latch S to Q"]
+    loops = block.open_loops("first", SOURCE, CASES / "partial_cut.sdc", tmp_path)
+    print(f"open loops: {loops}")
+    assert len(loops) == 1
+    assert any(arc.startswith("latch_") and arc.endswith(" S to Q") for arc in loops[0])
+    assert "insert_a1_0 B to X" not in loops[0]
+
+
+def without_cut(tmp_path, kept):
+    sdc = tmp_path / "uncut.sdc"
+    sdc.write_text("\n".join(line for line in SDC.read_text().splitlines()
+                             if "set_disable_timing" not in line or kept in line))
+    return sdc
 
 
 def test_sdc_without_cut_leaves_the_loop_open(tmp_path):
-    sdc = tmp_path / "uncut.sdc"
-    sdc.write_text("\n".join(line for line in SDC.read_text().splitlines() if "set_disable_timing" not in line))
-    assert block.open_loops("first", SOURCE, sdc, tmp_path) == ["alarm_latch S to Q"]
+    loops = block.open_loops("first", SOURCE, without_cut(tmp_path, "no cut kept"), tmp_path)
+    print(f"open loops: {loops}")
+    assert len(loops) == 1 and loops[0]
+
+
+def test_latch_cut_alone_leaves_the_enable_loop_open(tmp_path):
+    loops = block.open_loops("first", SOURCE, without_cut(tmp_path, "latch_"), tmp_path)
+    print(f"open loops: {loops}")
+    assert len(loops) == 1
+    assert any(arc.startswith("enable_in_") and arc.endswith(" A to Y") for arc in loops[0])
+    assert not any(arc.startswith("latch_") for arc in loops[0])
+
+
+def test_enable_cut_alone_leaves_the_alarm_loop_open(tmp_path):
+    loops = block.open_loops("first", SOURCE, without_cut(tmp_path, "enable_in_"), tmp_path)
+    print(f"open loops: {loops}")
+    assert len(loops) == 1
+    assert any(arc.startswith("latch_") and arc.endswith(" S to Q") for arc in loops[0])
+
+
+def test_loop_of_two_cells_is_found(tmp_path):
+    netlist = tmp_path / "ring.v"
+    netlist.write_text("module first (input a, output z);\n  wire b;\n"
+                       "  sg13g2_nand2_1 left (.A(a), .B(z), .Y(b));\n"
+                       "  sg13g2_inv_1 right (.A(b), .Y(z));\nendmodule\n")
+    sdc = tmp_path / "ring.sdc"
+    sdc.write_text("current_design first\n")
+    assert block.open_loops("first", netlist, sdc, tmp_path) == [["left B to Y", "right A to Y"]]
+    sdc.write_text("current_design first\nset_disable_timing -from A -to Y [get_cells right]\n")
+    assert block.open_loops("first", netlist, sdc, tmp_path) == []
 
 
 def test_loop_check_without_sdc_fails(tmp_path):
@@ -317,6 +411,86 @@ def test_loop_check_stops_on_an_unread_line(tmp_path):
     netlist.write_text(SOURCE.read_text().replace("endmodule", "  MISSINGX1 spare (.A(clean));\nendmodule"))
     with pytest.raises(BlockError, match="cannot read OpenSTA's line"):
         block.open_loops("first", netlist, SDC, tmp_path)
+
+
+# Route report and router logs
+
+def route_case(tmp_path, report, count):
+    """A log folder with the router's violation count and a report folder, with the report if given."""
+    logs, reports = tmp_path / "logs", tmp_path / "reports"
+    logs.mkdir()
+    reports.mkdir()
+    (logs / "5_2_route.json").write_text(json.dumps({"detailedroute__route__drc_errors": count}))
+    if report is not None:
+        (reports / "5_route_drc.rpt").write_text(report)
+    return logs, reports
+
+
+def test_route_report_with_one_violation_names_it(tmp_path):
+    violations = block.route_violations(*route_case(tmp_path, (CASES / "route_one.rpt.txt").read_text(), 1))
+    assert violations == ["Short on Metal1 at (31.115, 40.530) to (31.305, 40.750), net:a_held1_0 inst:hold_a1_0"]
+
+
+def test_clean_route_report_passes(tmp_path):
+    assert block.route_violations(*route_case(tmp_path, "", 0)) == []
+
+
+def test_missing_route_report_fails(tmp_path):
+    with pytest.raises(BlockError, match="missing .*5_route_drc.rpt"):
+        block.route_violations(*route_case(tmp_path, None, 0))
+
+
+@pytest.mark.parametrize("change", [("bbox = (", "bbox = "), ("violation type", "violation kind"),
+                                    ("on Layer Metal1", "on Metal1")])
+def test_garbled_route_report_fails(tmp_path, change):
+    text = (CASES / "route_one.rpt.txt").read_text()
+    assert change[0] in text
+    with pytest.raises(BlockError, match="cannot read"):
+        block.route_violations(*route_case(tmp_path, text.replace(*change), 1))
+
+
+def test_truncated_route_report_fails(tmp_path):
+    with pytest.raises(BlockError, match="lists 0 violations where the router counted 1"):
+        block.route_violations(*route_case(tmp_path, "", 1))
+
+
+@pytest.mark.parametrize("count", [None, "1", 1.5, -1])
+def test_route_count_that_is_no_count_fails(tmp_path, count):
+    logs, reports = route_case(tmp_path, "", 0)
+    data = {} if count is None else {"detailedroute__route__drc_errors": count}
+    (logs / "5_2_route.json").write_text(json.dumps(data))
+    with pytest.raises(BlockError, match="no number|no count"):
+        block.route_violations(logs, reports)
+
+
+def test_pin_access_times_are_read_from_the_logs():
+    assert block.pin_access_s(FIXTURES / "control_grt.log.txt") == 10
+    assert block.pin_access_s(FIXTURES / "control_route.log.txt") == 10
+
+
+def test_pin_access_time_is_summed_over_runs(tmp_path):
+    log = tmp_path / "twice.log.txt"
+    text = (FIXTURES / "control_grt.log.txt").read_text()
+    log.write_text(text + text.replace("elapsed time = 00:00:10", "elapsed time = 01:02:03"))
+    assert block.pin_access_s(log) == 10 + 3723
+
+
+def test_log_without_pin_access_time_fails(tmp_path):
+    log = tmp_path / "nopin.log.txt"
+    log.write_text((FIXTURES / "control_grt.log.txt").read_text().replace("Complete pin access", "Pin access"))
+    with pytest.raises(BlockError, match="no pin access time"):
+        block.pin_access_s(log)
+
+
+def test_route_iterations_are_counted():
+    assert block.route_iterations(FIXTURES / "control_route.log.txt") == [4]
+
+
+def test_unfinished_detailed_routing_fails(tmp_path):
+    log = tmp_path / "unfinished.log.txt"
+    log.write_text((FIXTURES / "control_route.log.txt").read_text().replace("Complete detail routing", "Stopped"))
+    with pytest.raises(BlockError, match="no complete detailed routing run"):
+        block.route_iterations(log)
 
 
 # Flow runs
