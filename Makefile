@@ -27,10 +27,11 @@ CHARACTERISER := $(wildcard sluice/characterise/*.py)
 STUDIES := $(wildcard sluice/study/*.py)
 
 BLOCK_RESULTS := build/block/results/ihp-sg13g2/first/base
-BLOCK_VIEWS := $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v
+BLOCK_PASSED := build/block/first.passed
+NUM_CORES ?= $(shell nproc)
 
 .PHONY: all venv views signoff test unit pending template lef-commit search kit-area sites clean mkdir-home \
-	extracted liberty verilog sidestates lib-commit block block-test balance balance-schematic
+	extracted liberty verilog sidestates lib-commit block block-test block-control balance balance-schematic
 .SECONDEXPANSION:
 
 all: signoff
@@ -106,19 +107,25 @@ balance-schematic: $(NETLISTS) $(CELLS:%=cells/%/function.py) $(STUDIES) $(CHARA
 	$(PYTHON) -m sluice.study.balance --schematic
 
 # First block, synthesis to GDS in OpenROAD-flow-scripts, from the committed LEF and Liberty
-$(BLOCK_VIEWS) &: block/first/first.v block/first/config.mk block/first/constraint.sdc \
+# The flow's views stay after a failed route report for inspection, so the target is a mark that the
+# block step writes only when every check has passed.
+$(BLOCK_PASSED): block/first/first.v block/first/config.mk block/first/constraint.sdc \
 		block/first/straps.tcl $(LAYOUTS) $(CELLS:%=lef/%.lef) lef/sluice_sites.lef $(TYPICAL) \
 		sluice/block.py $(STAMP)
-	$(PYTHON) -m sluice.block first
+	$(PYTHON) -m sluice.block first --cores $(NUM_CORES)
 
-block: $(BLOCK_VIEWS)
+block: $(BLOCK_PASSED)
 
 # Loop cuts and testbench on the source netlist and on the flow's final netlist
-block-test: $(BLOCK_VIEWS) $(STAMP)
+block-test: $(BLOCK_PASSED) $(STAMP)
 	$(PYTHON) -m sluice.block first --loops block/first/first.v block/first/constraint.sdc
 	$(PYTHON) -m sluice.block first --loops $(BLOCK_RESULTS)/6_final.v $(BLOCK_RESULTS)/6_final.sdc
 	$(PYTHON) -m sluice.block first --testbench block/first/first.v
 	$(PYTHON) -m sluice.block first --testbench $(BLOCK_RESULTS)/6_final.v
+
+# The first block's nets on kit cells alone, a routing control for the block's figures (outside CI)
+block-control: block/control/control.v block/control/config.mk block/control/constraint.sdc sluice/block.py $(STAMP)
+	$(PYTHON) -m sluice.block control --work build/block-control --cores $(NUM_CORES)
 
 # Copy rebuilt LEF over the committed views after a deliberate change
 lef-commit: $(LEFS) $(SITES)

@@ -17,10 +17,13 @@ export ADDITIONAL_LIBS = $(ADDITIONAL_TYP_LIBS)
 export ADDITIONAL_GDS = $(SLUICE_CELLS:%=$(SLUICE_ROOT)/build/gds/%.gds)
 export ADDITIONAL_SITES = DoubleSite
 
-# The platform's power ring needs a core of about 100 um, 20 um inside the die
-export DIE_AREA = 0 0 150 150
-export CORE_AREA = 25 25 125 125
-export PLACE_DENSITY = 0.65
+# Square core from the cell area, inside the platform's CORE_MARGIN for the power ring
+export CORE_UTILIZATION = 65
+export CORE_ASPECT_RATIO = 1
+export PLACE_DENSITY = 0.75
+
+# Detailed routing stops here, and its route report must then hold no violation
+export DETAILED_ROUTE_END_ITERATION = 20
 
 # Decap cells break the kit's rule M1.b beside other cells, so the rows are filled with fill cells alone
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
