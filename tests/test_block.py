@@ -19,7 +19,7 @@ SOURCE = ROOT / "block" / "first" / "first.v"
 
 # Every testbench case but the one that stays inside the wait limit
 CAUGHT = ["swapped_rails", "no_half_buffer", "ack_ignores_alarm", "latch_without_reset", "no_alarm_insert",
-          "slow_alarm_fail", "short_completion", "open_input_buffers", "no_output_detect"]
+          "slow_alarm_fail", "early_acknowledge", "short_or_tree", "open_input_buffers", "no_output_detect"]
 
 # Settings that the kit-only control shares with the first block
 SHARED = ("CORE_UTILIZATION", "CORE_ASPECT_RATIO", "PLACE_DENSITY", "DETAILED_ROUTE_END_ITERATION", "FILL_CELLS",

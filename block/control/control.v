@@ -27,8 +27,8 @@ module control (
   wire a_valid_2, a_valid_3, a_valid_4, a_valid_5, a_valid_6, a_valid_7, a_done1_0, a_done1_1;
   wire a_done1_2, a_done1_3, a_done2_0, a_done2_1, a_done, b_valid_0, b_valid_1, b_valid_2;
   wire b_valid_3, b_valid_4, b_valid_5, b_valid_6, b_valid_7, b_done1_0, b_done1_1, b_done1_2;
-  wire b_done1_3, b_done2_0, b_done2_1, b_done, in_done, clean, y1_0, y0_0, y1_1, y0_1, y1_2, y0_2;
-  wire y1_3, y0_3, y1_4, y0_4, y1_5, y0_5, y1_6, y0_6, y1_7, y0_7, pair1_0, pair0_0, pair1_1;
+  wire b_done1_3, b_done2_0, b_done2_1, b_done, in_done, clean, ready, y1_0, y0_0, y1_1, y0_1, y1_2;
+  wire y0_2, y1_3, y0_3, y1_4, y0_4, y1_5, y0_5, y1_6, y0_6, y1_7, y0_7, pair1_0, pair0_0, pair1_1;
   wire pair0_1, pair1_2, pair0_2, pair1_3, pair0_3, left1, left0, right1, right0, tree1, tree0;
   wire z_enable_lo, z_enable_hi, any_enable, z_valid_0, z_valid_1, z_valid_2, z_valid_3, z_valid_4;
   wire z_valid_5, z_valid_6, z_valid_7, z_done1_0, z_done1_1, z_done1_2, z_done1_3, z_done2_0;
@@ -138,7 +138,7 @@ module control (
   sg13g2_or4_1 detect_b_hi (.A(b_detect_4), .B(b_detect_5), .C(b_detect_6), .D(b_detect_7), .X(b_detect_hi));
   sg13g2_xnor2_1 latch_b_hi (.A(b_detect_hi), .B(RST), .Y(b_latched_hi));
 
-  // Input completion of the held pairs, acknowledged only while no alarm is latched
+  // Input completion of the held pairs, acknowledged once the output stage is full and no alarm is latched
   sg13g2_or2_1 valid_a_0 (.A(a_held1_0), .B(a_held0_0), .X(a_valid_0));
   sg13g2_or2_1 valid_a_1 (.A(a_held1_1), .B(a_held0_1), .X(a_valid_1));
   sg13g2_or2_1 valid_a_2 (.A(a_held1_2), .B(a_held0_2), .X(a_valid_2));
@@ -170,7 +170,8 @@ module control (
   sg13g2_xor2_1 done_b2_1 (.A(b_done1_2), .B(b_done1_3), .X(b_done2_1));
   sg13g2_xor2_1 done_b3_0 (.A(b_done2_0), .B(b_done2_1), .X(b_done));
   sg13g2_xor2_1 join_in (.A(a_done), .B(b_done), .X(in_done));
-  sg13g2_nor2b_2 acknowledge (.A(in_done), .B_N(clean), .Y(ACK));
+  sg13g2_and2_1 output_ready (.A(out_done), .B(clean), .X(ready));
+  sg13g2_nor2b_2 acknowledge (.A(in_done), .B_N(ready), .Y(ACK));
 
   // Bitwise OR
   sg13g2_xor2_1 or_bit_0_rail1 (.A(a_in1_0), .B(b_in1_0), .X(y1_0));

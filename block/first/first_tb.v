@@ -73,6 +73,8 @@ module first_tb;
           fail("ANY moved before the last pair arrived");
         if (ACK === 1'b1 && arrived !== {PAIRS{1'b1}})
           fail("ACK rose before the last pair arrived");
+        if (ACK === 1'b1 && !(Z1 === want1 && Z0 === want0 && {ANY1, ANY0} === want_any))
+          fail("ACK is high while Z or ANY is not full");
         if (ALARM !== 1'b0)
           fail("ALARM rose without an alarm");
       end
@@ -206,9 +208,9 @@ module first_tb;
       send_data(next_a, next_b, PAIRS - 1 - last);
       hold_outputs(want1, want0, want_any, 0, 0, "the next data passed while the output stage was full");
 
-      // ZACK empties the output stage, the next data is held, and Z waits for ZACK to fall
+      // ZACK empties the output stage, and the next data reaches Z and is acknowledged once ZACK falls
       ZACK = 1;
-      wait_outputs(0, 0, 2'b00, 1, 0, "the next data was not held after ZACK");
+      wait_outputs(0, 0, 2'b00, 0, 0, "Z and ANY did not clear after ZACK");
       expect_data(next_a, next_b);
       arrived = {PAIRS{1'b1}};
       ZACK = 0;

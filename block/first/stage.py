@@ -128,7 +128,8 @@ def stage():
                     Q=f"{word}_latched_{half}")
 
     # Input completion
-    net.group("Input completion of the held pairs, acknowledged only while no alarm is latched")
+    net.group("Input completion of the held pairs, acknowledged once the output stage is full and no alarm is latched",
+              "ACK waits for the outputs so that the alarm latches win the race against an alarm that arrives last.")
     for word in WORDS:
         valid = []
         for bit in range(WIDTH):
@@ -137,7 +138,8 @@ def stage():
             valid.append(f"{word}_valid_{bit}")
         net.tree(word, valid, f"{word}_done")
     net.add("C2X1", "join_in", A="a_done", B="b_done", Z="in_done")
-    net.add("C2P1X1", "acknowledge", A="in_done", BP="clean", Z="ACK")
+    net.add("sg13g2_and2_1", "output_ready", A="out_done", B="clean", X="ready")
+    net.add("C2P1X1", "acknowledge", A="in_done", BP="ready", Z="ACK")
 
     # Bitwise OR
     net.group("Bitwise OR")
