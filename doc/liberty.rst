@@ -74,8 +74,8 @@ The timing arcs run from the inputs to the outputs only, as ``combinational`` ar
 loop inside each cell, from the output inverter back into the keeper or the gate, is the internal
 node of the statetable and not a timing arc. No loop therefore reaches OpenSTA from a single cell,
 and OpenSTA has nothing to break. A loop that a block closes through several cells is cut in that
-block's SDC with ``set_disable_timing`` on one named arc, with its reason written above it, and
-the table below lists every cut. No loop is left for OpenSTA to break on its own.
+block's SDC with ``set_disable_timing`` on named arcs, with the reason written above them, and
+the table below lists every cut. No loop is left uncut.
 
 .. list-table:: Loop cuts in blocks
    :header-rows: 1
@@ -85,19 +85,30 @@ the table below lists every cut. No loop is left for OpenSTA to break on its own
      - Cut arc
      - Reason
    * - first
-     - alarm latch Q, alarm insert (kit OR2), alarm detect (kit AND2 and OR4), latch S
-     - ``alarm_latch`` S to Q
+     - an alarm latch's Q, the alarm OR and buffers, an alarm insert (kit OR2), then either an input
+       alarm detect or the bitwise OR, an output half buffer and an output alarm detect (kit AND2 and
+       OR4), back to a latch's S
+     - S to Q of the seven latches ``latch_*``
      - A latched alarm holds every inserted rail high until RST, so no path through the set arc
        has a deadline.
+   * - first
+     - the input enable NOR, an input half buffer, an alarm insert, the bitwise OR and the OR tree,
+       an output half buffer, the output completion, back to the NOR's A
+     - A to Y of the four input enables ``enable_in_*``
+     - The input half buffers open again only when the output completion falls after ZACK, an
+       order that the handshake keeps and that has no deadline.
 
-The first block has no other loop, because its handshakes close through the environment.
+The first block has no other loop, because ACK and ZACK close their handshakes through the
+environment.
 
-OpenSTA finds loops without regard to the SDC and breaks each at an arc of its own choice, which
-``report_disabled_edges`` marks ``loop``. ``make block-test`` runs ``python -m sluice.block first
---loops`` on the source netlist with ``block/first/constraint.sdc`` and on the flow's final netlist
-with its final SDC. It fails when any arc marked ``loop`` is not also marked ``constraint``, that
-is when OpenSTA would break a loop that the SDC leaves open. ``check_setup -loops`` still lists
-the alarm loop after the SDC is read, with its cut point on the disabled arc.
+OpenSTA finds loops without regard to the SDC. It breaks each at an arc of its own choice, which
+``report_disabled_edges`` marks ``loop``, even where the SDC has already cut that loop, and it then
+times no path through that arc, in the flow too. Its marks therefore cannot show whether the SDC
+cuts every loop. ``python -m sluice.block first --loops NETLIST SDC`` reads every cell arc and net
+of the netlist from OpenSTA after the SDC, removes the arcs that the SDC disables and searches what
+is left for loops. It fails on any loop that is left and names the cell arcs of one.
+``make block-test`` runs it on the source netlist with ``block/first/constraint.sdc`` and on the
+flow's final netlist with its final SDC.
 
 .. list-table:: Arcs
    :header-rows: 1

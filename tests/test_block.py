@@ -431,6 +431,11 @@ def test_route_report_with_one_violation_names_it(tmp_path):
     assert violations == ["Short on Metal1 at (31.115, 40.530) to (31.305, 40.750), net:a_held1_0 inst:hold_a1_0"]
 
 
+def test_real_route_report_is_read(tmp_path):
+    violations = block.route_violations(*route_case(tmp_path, (FIXTURES / "first_route_drc_iteration5.rpt.txt").read_text(), 3))
+    assert violations[2] == "Short on Metal2 at (20.9000, 78.3100) to (21.1000, 78.5100), inst:or_pair_1 net:y0_2"
+
+
 def test_clean_route_report_passes(tmp_path):
     assert block.route_violations(*route_case(tmp_path, "", 0)) == []
 
