@@ -168,7 +168,7 @@ def read_metrics(folder):
 ROUTE_METRICS = "5_2_route.json"
 ROUTE_REPORT = "5_route_drc.rpt"
 VIOLATION = re.compile(r"violation type: (.+)\n\s*srcs:(.*)\n\s*bbox = \(\s*([-\d.]+),\s*([-\d.]+)\s*\) - "
-                       r"\(\s*([-\d.]+),\s*([-\d.]+)\s*\) on Layer (\S+)\n")
+                       r"\(\s*([-\d.]+),\s*([-\d.]+)\s*\) on Layer (\S+)(?:\n|$)")
 PIN_ACCESS = re.compile(r"^\[INFO DRT-0166\] Complete pin access\.\n\[INFO DRT-0267\] cpu time = [\d:]+, "
                         r"elapsed time = (\d+):(\d\d):(\d\d)\b", flags=re.M)
 ITERATION = re.compile(r"^\[INFO DRT-0195\] Start \d+(?:st|nd|rd|th) [a-z ]*iteration\.$", flags=re.M)
@@ -176,11 +176,9 @@ ROUTED = re.compile(r"^\[INFO DRT-0198\] Complete detail routing\.$", flags=re.M
 
 
 def route_violations(logs, reports):
-    """The detailed router's violation count and the violations its route report lists.
-
-    The count is the router's own metric, because a clean route report is an empty file that a
-    truncated one would pass for. The report must list as many violations, and gives their places.
-    """
+    """The violations of the detailed router's route report, as many as the router counted."""
+    # The count is the router's own metric, because a clean route report is an empty file that a
+    # truncated one would pass for. The report must list as many violations, and gives their places.
     count = read_number(Path(logs) / ROUTE_METRICS, "detailedroute__route__drc_errors")
     if not isinstance(count, int) or count < 0:
         raise BlockError(f"{Path(logs) / ROUTE_METRICS}: the violation count {count} is no count")
@@ -298,7 +296,9 @@ link_design {top}
 read_sdc {sdc}
 foreach instance [get_cells *] {{
   foreach edge [concat {{*}}[get_timing_edges -of_objects $instance]] {{
-    puts "arc [get_full_name [get_property $edge from_pin]] [get_full_name [get_property $edge to_pin]] [lindex [get_full_name $edge] end]"
+    set start [get_full_name [get_property $edge from_pin]]
+    set end [get_full_name [get_property $edge to_pin]]
+    puts "arc $start $end [lindex [get_full_name $edge] end]"
   }}
 }}
 foreach net [get_nets *] {{
@@ -306,7 +306,8 @@ foreach net [get_nets *] {{
     puts "net [get_full_name $net] [get_full_name $pin] [get_property $pin direction]"
   }}
   foreach port [get_ports -of_objects $net] {{
-    puts "net [get_full_name $net] [get_full_name $port] [expr {{ [get_property $port direction] eq "input" ? "output" : "input" }}]"
+    set role [expr {{ [get_property $port direction] eq "input" ? "output" : "input" }}]
+    puts "net [get_full_name $net] [get_full_name $port] $role"
   }}
 }}
 report_disabled_edges
@@ -636,8 +637,9 @@ def main(argv=None):
         for violation in violations:
             print(f"block {flow.name}: violation {violation}")
         if violations:
+            report = Path(values["REPORTS_DIR"][0]) / ROUTE_REPORT
             raise BlockError(f"{flow.name}: detailed routing left {len(violations)} violations after "
-                             f"{route['route_iterations'][-1]} iterations, see {Path(values['REPORTS_DIR'][0]) / ROUTE_REPORT}")
+                             f"{route['route_iterations'][-1]} iterations, see {report}")
     except BlockError as error:
         print(f"block: {error}", file=sys.stderr)
         return 1

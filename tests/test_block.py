@@ -432,7 +432,8 @@ def test_route_report_with_one_violation_names_it(tmp_path):
 
 
 def test_real_route_report_is_read(tmp_path):
-    violations = block.route_violations(*route_case(tmp_path, (FIXTURES / "first_route_drc_iteration5.rpt.txt").read_text(), 3))
+    report = (FIXTURES / "first_route_drc_iteration5.rpt.txt").read_text()
+    violations = block.route_violations(*route_case(tmp_path, report, 3))
     assert violations[2] == "Short on Metal2 at (20.9000, 78.3100) to (21.1000, 78.5100), inst:or_pair_1 net:y0_2"
 
 

@@ -105,15 +105,13 @@ def stage():
 
     # Alarm inserts
     net.group("Alarm insert on every held rail",
-              "Kit OR2 cells stand where ALMINSX1 will, since that cell is not drawn yet.")
+              "Kit OR2 cells stand where ALMINSX1 will, since that cell is not drawn yet.\n"
+              "The alarm drives all 32 directly, because the flow removes buffers and buffers the net itself.")
     for word in WORDS:
-        for half, bits in HALVES.items():
-            alarm = f"{word}_alarm_{half}"
-            net.add("sg13g2_buf_2", f"alarm_buffer_{word}_{half}", A="alarm", X=alarm)
-            for bit in bits:
-                for rail in "10":
-                    net.add("sg13g2_or2_1", f"insert_{word}{rail}_{bit}", A=f"{word}_held{rail}_{bit}", B=alarm,
-                            X=f"{word}_in{rail}_{bit}")
+        for bit in range(WIDTH):
+            for rail in "10":
+                net.add("sg13g2_or2_1", f"insert_{word}{rail}_{bit}", A=f"{word}_held{rail}_{bit}", B="alarm",
+                        X=f"{word}_in{rail}_{bit}")
 
     # Input alarm detect
     net.group("Input alarm detect: both rails of an inserted pair high, one latch for four pairs")
@@ -258,7 +256,7 @@ def verilog(net, module, title):
     for title, note, members in net.groups:
         lines += ["", f"  // {title}"]
         if note:
-            lines.append(f"  // {note}")
+            lines += [f"  // {line}" for line in note.splitlines()]
         for master, name, pins in members:
             connections = ", ".join(f".{pin}({value})" for pin, value in pins.items())
             lines.append(f"  {master} {name} ({connections});")
