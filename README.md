@@ -23,7 +23,8 @@ Every other cell, corner, block, study and planted fault of the design is listed
 functions and their area beside the kit's own, `doc/spec.rst` gives the limits they are held to,
 `doc/template.rst` the row template read from the kit, `doc/lef.rst` the form of the LEF
 views, `doc/liberty.rst` the Liberty and Verilog models and how they are characterised, and
-`doc/block.rst` the first block, its flow and its figures, and what a placement probe showed
+`doc/block.rst` the first block, an eight-bit dual-rail stage, its flow and its figures beside a
+kit-only control, and what a placement probe showed
 about the double-height cells in OpenROAD's rows.
 
 ## Getting started
@@ -80,8 +81,10 @@ machine, so none was replaced.
 | Rail balance | `make balance` | `doc/balance.rst`, delay and energy of every code of each dual-rail cell from its extracted netlist, fails on a miss without its row in `signoff/pending` or a row without a miss |
 | Rail balance of a schematic (outside CI) | `make balance-schematic` | `build/balance/schematic.rst`, fails on a spread past the design margin of `doc/spec.rst` |
 | Kit area | `make kit-area` | report, fails when a cell is larger than the kit cells Yosys maps its function onto |
-| Block | `make block` | `build/block/results/ihp-sg13g2/first/base/6_final.{odb,gds,v}` and `build/block/first.figures.json`, stops before the flow when a cell's LEF, Liberty or GDS is missing |
-| Block loop cuts and testbench | `make block-test` | report, fails on a loop that the SDC leaves to OpenSTA or on any wrong output, for the source and the final netlist |
+| Block netlist | `python block/first/stage.py` | `block/first/first.v`, `block/first/constraint.sdc` and the control's netlist and SDC in `block/control/` (committed) |
+| Block | `make block` | `build/block/results/ihp-sg13g2/first/base/6_final.{odb,gds,v}` and `build/block/first.figures.json`, stops before the flow when a cell's LEF, Liberty or GDS is missing, fails on any violation in the route report |
+| Block loop cuts and testbench | `make block-test` | report, fails on a loop that the SDC leaves uncut or on any wrong output, for the source and the final netlist |
+| Kit-only control of the block (outside CI) | `make block-control` | `build/block-control/` and `build/block-control/control.figures.json`, see `doc/block.rst` |
 | Sign-off | `signoff run signoff/sluice.toml` | `build/signoff/sluice/report.json` |
 | Placement probe (outside CI) | `probes/placement/run.sh` | `build/probe/placement/`, see `doc/block.rst` |
 | Half-step study (outside CI) | `.venv/bin/python probes/halfstep/run.py NAME` | report, see `doc/liberty.rst` |
