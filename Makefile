@@ -30,7 +30,7 @@ BLOCK_RESULTS := build/block/results/ihp-sg13g2/first/base
 BLOCK_PASSED := build/block/first.passed
 NUM_CORES ?= $(shell nproc)
 
-.PHONY: all venv views signoff test unit pending template lef-commit search kit-area sites clean mkdir-home \
+.PHONY: all venv views signoff test unit pending template lef-commit search kit-area sites clean mkdir-home pinrule \
 	extracted liberty verilog sidestates lib-commit block block-test block-control balance balance-schematic
 .SECONDEXPANSION:
 
@@ -135,6 +135,10 @@ lef-commit: $(LEFS) $(SITES)
 kit-area: $(STAMP)
 	$(PYTHON) -m sluice.kitarea $(CELLS)
 
+# Pin access rule on the committed LEF views; a miss passes only while signoff/pending lists it
+pinrule: $(CELLS:%=lef/%.lef) signoff/pending $(STAMP)
+	$(PYTHON) -m sluice.pinrule --pending signoff/pending $(CELLS)
+
 template: $(STAMP)
 	$(PYTHON) -m sluice.template
 
@@ -150,7 +154,7 @@ unit: $(STAMP) | mkdir-home
 # Unit tests, then the views and sign-off on what was just built
 test:
 	@.ci/stage "unit tests" $(MAKE) --no-print-directory unit
-	@.ci/stage "views" $(MAKE) --no-print-directory views
+	@.ci/stage "views" $(MAKE) --no-print-directory views pinrule
 	@.ci/stage "characterisation" $(MAKE) --no-print-directory liberty verilog
 	@.ci/stage "kit area" $(MAKE) --no-print-directory kit-area
 	@.ci/stage "rail balance" $(MAKE) --no-print-directory balance

@@ -83,7 +83,8 @@ The cell holds 12 transistors. The series stack and the keeper use NMOS of 0.50 
 The layout places the output inverter on the left, then the series stack, then the Z-gated
 keeper. The 0.46 um of spare width sits between the third and fourth transistor columns, beside
 the ``nz`` diffusion. Of the five places for it, this is the only one where the cell routes in 8
-sites (``make search``, 2026-12-19).
+sites (``make search``, 2026-12-19). The inverter's Z contacts lie 0.26 um from the left side, so
+their Metal1 column is drawn 0.23 um wide, which holds a whole Via1 pad (see Pin access below).
 
 
 Area
@@ -219,7 +220,7 @@ output inverter has the sizes of sg13g2_inv_1. The layout places the output inve
 then the gate's columns in A, Z, BP order. The PMOS row shares every diffusion, with the BP and Z
 transistors in series through an uncontacted junction. The NMOS row breaks once, between the
 inverter and the gate, and the spare width goes into that gap (``spare_after = 1``), where the
-cell routes on the coarse grid.
+cell routes on the coarse grid. As in C2X1, the Z contact column at the left side is 0.23 um wide.
 
 RSLATRX1
 --------
@@ -293,10 +294,13 @@ as in C2P1X1.
      - 0 (reset wins)
 
 The cell holds 10 transistors: the R inverter and the OAI21 gate with NMOS of 0.50 um and PMOS of
-0.80 um, and the output inverter with the sizes of sg13g2_inv_1. The layout places the output and
-R inverters on the left, sharing their rail contact, then the gate's columns in rb, Q, S order.
-Both rows break between the inverters and the gate, and the spare width goes there
-(``spare_after = 2``). The cell routes on the fine grid.
+0.80 um, and the output inverter with the sizes of sg13g2_inv_1. The layout places the R inverter
+on the left, then the output inverter sharing its rail contact, then the gate's columns in rb, Q, S
+order. The R inverter's ``rb`` diffusion faces the left side, so Q's diffusion lies inside the cell
+and the router's pads on Q stay clear of a neighbour. The first drawing had the two inverters the
+other way round, with Q at the side, where a pad on Q came 0.055 um past it. Both rows break between
+the inverters and the gate, and the spare width goes there (``spare_after = 2``). The cell routes on
+the fine grid.
 
 DRORX1
 ------
@@ -565,6 +569,74 @@ rose 241.1 ps after an alarm on A, and with B at 1 it rose in 290.7 ps (18.7%). 
 returns, where the term that releases the NOR last sits at a different place of the PMOS stack in
 the two codes (5.4% and 6.1%). Each miss stands in ``signoff/pending`` with its figure.
 
+Pin access
+----------
+
+The cells must route at the density at which a block places them. ``doc/spec.rst`` (Pin access)
+gives the pin rule: every Via1 pad that the router can centre on a pin keeps 0.09 um from the
+cell's sides, every signal pin holds a whole pad with at least 0.02 um of play, and no patch that
+the router can add on an open place of a pin comes within Mn.b of the cell's Metal2. The drawing
+library checks it on every cell it draws, and ``python -m sluice.pinrule`` checks the committed
+LEF views and the kit's own cells.
+
+The small cells were redrawn to the rule without widening. Each pin bar is now 0.23 um across, so a
+pad has 0.02 um of play in it, and a port's contact column within 0.315 um of a side is drawn
+0.23 um wide, so a pad on it lies inside the Metal1. The router keeps ports off any narrower
+Metal1 within that distance of a side.
+
+.. list-table:: Widths and pin access, first drawing against the drawing kept (``make views`` and
+   ``python -m sluice.pinrule``, 2026-12-20)
+   :header-rows: 1
+
+   * - Cell
+     - Sites, first
+     - Sites, kept
+     - Least play (um), first
+     - Least play (um), kept
+     - Nearest pad to a side (um), first
+     - Nearest pad to a side (um), kept
+   * - C2X1
+     - 8
+     - 8
+     - none (A, B)
+     - 0.020
+     - -0.055 (Z)
+     - 0.115
+   * - C2P1X1
+     - 7
+     - 7
+     - none (A, Z)
+     - 0.020
+     - -0.015 (Z)
+     - 0.145
+   * - RSLATRX1
+     - 8
+     - 8
+     - none (S, R, Q)
+     - 0.020
+     - -0.055 (Q)
+     - 0.145
+   * - DRORX1
+     - 42
+     - 42 (not redrawn)
+     - none (Z0)
+     - none (Z0)
+     - 0.240
+     - 0.240
+
+DRORX1 is not redrawn to the rule, and its misses stand in ``signoff/pending`` as ``pinrule``
+rows. Its Z0 and Z1 bars give 0.000 and 0.015 um of play, and 78 edges of its Metal2 lie within Mn.b
+of a patch that the router can lay on an open place of one of its six pins. The inputs of every
+C-element block have Metal1 across the band between the diffusion rows, and the cell's Metal2
+crosses the blocks above and below that band, in reach of the patches. Two redraws were tried on
+2026-12-20 with the drawing library (probe scripts, not kept), both with the OR blocks at the right
+end of each row, so that no Metal2 crosses their Z column. In the first, the inputs of the blocks
+that carry no pin were split onto landing pads under the cell's own Metal2. In the second, those
+inputs kept their bars under same-net Metal2 plates. In neither did the cell's Metal2 route in 42
+sites (103 to 302 clashing elements after 80 to 300 passes, on six floorplans). The kept
+floorplan with its blocks redrawn to grown bars did not route either (35 clashing elements after
+80 passes), so DRORX1's blocks keep the pad-sized bars and the cell is drawn as before.
+
 Choosing the floorplans
 -----------------------
 
@@ -578,9 +650,14 @@ recorded setting on every test run. C2P1X1 routes with both netlists at every se
 (``spare_after`` 1, 2 and 3). For RSLATRX1, six column orders were drawn at every ``spare_after``,
 each with both netlists, on 2026-12-19 (a probe script over ``draw_cell``, not kept). The first order tried
 (S, Q, rb in the gate) routed only the clean netlist, at ``spare_after = 2``. Two orders route
-both at ``spare_after = 2`` in 8 sites, and the one kept is the first of them. Two orders with the
-R inverter at the far end route both, but in 9 sites clean and 10 with the fault, and the last
-order routed only the clean netlist, in 9 sites.
+both at ``spare_after = 2`` in 8 sites, and the first of them was kept until the pin rule. For the
+pin rule, on 2026-12-20, six of the twelve column orders that fit 8 sites were drawn at every
+``spare_after`` with a probe script, while the side clearance was still made by moving the outer
+contact inward. The two orders with the output inverter on the left routed at no setting. The
+four with the R inverter on the left routed at ``spare_after = 2``, one of them at 1 and 3 as well.
+The fault netlist was drawn for the first two of those, and it routed only with the gate in rb, Q,
+S order, which is kept. ``make views`` and ``tests/test_faults.py`` draw both netlists at that
+setting with the wide contact columns now used.
 
 No fault of the design is planned for DRORX1, so its setting was accepted on the clean netlist
 alone.

@@ -6,7 +6,9 @@ cases through it. A second set of cases, found by reading the architecture and t
 without simulation, added S1 and S2. V1 was found by reading the first landed LEF, and V2 to V5 by
 reading the architecture again after widening and composed large cells were added to it. V6 was
 found by simulating the first drawn DRORX1, and V7 to V10 by reading the rail-balance plan that V6
-led to. F1 was found by reasoning about the first block's handshake when it was built. Each row
+led to. F1 was found by reasoning about the first block's handshake when it was built. D1 was
+found by routing a dense datapath of the first four cells, and N2 by one reviewer of the plan change
+that grew the first block to fill its core. Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. A row is marked covered only when that test or run exists and passes.
 
@@ -271,10 +273,43 @@ covers it. A row is marked covered only when that test or run exists and passes.
        ACK under an alarm rests on a timing assumption and not on speed independence. The kit
        cells' Verilog models have zero delay, so the testbench decides that race on the models
        of the library cells alone.
-     - None in the first block, whose latch path is three gates against two DRORX1 levels. The
-       assumption is stated in ``doc/block.rst``. A later block that must not acknowledge under
-       an alarm in any order needs the alarm in the completion itself.
+     - In the eight-bit first block ACK waits for the output stage as well, so the latches set
+       at least 1.08 ns before it could rise (OpenSTA with the Liberty delays at tt_1p20V_25C,
+       ``doc/block.rst``). The assumption is stated there. A later block that must not acknowledge
+       under an alarm in any order needs the alarm in the completion itself.
      - ``make block-test``: the testbench puts an alarm on each pair with the others carrying
        data and fails if ACK rises, on the source and the final netlist, at the models' delays. No
-       run covers the race at extracted delays.
+       kept run covers the margin at other corners or at extracted delays.
      - partly
+   * - D1
+     - high
+     - The first block sat at 7.8% utilisation, so nothing tested pin access at density. A datapath
+       of the four first cells kept two detailed-route violations at library pins after 20
+       iterations at 55% and 75% utilisation, each with a kit DRC marker: a Via1 pad on C2X1's Z,
+       whose 0.16 um strip lay 0.09 um from the cell's side, came 0.14 um from an abutting
+       and2_1's pin, and a router patch on DRORX1's A0 ended 0.09 um from the cell's Metal2. Eight
+       pins held a whole Via1 pad on a line only, and pin access took 16 times as long as on kit
+       cells.
+     - The pin rule of ``doc/spec.rst`` (Pin access), written so that the kit cells of the block
+       pass it and checked by the drawing library on every cell. C2X1, C2P1X1 and RSLATRX1 were
+       redrawn to it in their old widths: 0.23 um pin bars, wide contact columns at the sides and
+       RSLATRX1's output inverter moved inside. DRORX1 was not redrawn, because no composed
+       drawing that meets the Metal2 part routed in 42 sites (``doc/cells.rst``, Pin access). Its
+       misses stand as ``pinrule:DRORX1:*`` rows in ``signoff/pending``.
+     - ``tests/test_pinrule.py``: one step past and inside each limit, the worst side and the best
+       pad in both orders, the old C2X1 and DRORX1 views refused, the kit cells of the block
+       passing, and missing or garbled views and pending files. ``make views`` and ``make
+       pinrule`` in CI. The dense first block in CI routes with no violation and a clean routed
+       check (``make block block-test`` and ``signoff run`` on 2026-12-20, ``doc/block.rst``).
+     - partly (DRORX1 open)
+   * - N2
+     - high
+     - Signoff's routed check judged only the sparse first block, so a dense run was judged by
+       nothing, and the dense runs took 32 to 42 core-minutes against a block line of 10.
+     - The first block is an eight-bit stage placed at 65% core utilisation, which stays the block
+       that ``[routed]`` names, with detailed routing capped at 20 iterations and a failure on any
+       violation in the route report. The block line is 15 core-minutes.
+     - ``make block block-test`` in CI, ``signoff run`` routed on the dense block, and the block's
+       figures and core-minutes printed by ``.ci/run`` (``doc/block.rst``). The flow takes about
+       three times the 15 core-minutes, which ``budget:block`` in ``signoff/pending`` lists.
+     - partly (budget open)

@@ -112,10 +112,12 @@ pin is all Metal1 of its net, as the LEF gives it. Every cell must meet these th
        the dense probe a patch on DRORX1's A0 ended 0.09 um from the cell's Metal2.
 
 The drawing library checks the rule on every cell it draws, after the Metal2 keep-out, and stops
-the build with the cell, the pin and the position named. ``python -m sluice.pinrule`` applies the
-same rule to the macros of a LEF file. The rule counts the single-cut vias only. The platform's
-square and double-cut Via1 definitions have larger Metal1 pads, which the router can place only
-where they fit.
+the build with the cell, the pin and the position named. A miss that is not met yet stands in
+``signoff/pending`` as a row ``pinrule:CELL:PIN:PART`` (PART is side, play or metal2) that quotes
+the figure, and the check fails on a miss without its row, on a row that quotes another figure and
+on a row without a miss. ``python -m sluice.pinrule`` applies the same rule to the macros of a LEF
+file. The rule counts the single-cut vias only. The platform's square and double-cut Via1
+definitions have larger Metal1 pads, which the router can place only where they fit.
 
 LEF pins
 --------
@@ -213,7 +215,7 @@ tests pin access at the density at which the cells are used. It is held to these
    * - Place and route, synthesis to GDS
      - at most 15 core-minutes
 
-The sparse first block of 37 instances was held to 10 core-minutes. The dense stage has about six
+The sparse first block of 37 instances was held to 10 core-minutes. The dense stage has about seven
 times as many instances, and the architecture's budget gives the block 15 core-minutes.
 
 Rail balance

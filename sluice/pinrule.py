@@ -14,6 +14,9 @@ from .pins import PinError, cell_width
 
 SUPPLIES = ("VDD", "VSS")
 PLAY_LEAST = 20
+ROW_PREFIX = "pinrule"
+PENDING = "signoff/pending"
+ROOT = Path(__file__).resolve().parent.parent
 
 # Parts of a pin thinner than this that no whole pad covers are left over from the 1 nm margin of
 # the pad fit below, not real Metal1, which is never under M1.a wide
@@ -145,17 +148,28 @@ def um(value):
     return f"{value / 1000:.3f}"
 
 
-def check_cell(cell, width, pins, metal2, source):
-    """Apply the rule to every signal pin of a cell; pins maps each port to its Metal1 region."""
-    reports, problems = [], []
+@dataclass
+class Miss:
+    """One part of the rule that one pin misses."""
+    pin: str
+    part: str
+    figure: str
+    text: str
+
+    def key(self, cell):
+        return f"{ROW_PREFIX}:{cell}:{self.pin}:{self.part}"
+
+
+def misses(width, pins, metal2):
+    """Reports of every signal pin and what each misses; pins maps each port to its Metal1 region."""
+    reports, found = [], []
     limit = side_limit()
     for name in sorted(pins):
         if name in SUPPLIES:
             continue
         pin = pins[name].merged()
         if pin.is_empty():
-            problems.append(f"pin {name} holds no Metal1")
-            continue
+            raise PinRuleError(f"pin {name} holds no Metal1")
         report = measure(name, pin, width, metal2)
         reports.append(report)
 
@@ -164,29 +178,80 @@ def check_cell(cell, width, pins, metal2, source):
             sides = db.Region(db.Box(-width, -width, limit, 2 * width))
             sides += db.Region(db.Box(width - limit, -width, 2 * width, 2 * width))
             where = (pad_reach(pin) & sides).bbox()
-            problems.append(f"pin {name} takes a Via1 pad at ({um(where.left)}, {um(where.bottom)}) to "
-                            f"({um(where.right)}, {um(where.top)}), {um(min(report.left, report.right))} um "
-                            f"from the cell's side, under {um(limit)} um")
+            figure = f"{um(min(report.left, report.right))} um"
+            found.append(Miss(name, "side", figure,
+                              f"pin {name} takes a Via1 pad at ({um(where.left)}, {um(where.bottom)}) to "
+                              f"({um(where.right)}, {um(where.top)}), {figure} from the cell's side, under "
+                              f"{um(limit)} um"))
 
         # Play
         if report.play < PLAY_LEAST:
-            held = "holds no whole Via1 pad" if report.play < 0 else f"gives a Via1 pad {um(report.play)} um of play"
+            figure = "no whole Via1 pad" if report.play < 0 else f"{um(report.play)} um of play"
             box = pin.bbox()
-            problems.append(f"pin {name} at ({um(box.left)}, {um(box.bottom)}) to ({um(box.right)}, "
-                            f"{um(box.top)}) {held}, under {um(PLAY_LEAST)} um")
+            found.append(Miss(name, "play", figure,
+                              f"pin {name} at ({um(box.left)}, {um(box.bottom)}) to ({um(box.right)}, {um(box.top)}) "
+                              f"gives {figure}, under {um(PLAY_LEAST)} um"))
 
         # Metal2 patches
         if report.conflicts:
             box = report.conflicts[0]
-            problems.append(f"pin {name} takes a Metal2 patch within {um(kit.rule('Mn.b'))} um of the cell's "
-                            f"Metal2 edge at ({um(box.left)}, {um(box.bottom)}) to ({um(box.right)}, "
-                            f"{um(box.top)}), {len(report.conflicts)} Metal2 edge(s) in all")
+            figure = f"{len(report.conflicts)} Metal2 edge(s)"
+            found.append(Miss(name, "metal2", figure,
+                              f"pin {name} takes a Metal2 patch within {um(kit.rule('Mn.b'))} um of the cell's "
+                              f"Metal2 edge at ({um(box.left)}, {um(box.bottom)}) to ({um(box.right)}, "
+                              f"{um(box.top)}), {figure} in all"))
+    return reports, found
+
+
+def check_cell(cell, width, pins, metal2, source, rows=None):
+    """The rule on one cell; a miss passes only while rows (from signoff/pending) list it.
+
+    With rows None every miss fails. Otherwise a miss without its row, a row that quotes another
+    figure, and a row of this cell without a miss all fail.
+    """
+    try:
+        reports, found = misses(width, pins, metal2)
+    except PinRuleError as error:
+        raise PinRuleError(f"{cell}: {error} ({source})") from None
+    problems = []
+    if rows is None:
+        problems = [miss.text for miss in found]
+    else:
+        keys = {miss.key(cell): miss for miss in found}
+        for key, miss in keys.items():
+            if key not in rows:
+                problems.append(f"{miss.text}, and {PENDING} has no row {key}")
+            elif miss.figure not in rows[key]:
+                problems.append(f"{key}: the row does not quote the measured {miss.figure}")
+        prefix = f"{ROW_PREFIX}:{cell}:"
+        for key in sorted(rows):
+            if key.startswith(prefix) and key not in keys:
+                problems.append(f"{key}: the row stands, but the pin meets that part of the rule")
+        for miss in found:
+            if miss.key(cell) in rows and miss.figure in rows[miss.key(cell)]:
+                print(f"pinrule {cell}: listed in {PENDING}: {miss.text}", flush=True)
     if problems:
         raise PinRuleError(f"{cell}: the pin rule fails ({source}):\n  " + "\n  ".join(problems))
     return reports
 
 
-def check_drawn(cell, width, ports, regions, source):
+def read_pending(path=None):
+    """{key: reason} of every row of signoff/pending."""
+    path = Path(path) if path else ROOT / PENDING
+    if not path.is_file():
+        raise PinRuleError(f"{path} not found")
+    rows = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        words = line.split(None, 1)
+        if len(words) < 2:
+            raise PinRuleError(f"{path} line {number}: a row needs a key and a reason")
+        rows[words[0]] = words[1].strip()
+    return rows
+
+
+def check_drawn(cell, width, ports, regions, source, rows=None):
     """The rule on a drawn cell, from each port's Metal1 and all of its Metal2 (regions by layer and net)."""
     metal2 = db.Region()
     for region in regions.get("M2", {}).values():
@@ -196,7 +261,7 @@ def check_drawn(cell, width, ports, regions, source):
         if port in SUPPLIES:
             continue
         pins[port] = regions["M1"].get(port, db.Region())
-    return check_cell(cell, width, pins, metal2.merged(), source)
+    return check_cell(cell, width, pins, metal2.merged(), source, rows)
 
 
 def lef_macro(path, cell):
@@ -220,12 +285,12 @@ def lef_macro(path, cell):
     return macro.width, pins, metal2.merged()
 
 
-def check_lef(path, cell):
+def check_lef(path, cell, rows=None):
     width, pins, metal2 = lef_macro(path, cell)
-    return check_cell(cell, width, pins, metal2, path)
+    return check_cell(cell, width, pins, metal2, path, rows)
 
 
-def check_gds(path, cell):
+def check_gds(path, cell, rows=None):
     """The rule on a drawn GDS, with each pin taken as all Metal1 of its labelled net."""
     try:
         _, nets, _, metal2 = net_metal(path, cell)
@@ -234,7 +299,7 @@ def check_gds(path, cell):
         width = cell_width(layout, layout.cell(cell), cell, path)
     except (LefError, PinError) as error:
         raise PinRuleError(str(error)) from None
-    return check_cell(cell, width, nets, metal2, path)
+    return check_cell(cell, width, nets, metal2, path, rows)
 
 
 def main(argv=None):
@@ -242,14 +307,17 @@ def main(argv=None):
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--lef", help="one LEF file that holds every cell (default lef/CELL.lef)")
     parser.add_argument("--gds", help="folder of drawn cells (CELL.gds) to check in place of LEF")
+    parser.add_argument("--pending", help="let the misses that this file lists pass (signoff/pending)")
     arguments = parser.parse_args(argv)
     failed = 0
     for cell in arguments.cells:
         try:
+            rows = read_pending(arguments.pending) if arguments.pending else None
             if arguments.gds:
-                reports = check_gds(Path(arguments.gds) / f"{cell}.gds", cell)
+                reports = check_gds(Path(arguments.gds) / f"{cell}.gds", cell, rows)
             else:
-                reports = check_lef(Path(arguments.lef) if arguments.lef else Path("lef") / f"{cell}.lef", cell)
+                reports = check_lef(Path(arguments.lef) if arguments.lef else Path("lef") / f"{cell}.lef", cell,
+                                    rows)
         except (PinRuleError, kit.KitError) as error:
             print(f"pinrule: {error}", file=sys.stderr)
             failed += 1

@@ -10,7 +10,7 @@ import pytest
 
 from sluice import kit, pinrule
 from sluice.block import instance_masters
-from sluice.pinrule import PinRuleError, check_cell, check_gds, check_lef
+from sluice.pinrule import PinRuleError, check_cell, check_gds, check_lef, read_pending
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "pinrule"
@@ -104,7 +104,7 @@ def test_old_c2x1_is_refused():
         check_lef(CASES / "C2X1_dense_probe.lef", "C2X1")
     print(caught.value)
     assert "pin Z takes a Via1 pad" in str(caught.value)
-    assert "pin A at (1.535, 1.260) to (2.945, 1.470) gives a Via1 pad 0.000 um of play" in str(caught.value)
+    assert "pin A at (1.535, 1.260) to (2.945, 1.470) gives 0.000 um of play" in str(caught.value)
 
 
 # Play
@@ -116,7 +116,7 @@ def test_play_one_step_each_side_of_the_limit(play, passes):
         report, = check({"A": pin})
         assert report.play == play
     else:
-        with pytest.raises(PinRuleError, match="pin A .* gives a Via1 pad 0.010 um of play, under 0.020 um"):
+        with pytest.raises(PinRuleError, match="pin A .* gives 0.010 um of play, under 0.020 um"):
             check({"A": pin})
 
 
@@ -135,7 +135,7 @@ def test_play_takes_the_better_way_round_in_either_order():
 
 
 def test_pin_without_a_whole_pad_fails():
-    with pytest.raises(PinRuleError, match="pin A .* holds no whole Via1 pad"):
+    with pytest.raises(PinRuleError, match="pin A .* gives no whole Via1 pad"):
         check({"A": region((1000, 1000, 1160, 3000))})
 
 
@@ -270,3 +270,53 @@ def test_command_fails_on_the_old_cell():
     print(run.stdout, run.stderr)
     assert run.returncode == 1
     assert "pinrule: C2X1: the pin rule fails" in run.stderr
+
+
+# Misses listed in signoff/pending
+
+NARROW = {"A": region((1000, 1000, 1160, 3000))}
+
+
+def test_listed_miss_passes():
+    rows = {"pinrule:TEST:A:play": "gives no whole Via1 pad, not redrawn yet"}
+    assert check_cell("TEST", WIDTH, NARROW, db.Region(), "tests/test_pinrule.py", rows)
+
+
+def test_miss_without_a_row_fails():
+    with pytest.raises(PinRuleError, match="has no row pinrule:TEST:A:play"):
+        check_cell("TEST", WIDTH, NARROW, db.Region(), "tests/test_pinrule.py", {})
+
+
+def test_row_quoting_another_figure_fails():
+    rows = {"pinrule:TEST:A:play": "0.010 um of play"}
+    with pytest.raises(PinRuleError, match="does not quote the measured no whole Via1 pad"):
+        check_cell("TEST", WIDTH, NARROW, db.Region(), "tests/test_pinrule.py", rows)
+
+
+def test_row_without_a_miss_fails():
+    rows = {"pinrule:TEST:A:side": "0.035 um"}
+    with pytest.raises(PinRuleError, match="pinrule:TEST:A:side: the row stands"):
+        check_cell("TEST", WIDTH, {"A": region((1000, 1000, 1310, 1230))}, db.Region(), "tests/test_pinrule.py",
+                   rows)
+
+
+def test_rows_of_another_cell_are_left_alone():
+    rows = {"pinrule:OTHER:A:side": "0.035 um"}
+    assert check_cell("TEST", WIDTH, {"A": region((1000, 1000, 1310, 1230))}, db.Region(), "x", rows)
+
+
+def test_missing_pending_file_fails(tmp_path):
+    with pytest.raises(PinRuleError, match="pending not found"):
+        read_pending(tmp_path / "pending")
+
+
+def test_garbled_pending_file_fails(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("pinrule:TEST:A:play\n")
+    with pytest.raises(PinRuleError, match="line 1: a row needs a key and a reason"):
+        read_pending(path)
+
+
+def test_committed_pending_file_reads():
+    rows = read_pending()
+    assert all(key.count(":") == 3 for key in rows if key.startswith("pinrule:"))

@@ -11,8 +11,8 @@ module C2P1X1 (A, BP, Z);
   assign Z = IQ;
 
   specify
-    (A +=> Z) = (0.4394, 0.3426);
-    (BP +=> Z) = (0.4417);
+    (A +=> Z) = (0.4389, 0.3420);
+    (BP +=> Z) = (0.4412);
   endspecify
 endmodule
 `endcelldefine

@@ -11,8 +11,8 @@ module C2X1 (A, B, Z);
   assign Z = IQ;
 
   specify
-    (A +=> Z) = (0.4784, 0.4559);
-    (B +=> Z) = (0.4663, 0.4329);
+    (A +=> Z) = (0.4827, 0.4613);
+    (B +=> Z) = (0.4703, 0.4379);
   endspecify
 endmodule
 `endcelldefine

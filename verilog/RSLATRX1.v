@@ -11,8 +11,8 @@ module RSLATRX1 (S, R, Q);
   assign Q = IQ;
 
   specify
-    (S +=> Q) = (0.4519);
-    (R -=> Q) = (0.4252, 0.3734);
+    (S +=> Q) = (0.4401);
+    (R -=> Q) = (0.4258, 0.3743);
   endspecify
 endmodule
 `endcelldefine

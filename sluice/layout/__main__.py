@@ -9,7 +9,7 @@ import klayout.db as db
 
 from .. import kit
 from ..netlist import NetlistError
-from ..pinrule import PinRuleError, check_drawn
+from ..pinrule import PinRuleError, check_drawn, read_pending
 from .compose import ComposedBuilder
 from .draw import CellBuilder, route_cell
 from .keepout import check_layout
@@ -35,7 +35,7 @@ def draw_composed(cell, netlist, floorplan, out):
     builder.build()
     layout = builder.layout()
     check_layout(layout, cell, floorplan, builder.plan.rows)
-    check_drawn(cell, builder.width, builder.netlist.ports, builder.final, floorplan)
+    check_drawn(cell, builder.width, builder.netlist.ports, builder.final, floorplan, read_pending())
     if out is not None:
         write_gds(layout, out)
     print(f"layout {cell}: {out}, {builder.width / 1000:.2f} um wide "
@@ -52,7 +52,7 @@ def draw_cell(cell, netlist, floorplan, out, slack=None):
     builder = route_cell(cell, netlist, floorplan, slack=slack)
     layout = builder.layout()
     check_layout(layout, cell, floorplan, 1)
-    check_drawn(cell, builder.placement.width, builder.placement.ports, builder.final, floorplan)
+    check_drawn(cell, builder.placement.width, builder.placement.ports, builder.final, floorplan, read_pending())
     if out is not None:
         write_gds(layout, out)
     width = builder.placement.width

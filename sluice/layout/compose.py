@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import kit, pinrule
+from .. import kit
 from ..netlist import read_netlist
 from ..pins import via_sites
 from . import template_values as template
@@ -33,7 +33,6 @@ class Placed:
     builder: object
     flipped: bool = False
     bars: dict = field(default_factory=dict)
-    landings: dict = field(default_factory=dict)
 
     def point(self, x, y):
         return (self.x + (self.width - x if self.flipped else x),
@@ -45,11 +44,9 @@ class Placed:
         return (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
 
     def net(self, name):
-        """The cell's net of a block net; a split port's column keeps the port's net."""
         if name in SUPPLIES:
             return name
-        port = name.split("#")[0]
-        return self.nets.get(port, f"{self.name}/{port}")
+        return self.nets.get(name, f"{self.name}/{name}")
 
 
 @dataclass
@@ -62,7 +59,6 @@ class Floorplan:
     width: int
     source: str
     flipped: list = field(default_factory=list)
-    long: list = field(default_factory=list)
 
 
 def load_composed(path, cell, netlist):
@@ -130,12 +126,8 @@ def load_composed(path, cell, netlist):
     for name in flipped:
         if name not in placed:
             raise LayoutError(f"{cell}: floorplan {path} flips {name}, which it does not place")
-    long = list(values.get("long", []))
-    for port in long:
-        if port not in pins:
-            raise LayoutError(f"{cell}: floorplan {path} draws {port} on a long bar, but names no block for it")
     return Floorplan(rows, blocks, halves, sorted(crossings), pins,
-                     width * template.SITE_WIDTH, str(path), flipped, long)
+                     width * template.SITE_WIDTH, str(path), flipped)
 
 
 def boxes(region):
@@ -163,36 +155,22 @@ class ComposedBuilder:
         self.placed = []
         slots = [(site * template.SITE_WIDTH, (site + 1) * template.SITE_WIDTH)
                  for site in self.plan.crossings]
-        cell_ports = [port for port in self.netlist.ports if port not in SUPPLIES]
         for upper, half in enumerate(self.plan.halves):
             cursor = 0
-            for position, name in enumerate(half):
+            for name in half:
                 block = instances[name]
                 ties = {port: net for port, net in block.nets.items()
                         if net in SUPPLIES and port not in SUPPLIES}
-                long = tuple(port for port, net in block.nets.items()
-                             if self.plan.pins.get(net) == name and net in self.plan.long)
                 twins = tuple(port for port, net in block.nets.items() if self.plan.pins.get(net) == name
-                              and sum(net in other.nets.values() for other in instances.values()) > 1
-                              and port not in long)
-
-                # A cell port that this block does not carry as a pin lands on pads that the
-                # cell's Metal2 covers, and a block at a row's end keeps its cell ports off the side
-                split = tuple(sorted(port for port, net in block.nets.items()
-                                     if net in cell_ports and self.plan.pins.get(net) != name))
-                ends = position in (0, len(half) - 1)
-                sides = tuple(sorted(port for port, net in block.nets.items() if net in cell_ports)) if ends else ()
-                key = (block.cell, tuple(sorted(ties.items())), twins, split, sides, long)
+                              and sum(net in other.nets.values() for other in instances.values()) > 1)
+                key = (block.cell, tuple(sorted(ties.items())), twins)
                 if key not in drawn:
                     start = time.time()
                     drawn[key] = route_cell(block.cell, self.netlist_path, self.plan.blocks[block.cell],
-                                            ties=ties, twins=twins, sides=sides, split=split, long=long)
+                                            ties=ties, twins=twins, sides=False)
                     print(f"layout {self.cell}: block {block.cell}"
                           f"{' tied ' + ' '.join(sorted(ties)) if ties else ''}"
-                          f"{' twin ' + ' '.join(twins) if twins else ''}"
-                          f"{' long ' + ' '.join(long) if long else ''}"
-                          f"{' split ' + ' '.join(split) if split else ''}"
-                          f"{' sides ' + ' '.join(sides) if sides else ''}, "
+                          f"{' twin ' + ' '.join(twins) if twins else ''}, "
                           f"{drawn[key].placement.width / 1000:.2f} um, {time.time() - start:.1f} s",
                           flush=True)
                 builder = drawn[key]
@@ -214,17 +192,14 @@ class ComposedBuilder:
                 self.placed.append(placed)
                 cursor = x + width
 
-        # Pin bars and landing pads that each block's routing used
+        # Pin bars that each block's routing used, by cell net
         for placed in self.placed:
             builder = placed.builder
-            bars = {bar: (box, ends) for bar, box, ends in builder.pin_bars + builder.long_bars}
+            bars = {bar: (box, ends) for bar, box, ends in builder.pin_bars}
             for net in builder.routed:
                 used = [bars[index] for index in sorted(net.path) if index in bars]
                 if used:
                     placed.bars[placed.net(net.name)] = used
-                pads = [builder.landings[index] for index in sorted(net.path) if index in builder.landings]
-                if pads:
-                    placed.landings[net.name] = pads[0]
 
     # Graph
 
@@ -253,7 +228,6 @@ class ComposedBuilder:
                        owner="power grid")
 
         # Block shapes, one fixed element per block net
-        # A split port's columns are separate pieces until the cell's Metal2 joins them
         self.block_nodes = {}
         for placed in self.placed:
             for layer in ("M1", "PO", "CO"):
@@ -261,7 +235,7 @@ class ComposedBuilder:
                     top = placed.net(net)
                     shapes = [(layer, placed.box((box.left, box.bottom, box.right, box.top)))
                               for box in boxes(region)]
-                    key = (placed.name, net if "#" in net else top)
+                    key = (placed.name, top)
                     if key not in self.block_nodes:
                         self.block_nodes[key] = router.add("block", [], owner=top)
                     router.elements[self.block_nodes[key]].shapes.extend(shapes)
@@ -274,7 +248,7 @@ class ComposedBuilder:
             if not bars:
                 raise LayoutError(f"{self.cell}: block {name} has no pin bar for {port}")
             box, ends = bars[0]
-            sites = [placed.point(*end) for end in ends[:2]]
+            sites = [placed.point(*end) for end in ends]
             self.pin_sites[port] = (placed.box(box), sites)
             for x, y in sites:
                 footprint = via_footprint(x, y)
@@ -313,8 +287,6 @@ class ComposedBuilder:
                 for box, ends in bars:
                     for end in ends:
                         targets.append((self.block_nodes[(placed.name, net)], placed.point(*end)))
-            for net, (box, centre) in placed.landings.items():
-                targets.append((self.block_nodes[(placed.name, net)], placed.point(*centre)))
         targets += self.crossing_nodes
         slot_columns = [site * template.SITE_WIDTH + template.SITE_WIDTH // 2
                         for site in self.plan.crossings]
@@ -349,31 +321,25 @@ class ComposedBuilder:
         # Metal1 columns in the crossing sites, where nets can change rows under the Metal2
         m1_half = kit.rule("M1.a") // 2
         m1_pad = (via_half + kit.rule("V1.c"), via_half + kit.rule("V1.c1"))
-        # Their Metal1 would be open places of a port, so ports leave them to the other nets
         metal1 = {}
-        self.column_elements = []
         for x in slot_columns:
             for y in rows:
                 metal1[(x, y)] = router.add("m1", [("M1", centred(x, y, m1_half))], cost=10)
                 pad = (x - m1_pad[0], y - m1_pad[1], x + m1_pad[0], y + m1_pad[1])
-                self.column_elements.append(metal1[(x, y)])
-                self.column_elements.append(router.join(
-                    metal1[(x, y)], self.metal2[(x, y)], "via1",
-                    [("M1", pad), ("V1", centred(x, y, via_half)),
-                     ("M2", (x - metal_half, y - cap, x + metal_half, y + cap))], cost=80))
+                router.join(metal1[(x, y)], self.metal2[(x, y)], "via1",
+                            [("M1", pad), ("V1", centred(x, y, via_half)),
+                             ("M2", (x - metal_half, y - cap, x + metal_half, y + cap))], cost=80)
             for low, high in zip(rows, rows[1:]):
                 if any(low < centre < high for centre in rail_centres(self.plan.rows)):
                     continue
-                self.column_elements.append(router.join(
-                    metal1[(x, low)], metal1[(x, high)], "m1-wire",
-                    [("M1", (x - m1_half, low - m1_half, x + m1_half, high + m1_half))],
-                    cost=(high - low) // 10, axis=2))
+                router.join(metal1[(x, low)], metal1[(x, high)], "m1-wire",
+                            [("M1", (x - m1_half, low - m1_half, x + m1_half, high + m1_half))],
+                            cost=(high - low) // 10, axis=2)
         for node, (x, y) in self.crossing_nodes:
             nearest = min(rows, key=lambda row: abs(row - y))
             low, high = sorted((nearest, y))
-            self.column_elements.append(router.join(
-                metal1[(x, nearest)], node, "m1-wire",
-                [("M1", (x - m1_half, low - m1_half, x + m1_half, high + m1_half))], cost=10))
+            router.join(metal1[(x, nearest)], node, "m1-wire",
+                        [("M1", (x - m1_half, low - m1_half, x + m1_half, high + m1_half))], cost=10)
 
         # Via1 landings on pin bars and crossing pads, each with a Metal2 stub to the rows either side
         reserved = {site for _, sites in self.pin_sites.values() for site in sites}
@@ -388,59 +354,11 @@ class ComposedBuilder:
                         x + metal_half, max(y + cap, row + metal_half))
                 router.join(self.metal2[(x, row)], node, "via1", [("V1", via), ("M2", stub)], cost=80)
 
-    # Pin rule
-
-    def port_metal(self):
-        """Metal1 of each port of the cell that its blocks leave open: the pins, not the landing pads."""
-        ports = {port: db.Region() for port in self.netlist.ports if port not in SUPPLIES}
-        for placed in self.placed:
-            for net, region in placed.builder.final["M1"].items():
-                top = placed.net(net)
-                if top in ports and "#" not in net:
-                    for box in boxes(region):
-                        ports[top].insert(db.Box(*placed.box((box.left, box.bottom, box.right, box.top))))
-        return {port: region.merged() for port, region in ports.items()}
-
-    def keep_metal2_from_pin_patches(self, nets):
-        """Keep every net off Metal2 that a router's patch on a port's open place would come near.
-
-        A Metal2 shape may close a place, when the router's pad there would come within Mn.b of
-        it, or keep clear of every patch the router can lay from the place. Between the two, a
-        place stays open and its patch meets the shape, which the pin rule forbids.
-        """
-        spacing = kit.rule("Mn.b")
-        half_x, half_y = pinrule.metal2_pad()
-        reach = pinrule.patch_reach()
-        places = db.Region()
-        for region in self.port_metal().values():
-            places += pinrule.places(region)[0]
-        places.merge()
-        names = [net.name for net in nets]
-        count = 0
-        for element in self.router.elements:
-            if element.owner is not None:
-                continue
-            for layer, box in element.shapes:
-                if layer != "M2":
-                    continue
-                shape = db.Region(db.Box(*box))
-
-                # Octagon corners reach past the true distance for the patch and fall short of it
-                # for the pad, so the ring errs on the side of keeping Metal2 out
-                near_patch = shape.sized(half_x, reach, 2).sized(spacing, spacing, 1)
-                near_pad = shape.sized(half_x, half_y, 2).sized(spacing, spacing, 0)
-                if not ((near_patch - near_pad) & places).is_empty():
-                    self.router.forbid(element.index, names)
-                    count += 1
-                    break
-        return count
-
     # Route
 
     def nets(self):
         groups = {}
-        for _, node in sorted(self.block_nodes.items()):
-            net = self.router.elements[node].owner
+        for (name, net), node in sorted(self.block_nodes.items()):
             if net in SUPPLIES:
                 continue
             groups.setdefault(net, []).append([node])
@@ -451,11 +369,6 @@ class ComposedBuilder:
         self.draw_blocks()
         self.build_graph()
         nets = self.nets()
-        ports = [net.name for net in nets if net.name in self.netlist.ports]
-        for index in self.column_elements:
-            self.router.forbid(index, ports)
-        kept = self.keep_metal2_from_pin_patches(nets)
-        print(f"layout {self.cell}: {kept} Metal2 elements kept clear of pin patches", flush=True)
         self.passes = self.router.route(nets, PASSES)
         self.routed = nets
         print(f"layout {self.cell}: {len(nets)} nets joined in {self.passes} passes, "

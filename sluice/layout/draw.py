@@ -49,17 +49,15 @@ def spread(keys, least):
     return points
 
 
-def route_cell(cell, netlist_path, floorplan, slack=None, ties=None, twins=(), sides=True, split=(), long=()):
+def route_cell(cell, netlist_path, floorplan, slack=None, ties=None, twins=(), sides=True):
     """Route on the coarse grid, then on the fine one, and return the first builder that finishes.
 
-    sides names the ports that keep the pin rule's room from the cell's sides (True for every
-    port), split names the ports whose gate columns each end on a landing pad of their own, and
-    long the ports that end on a bar over three Metal2 tracks.
+    sides is False for a block of a composed cell, whose sides are not the cell's.
     """
     failures = []
     for fine in (False, True):
         builder = CellBuilder(cell, netlist_path, floorplan, slack=slack, fine=fine, ties=ties,
-                              twins=twins, sides=sides, split=split, long=long)
+                              twins=twins, sides=sides)
         try:
             builder.build(PASSES)
             builder.finish()
@@ -98,10 +96,9 @@ def write_nets(layout, top, final, ports):
 
 class CellBuilder:
     def __init__(self, cell, netlist_path, floorplan_path, slack=None, fine=False, ties=None,
-                 twins=(), sides=True, split=(), long=()):
+                 twins=(), sides=True):
         self.fine = fine
-        self.split = tuple(split)
-        self.long = tuple(long)
+        self.sides = sides
         self.cell = cell
         self.netlist_path = Path(netlist_path)
         self.floorplan_path = floorplan_path
@@ -116,8 +113,6 @@ class CellBuilder:
                 net = getattr(device, terminal)
                 setattr(device, terminal, ties.get(net, net))
         self.netlist.ports = [port for port in self.netlist.ports if port not in ties]
-        signals = [port for port in self.netlist.ports if port not in ("VDD", "VSS")]
-        self.sides = signals if sides is True else [port for port in (sides or ()) if port in signals]
         self.placement = place(cell, self.netlist, self.floorplan_path, slack)
         self.metal_width = kit.rule("M1.a")
         self.contact = kit.rule("Cnt.a")
@@ -164,12 +159,14 @@ class CellBuilder:
         if self.sides:
             half_long, half_short = pinrule.metal1_pads()[0]
             least = pinrule.side_limit() + half_long + half
-            wide_half = half_short + pinrule.PLAY_LEAST // 2
             for region in placement.regions:
                 near = region.contact_x < least or region.contact_x > width - least
-                if region.contacted and near and region.net in self.sides:
-                    self.wide[region.contact_x] = wide_half
+                if region.contacted and near and region.net in self.signal_ports():
+                    self.wide[region.contact_x] = half_short + pinrule.PLAY_LEAST // 2
         return columns, rows, nmos_top, pmos_bottom
+
+    def signal_ports(self):
+        return [port for port in self.placement.ports if port not in ("VDD", "VSS")]
 
     # Graph
 
@@ -226,7 +223,6 @@ class CellBuilder:
         self._lattice(router, poly, columns, rows, "PO", poly_half, 3)
 
         # Poly contacts
-        self.poly_contacts = {}
         pad_half = self.poly_pad // 2
         contact_half = self.contact // 2
         for (x, y), node in poly.items():
@@ -239,17 +235,15 @@ class CellBuilder:
             if pad[0] < edge_poly or pad[2] > placement.width - edge_poly:
                 continue
             for cap in self.end_caps(x, y):
-                joint = router.join(node, metal[(x, y)], "poly-contact",
-                                    [("CO", contact), ("PO", pad), ("M1", cap)], cost=120)
-                self.poly_contacts.setdefault((x, y), []).append(joint)
+                router.join(node, metal[(x, y)], "poly-contact",
+                            [("CO", contact), ("PO", pad), ("M1", cap)], cost=120)
 
         # Gates
         self.gate_nodes = {}
         extension = kit.rule("Gat.c")
         for gate in placement.gates:
             stub = (gate.x0, gate.y0 - extension, gate.x1, gate.y1 + extension)
-            owner = self.subnet(gate.net, gate.column) if gate.net in self.split else gate.net
-            node = router.add("gate", [("PO", stub)], owner=owner, cost=0)
+            node = router.add("gate", [("PO", stub)], owner=gate.net, cost=0)
             self.gate_nodes[gate.device.name] = node
             own = (gate.x0, gate.y0, gate.x1, gate.y1)
             others = [area for area in activ if area != own]
@@ -295,30 +289,25 @@ class CellBuilder:
                                             [("CO", contact), ("M1", cap)], cost=60)
                         self.region_contacts.setdefault(number, []).append((y, joint))
 
-        # Pin bars on two Metal2 tracks, and on three for a long port
-        # Each bar gives a whole Via1 pad the play that the pin rule asks for
+        # Pin bars on two Metal2 tracks
+        # A cell's bar gives a whole Via1 pad the play that the pin rule asks for
         self.pin_bars = []
-        self.long_bars = []
         via_half = kit.rule("V1.a") // 2
-        bar_half = via_half + kit.rule("V1.c") + pinrule.PLAY_LEAST // 2
+        bar_half = via_half + kit.rule("V1.c") + (pinrule.PLAY_LEAST // 2 if self.sides else 0)
         bar_end = via_half + kit.rule("V1.c1")
         tracks = [track for track in range(0, placement.width, M2_PITCH)]
-        for span, bars in ((1, self.pin_bars), (2, self.long_bars if self.long else None)):
-            if bars is None:
-                continue
-            for first, last in zip(tracks, tracks[span:]):
-                for y in rows:
-                    box = (first - bar_end, y - bar_half, last + bar_end, y + bar_half)
-                    if box[0] < edge - metal_half or box[2] > placement.width - edge + metal_half:
-                        continue
-                    inside = [metal[(x, y)] for x in columns if box[0] <= x - metal_half and x + metal_half <= box[2]]
-                    if not inside:
-                        continue
-                    bar = router.add("pin-bar", [("M1", box)], cost=20, passable=False)
-                    ends = tuple((track, y) for track in tracks if first <= track <= last)
-                    bars.append((bar, box, ends))
-                    for index in inside:
-                        router.join(bar, index, "pin-tap")
+        for first, second in zip(tracks, tracks[1:]):
+            for y in rows:
+                box = (first - bar_end, y - bar_half, second + bar_end, y + bar_half)
+                if box[0] < edge - metal_half or box[2] > placement.width - edge + metal_half:
+                    continue
+                inside = [metal[(x, y)] for x in columns if box[0] <= x - metal_half and x + metal_half <= box[2]]
+                if not inside:
+                    continue
+                bar = router.add("pin-bar", [("M1", box)], cost=20, passable=False)
+                self.pin_bars.append((bar, box, ((first, y), (second, y))))
+                for index in inside:
+                    router.join(bar, index, "pin-tap")
         pitch = kit.rule("V1.a") + kit.rule("V1.b")
         for track in tracks:
             if track - bar_half < edge - metal_half or track + bar_half > placement.width - edge + metal_half:
@@ -343,39 +332,6 @@ class CellBuilder:
         self.poly = poly
         if self.sides:
             self.keep_ports_from_sides()
-        self.landings = {}
-        if self.split:
-            self.make_landings()
-
-    def make_landings(self):
-        """Landing pads over poly contacts, the only Metal1 that a split port's columns may use.
-
-        The cell above lands a Via1 in the middle of each pad, whose Metal2 then covers every
-        place where the router could drop a via of its own.
-        """
-        router = self.router
-        half_x = kit.rule("V1.a") // 2 + kit.rule("V1.c1")
-        least = kit.rule("M1.d") * 1000
-        half_y = max(half_x, -(-least // (4 * half_x) // 5) * 5 + 5)
-        allowed = set()
-        for (x, y), joints in sorted(self.poly_contacts.items()):
-            box = (x - half_x, y - half_y, x + half_x, y + half_y)
-            if box[0] < pinrule.side_limit() or box[2] > self.placement.width - pinrule.side_limit():
-                continue
-            pad = router.add("landing", [("M1", box)], cost=20, passable=False)
-            router.join(pad, self.metal[(x, y)], "landing-tap")
-            self.landings[pad] = (box, (x, y))
-            allowed.update([pad, self.metal[(x, y)]] + joints)
-        names = [self.subnet(port, column) for port in self.split for column in range(len(self.placement.gates))]
-        for element in router.elements:
-            if element.index in allowed:
-                continue
-            if any(layer == "M1" for layer, _ in element.shapes) or element.kind == "pin-tap":
-                router.forbid(element.index, names)
-
-    @staticmethod
-    def subnet(port, column):
-        return f"{port}#{column}"
 
     def keep_ports_from_sides(self):
         """Keep every port off Metal1 where a router's Via1 pad would come too near a side.
@@ -387,7 +343,7 @@ class CellBuilder:
         width = self.placement.width
         limit = pinrule.side_limit()
         half_long, half_short = pinrule.metal1_pads()[0]
-        ports = self.sides
+        ports = self.signal_ports()
         spans = [(x - half, x + half) for x, half in self.wide.items()]
         for element in self.router.elements:
             for layer, box in element.shapes:
@@ -437,15 +393,7 @@ class CellBuilder:
         placement = self.placement
         groups = {}
         for gate in placement.gates:
-            net = self.subnet(gate.net, gate.column) if gate.net in self.split else gate.net
-            groups.setdefault(net, []).append([self.gate_nodes[gate.device.name]])
-        landings = sorted(self.landings)
-        for port in self.split:
-            if not any(gate.net == port for gate in placement.gates):
-                raise LayoutError(f"{self.cell}: split port {port} drives no gate ({self.netlist_path})")
-            for net in groups:
-                if net.startswith(f"{port}#"):
-                    groups[net].append(landings)
+            groups.setdefault(gate.net, []).append([self.gate_nodes[gate.device.name]])
         for number, node in self.region_nodes.items():
             groups.setdefault(placement.regions[number].net, []).append([node])
         for net in ("VSS", "VDD"):
@@ -454,14 +402,11 @@ class CellBuilder:
         pins = [bar for bar, _, _ in self.pin_bars]
         middle = placement.width // 2
         for port in placement.ports:
-            if port in ("VDD", "VSS") or port in self.split:
+            if port in ("VDD", "VSS"):
                 continue
             if port not in groups:
                 raise LayoutError(f"{self.cell}: port {port} connects to no device "
                                   f"({self.netlist_path})")
-            if port in self.long:
-                groups[port].append([bar for bar, _, _ in self.long_bars])
-                continue
             if port not in self.twins:
                 groups[port].append(pins)
                 continue
@@ -552,8 +497,7 @@ class CellBuilder:
         for gate in placement.gates:
             extension = kit.rule("Gat.c")
             stub = db.Box(gate.x0, gate.y0 - extension, gate.x1, gate.y1 + extension)
-            net = self.subnet(gate.net, gate.column) if gate.net in self.split else gate.net
-            regions["PO"].setdefault(net, db.Region()).insert(stub)
+            regions["PO"].setdefault(gate.net, db.Region()).insert(stub)
 
         # Close notches and necks within each net
         for layer, width, gap in (("M1", "M1.a", "M1.b"), ("PO", "Gat.a", "Gat.b")):

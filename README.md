@@ -13,10 +13,10 @@ net's Metal1, as the kit's pins do.
 
 | Cell | Function | Status |
 |---|---|---|
-| C2X1 | Muller C-element, Z follows A and B when they agree | drawn, signed off in DRC, abutment, LVS, extraction, LEF, originality, and logic, Liberty and arcs at the two 1.2 V corners, and routed in the first block |
+| C2X1 | Muller C-element, Z follows A and B when they agree | drawn to the pin access rule, signed off in DRC, abutment, LVS, extraction, LEF, originality, and logic, Liberty and arcs at the two 1.2 V corners, and routed in the dense first block |
 | C2P1X1 | asymmetric C-element, Z' = A & (BP \| Z) | as C2X1, and its swapped-input fault is caught |
 | RSLATRX1 | reset-dominant RS latch, Q' = !R & (S \| Q) | as C2X1, and its set-dominant fault is caught |
-| DRORX1 | dual-rail OR with alarm propagation, double height on DoubleSite | composed of C2X1 and OR blocks, signed off as C2X1; its data codes within 3% in delay and 1.6% in energy (`doc/balance.rst`), six alarm figures pending |
+| DRORX1 | dual-rail OR with alarm propagation, double height on DoubleSite | composed of C2X1 and OR blocks, signed off as C2X1 but not redrawn to the pin access rule (its misses are pending); its data codes within 3% in delay and 1.6% in energy (`doc/balance.rst`), six alarm figures pending |
 
 Every other cell, corner, block, study and planted fault of the design is listed in
 `signoff/pending` with the reason it is still open. `doc/cells.rst` describes the cells, their
@@ -69,11 +69,12 @@ machine, so none was replaced.
 |---|---|---|
 | Template | `make template` | `sluice/layout/template_values.py`, `doc/template.rst` (committed) |
 | Netlist | `python -m sluice.netlist NAME` | `build/netlist/NAME.spice` |
-| Layout | `python -m sluice.layout NAME` | `build/gds/NAME.gds`, stops when Metal2 comes near a rail or a pin's Via1 positions |
+| Layout | `python -m sluice.layout NAME` | `build/gds/NAME.gds`, stops when Metal2 comes near a rail or a pin's Via1 positions, or on a miss of the pin access rule that `signoff/pending` does not list |
 | Sites | `make sites` | `build/lef/sluice_sites.lef` with DoubleSite |
 | Pin check | `python -m sluice.pins NAME` | report, fails when a pin holds under two Via1 positions or the boundary is not whole sites |
 | LEF | `python -m sluice.lef NAME` | `build/lef/NAME.lef`, each pin checked against its net in the GDS |
 | LEF check | `python -m sluice.lefcheck NAME` | report on `lef/NAME.lef`, fails when a pin differs from its net |
+| Pin access rule | `make pinrule` | report on the committed LEF, fails on a miss of the pin rule of `doc/spec.rst` that `signoff/pending` does not list, or a row without a miss; the drawing step checks the same rule |
 | Extraction | `make extracted` | `build/extracted/NAME.spice` from `signoff extract` |
 | Side states (outside CI) | `make sidestates` | `cells/NAME/sidestates.json` (committed) |
 | Liberty | `make liberty` | `build/lib/sluice_CORNER.lib` for both 1.2 V corners |
