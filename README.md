@@ -115,21 +115,22 @@ each pin and the blocks drawn flipped (see `cells/DRORX1/floorplan.py` and `doc/
 wall time of each stage, the core count, the costs of the characterisation and the rail-balance
 study, the first block's figures and `signoff/pending`.
 
-The last measured run was `.ci/run` on a clean clone of commit 211285c with an empty HOME, started
-2026-12-20 14:26 UTC on 8 cores. Its stages took 783 s in all, and it ended with `SIGNOFF PASS`
-for the four cells, their two corners and the first block, with the rest of the library in
-`signoff/pending`. Its characterisation printed 16.5 core-minutes in 2.2 minutes of wall time
-(20.2 in the run of 730d165 that day), the rail-balance study 2.2 core-minutes for the 18 cycles of
-DRORX1, and the first block's flow 5.48 core-minutes in 195 s.
+The last measured run was `.ci/run` on a clean clone of commit dc6e846 with an empty HOME, started
+2026-12-20 21:15 UTC on 8 cores. Its stages took 1381 s in all, and it ended with `SIGNOFF PASS`
+for the four cells, their two corners and the dense first block, with the rest of the library in
+`signoff/pending`. Its characterisation printed 22.7 core-minutes in 2.9 minutes of wall time, the
+rail-balance study 2.7 core-minutes for the 18 cycles of DRORX1, and the first block's flow 44.9
+core-minutes in 514 s, of which pin access took 170 s in the global router and 143 s in the
+detailed router. The block routed with no violation in 9 iterations at 74.3% final utilisation.
 
 | Stage | Wall time (s) |
 |---|---|
 | system packages (all present, nothing installed) | 0.0 |
-| python environment (venv, klayout-pex, `kpex --help`) | 40.0 |
-| unit tests (378) | 92.8 |
-| views (netlist, layout, pin check, site file, LEF and LEF pin check of C2X1, C2P1X1, RSLATRX1 and DRORX1) | 116.9 |
-| characterisation (extraction, 50 sweeps and leakage runs at the two 1.2 V corners, Verilog models) | 143.6 |
-| kit area (Yosys maps of the four cells) | 1.5 |
-| rail balance (every code of DRORX1 from its extracted netlist, `doc/balance.rst`) | 20.4 |
-| block (first block from synthesis to GDS, loop cuts, testbench on the source and final netlist) | 200.0 |
-| signoff run (logic and arcs side by side with the other checks, routed on the first block) | 167.7 |
+| python environment (venv, klayout-pex, `kpex --help`) | 41.7 |
+| unit tests (449) | 185.6 |
+| views (netlist, layout with the pin access rule, pin check, site file, LEF and LEF pin check of C2X1, C2P1X1, RSLATRX1 and DRORX1, and the pin access rule on the committed LEF) | 212.9 |
+| characterisation (extraction, 50 sweeps and leakage runs at the two 1.2 V corners, Verilog models) | 192.6 |
+| kit area (Yosys maps of the four cells) | 1.8 |
+| rail balance (every code of DRORX1 from its extracted netlist, `doc/balance.rst`) | 27.9 |
+| block (eight-bit first block from synthesis to GDS, route report, loop cuts, testbench on the source and final netlist) | 520.6 |
+| signoff run (logic and arcs side by side with the other checks, routed on the first block) | 198.6 |
