@@ -634,8 +634,9 @@ end of each row, so that no Metal2 crosses their Z column. In the first, the inp
 that carry no pin were split onto landing pads under the cell's own Metal2. In the second, those
 inputs kept their bars under same-net Metal2 plates. In neither did the cell's Metal2 route in 42
 sites (103 to 302 clashing elements after 80 to 300 passes, on six floorplans). The kept
-floorplan with its blocks redrawn to grown bars did not route either (35 clashing elements after
-80 passes), so DRORX1's blocks keep the pad-sized bars and the cell is drawn as before.
+floorplan did not route either once its blocks were redrawn with the grown bars and the side
+clearance, and with a different choice of reserved Via1 positions (35 clashing elements after 80
+passes). DRORX1's blocks therefore keep the pad-sized bars, and the cell is drawn as before.
 
 Choosing the floorplans
 -----------------------
