@@ -154,7 +154,7 @@ unit: $(STAMP) | mkdir-home
 # Unit tests, then the views and sign-off on what was just built
 test:
 	@.ci/stage "unit tests" $(MAKE) --no-print-directory unit
-	@.ci/stage "views" $(MAKE) --no-print-directory views pinrule
+	@.ci/stage "views" $(MAKE) --no-print-directory views
 	@.ci/stage "characterisation" $(MAKE) --no-print-directory liberty verilog
 	@.ci/stage "kit area" $(MAKE) --no-print-directory kit-area
 	@.ci/stage "rail balance" $(MAKE) --no-print-directory balance

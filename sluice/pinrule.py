@@ -10,13 +10,12 @@ import klayout.db as db
 
 from . import kit
 from .lefcheck import LefError, net_metal, read_lef
+from .pending import PENDING, read_rows, unlisted
 from .pins import PinError, cell_width
 
 SUPPLIES = ("VDD", "VSS")
 PLAY_LEAST = 20
 ROW_PREFIX = "pinrule"
-PENDING = "signoff/pending"
-ROOT = Path(__file__).resolve().parent.parent
 
 # Parts of a pin thinner than this that no whole pad covers are left over from the 1 nm margin of
 # the pad fit below, not real Metal1, which is never under M1.a wide
@@ -35,6 +34,7 @@ class PinReport:
     right: int
     play: int
     conflicts: list = field(default_factory=list)
+    reach: object = None
 
 
 def metal1_pads():
@@ -83,9 +83,12 @@ def places(pin):
     return (centres + narrow).merged(), covered, narrow
 
 
-def pad_reach(pin):
-    """Metal1 that the router's pads can cover: whole pads, and pads that stick out of narrow parts."""
-    _, covered, narrow = places(pin)
+def pad_reach(pin, found=None):
+    """Metal1 that the router's pads can cover: whole pads, and pads that stick out of narrow parts.
+
+    found is what places() gives for the pin, when the caller has it already.
+    """
+    _, covered, narrow = found or places(pin)
     reach = covered.dup()
     for half_x, half_y in metal1_pads():
         reach += narrow.sized(half_x, half_y, 2)
@@ -116,13 +119,13 @@ def play(pin):
     return best
 
 
-def patch_conflicts(pin, metal2):
+def patch_conflicts(pin, metal2, found=None):
     """Markers where a patch on an open place comes within Mn.b of the cell's Metal2."""
     if metal2.is_empty():
         return []
     spacing = kit.rule("Mn.b")
     half_x, half_y = metal2_pad()
-    centres, _, _ = places(pin)
+    centres, _, _ = found or places(pin)
 
     # A place is open when its pad keeps Mn.b; the octagon sizing reaches past the true
     # distance at corners, so no place is counted open whose pad is too close
@@ -139,9 +142,10 @@ def patch_conflicts(pin, metal2):
 
 
 def measure(name, pin, width, metal2):
-    reach = pad_reach(pin)
+    found = places(pin)
+    reach = pad_reach(pin, found)
     box = reach.bbox()
-    return PinReport(name, box.left, width - box.right, play(pin), patch_conflicts(pin, metal2))
+    return PinReport(name, box.left, width - box.right, play(pin), patch_conflicts(pin, metal2, found), reach)
 
 
 def um(value):
@@ -177,7 +181,7 @@ def misses(width, pins, metal2):
         if report.left < limit or report.right < limit:
             sides = db.Region(db.Box(-width, -width, limit, 2 * width))
             sides += db.Region(db.Box(width - limit, -width, 2 * width, 2 * width))
-            where = (pad_reach(pin) & sides).bbox()
+            where = (report.reach & sides).bbox()
             figure = f"{um(min(report.left, report.right))} um"
             found.append(Miss(name, "side", figure,
                               f"pin {name} takes a Via1 pad at ({um(where.left)}, {um(where.bottom)}) to "
@@ -213,20 +217,11 @@ def check_cell(cell, width, pins, metal2, source, rows=None):
         reports, found = misses(width, pins, metal2)
     except PinRuleError as error:
         raise PinRuleError(f"{cell}: {error} ({source})") from None
-    problems = []
     if rows is None:
         problems = [miss.text for miss in found]
     else:
-        keys = {miss.key(cell): miss for miss in found}
-        for key, miss in keys.items():
-            if key not in rows:
-                problems.append(f"{miss.text}, and {PENDING} has no row {key}")
-            elif miss.figure not in rows[key]:
-                problems.append(f"{key}: the row does not quote the measured {miss.figure}")
-        prefix = f"{ROW_PREFIX}:{cell}:"
-        for key in sorted(rows):
-            if key.startswith(prefix) and key not in keys:
-                problems.append(f"{key}: the row stands, but the pin meets that part of the rule")
+        listed = {miss.key(cell): (miss.figure, miss.text) for miss in found}
+        problems = unlisted(f"{ROW_PREFIX}:{cell}:", listed, rows, "the pin meets that part of the rule")
         for miss in found:
             if miss.key(cell) in rows and miss.figure in rows[miss.key(cell)]:
                 print(f"pinrule {cell}: listed in {PENDING}: {miss.text}", flush=True)
@@ -237,18 +232,7 @@ def check_cell(cell, width, pins, metal2, source, rows=None):
 
 def read_pending(path=None):
     """{key: reason} of every row of signoff/pending."""
-    path = Path(path) if path else ROOT / PENDING
-    if not path.is_file():
-        raise PinRuleError(f"{path} not found")
-    rows = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip() or line.lstrip().startswith("#"):
-            continue
-        words = line.split(None, 1)
-        if len(words) < 2:
-            raise PinRuleError(f"{path} line {number}: a row needs a key and a reason")
-        rows[words[0]] = words[1].strip()
-    return rows
+    return read_rows(path, PinRuleError)
 
 
 def check_drawn(cell, width, ports, regions, source, rows=None):

@@ -283,7 +283,7 @@ def test_listed_miss_passes():
 
 
 def test_miss_without_a_row_fails():
-    with pytest.raises(PinRuleError, match="has no row pinrule:TEST:A:play"):
+    with pytest.raises(PinRuleError, match="pinrule:TEST:A:play: pin A .* has no row for it"):
         check_cell("TEST", WIDTH, NARROW, db.Region(), "tests/test_pinrule.py", {})
 
 

@@ -17,6 +17,7 @@ import numpy as np
 
 from .. import kit
 from ..netlist import spice_number
+from ..pending import PENDING, read_rows, unlisted
 from ..characterise.function import FunctionError, load_function
 from ..characterise.ngspice import Clock, SimulationError, header, read_columns, run_deck, subckt_ports
 from ..characterise.setup import SetupError, corner_of, read_setup
@@ -40,7 +41,6 @@ LOADS_PER_RAIL = 4
 # An output must end each step this close to its rail
 SETTLED_SHARE = 0.05
 
-PENDING = "signoff/pending"
 ROW_PREFIX = "balance"
 
 
@@ -417,18 +417,7 @@ def figures(cell, results, limit):
 
 def read_pending(path):
     """{key: reason} of every row."""
-    path = Path(path)
-    if not path.is_file():
-        raise BalanceError(f"{path} not found")
-    rows = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip() or line.lstrip().startswith("#"):
-            continue
-        words = line.split(None, 1)
-        if len(words) < 2:
-            raise BalanceError(f"{path} line {number}: a row needs a key and a reason")
-        rows[words[0]] = words[1].strip()
-    return rows
+    return read_rows(path, BalanceError)
 
 
 def quoted(figure):
@@ -437,19 +426,10 @@ def quoted(figure):
 
 def check_pending(cell, found, rows):
     """Problems: a miss without its row, a row that quotes another figure, a row without a miss."""
-    problems = []
-    prefix = f"{ROW_PREFIX}:{cell}:"
-    misses = {prefix + figure.key: figure for figure in found if figure.missed}
-    for key, figure in misses.items():
-        if key not in rows:
-            problems.append(f"{key}: spread {quoted(figure)} over the {figure.limit * 100:g}% limit "
-                            f"(worst {figure.worst}) has no row in {PENDING}")
-        elif quoted(figure) not in rows[key]:
-            problems.append(f"{key}: the row does not quote the measured spread {quoted(figure)}")
-    for key in rows:
-        if key.startswith(prefix) and key not in misses:
-            problems.append(f"{key}: the row stands, but the figure meets its limit")
-    return problems
+    misses = {f"{ROW_PREFIX}:{cell}:{figure.key}": (quoted(figure), f"spread {quoted(figure)} over the "
+                                                    f"{figure.limit * 100:g}% limit (worst {figure.worst})")
+              for figure in found if figure.missed}
+    return unlisted(f"{ROW_PREFIX}:{cell}:", misses, rows, "the figure meets its limit")
 
 
 # Wiring of the mirror groups

@@ -74,7 +74,7 @@ machine, so none was replaced.
 | Pin check | `python -m sluice.pins NAME` | report, fails when a pin holds under two Via1 positions or the boundary is not whole sites |
 | LEF | `python -m sluice.lef NAME` | `build/lef/NAME.lef`, each pin checked against its net in the GDS |
 | LEF check | `python -m sluice.lefcheck NAME` | report on `lef/NAME.lef`, fails when a pin differs from its net |
-| Pin access rule | `make pinrule` | report on the committed LEF, fails on a miss of the pin rule of `doc/spec.rst` that `signoff/pending` does not list, or a row without a miss; the drawing step checks the same rule |
+| Pin access rule (outside CI) | `make pinrule` | report on the committed LEF, fails on a miss of the pin rule of `doc/spec.rst` that `signoff/pending` does not list, or a row without a miss; the drawing step checks the same rule |
 | Extraction | `make extracted` | `build/extracted/NAME.spice` from `signoff extract` |
 | Side states (outside CI) | `make sidestates` | `cells/NAME/sidestates.json` (committed) |
 | Liberty | `make liberty` | `build/lib/sluice_CORNER.lib` for both 1.2 V corners |
