@@ -298,7 +298,8 @@ The cell holds 10 transistors: the R inverter and the OAI21 gate with NMOS of 0.
 on the left, then the output inverter sharing its rail contact, then the gate's columns in rb, Q, S
 order. The R inverter's ``rb`` diffusion faces the left side, so Q's diffusion lies inside the cell
 and the router's pads on Q stay clear of a neighbour. The first drawing had the two inverters the
-other way round, with Q at the side, where a pad on Q came 0.055 um past it. Both rows break between
+other way round, with Q at the side, where a pad on Q came 0.055 um past it (``python -m
+sluice.pinrule`` on the first drawing's LEF, 2026-12-20). Both rows break between
 the inverters and the gate, and the spare width goes there (``spare_after = 2``). The cell routes on
 the fine grid.
 
@@ -626,7 +627,7 @@ Metal1 within that distance of a side.
 
 DRORX1 is not redrawn to the rule, and its misses stand in ``signoff/pending`` as ``pinrule``
 rows. Its Z0 and Z1 bars give 0.000 and 0.015 um of play, and 78 edges of its Metal2 lie within Mn.b
-of a patch that the router can lay on an open place of one of its six pins. The inputs of every
+(``make views``, 2026-12-20) of a patch that the router can lay on an open place of one of its six pins. The inputs of every
 C-element block have Metal1 across the band between the diffusion rows, and the cell's Metal2
 crosses the blocks above and below that band, in reach of the patches. Two redraws were tried on
 2026-12-20 with the drawing library (probe scripts, not kept), both with the OR blocks at the right

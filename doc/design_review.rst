@@ -284,7 +284,7 @@ covers it. A row is marked covered only when that test or run exists and passes.
    * - D1
      - high
      - The first block sat at 7.8% utilisation, so nothing tested pin access at density. A datapath
-       of the four first cells kept two detailed-route violations at library pins after 20
+       of the four first cells (the dense probe) kept two detailed-route violations at library pins after 20
        iterations at 55% and 75% utilisation, each with a kit DRC marker: a Via1 pad on C2X1's Z,
        whose 0.16 um strip lay 0.09 um from the cell's side, came 0.14 um from an abutting
        and2_1's pin, and a router patch on DRORX1's A0 ended 0.09 um from the cell's Metal2. Eight
@@ -310,6 +310,7 @@ covers it. A row is marked covered only when that test or run exists and passes.
        that ``[routed]`` names, with detailed routing capped at 20 iterations and a failure on any
        violation in the route report. The block line is 15 core-minutes.
      - ``make block block-test`` in CI, ``signoff run`` routed on the dense block, and the block's
-       figures and core-minutes printed by ``.ci/run`` (``doc/block.rst``). The flow takes about
-       three times the 15 core-minutes, which ``budget:block`` in ``signoff/pending`` lists.
+       figures and core-minutes printed by ``.ci/run`` (``doc/block.rst``). The flow takes 44.9 to
+       47.6 core-minutes against 15 (``.ci/run`` and ``python -m sluice.block first`` on
+       2026-12-20), which ``budget:block`` in ``signoff/pending`` lists.
      - partly (budget open)
