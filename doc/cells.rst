@@ -550,15 +550,15 @@ in turn, and writes ``doc/balance.rst``. On the drawing kept (2026-12-20), the d
      - Largest share from the mean
      - Limit
    * - Rise delay of the output rail
-     - 250.5 to 260.6 ps
+     - 250.6 to 260.6 ps
      - 1.7%
      - 5%
    * - Return delay of the output rail
-     - 418.1 to 443.4 ps
+     - 418.2 to 443.4 ps
      - 3.0%
      - 5%
    * - Energy, cell and input drivers, per cycle
-     - 156.6 to 160.5 fJ
+     - 156.6 to 160.6 fJ
      - 1.6%
      - 5%
 
@@ -566,7 +566,7 @@ Under an alarm, the codes that differ only in the other pair's data are bound ag
 Six of those figures miss. Four are rising edges with the alarm pair arriving last. The other
 pair's data has already completed a minterm, which then pulls a NOR down beside the alarm term, so
 a rail rises through one device in one code and through two or three in the other. With B at 0, Z0
-rose 241.1 ps after an alarm on A, and with B at 1 it rose in 290.7 ps (18.7%). The other two are
+rose 241.1 ps after an alarm on A, and with B at 1 it rose in 290.8 ps (18.7%). The other two are
 returns, where the term that releases the NOR last sits at a different place of the PMOS stack in
 the two codes (5.4% and 6.1%). Each miss stands in ``signoff/pending`` with its figure.
 
@@ -619,25 +619,50 @@ Metal1 within that distance of a side.
      - 0.145
    * - DRORX1
      - 42
-     - 42 (not redrawn)
+     - 42 (Z0 and Z1 bars widened)
      - none (Z0)
-     - none (Z0)
+     - 0.020 (Z0, Z1)
      - 0.240
      - 0.240
 
 DRORX1 is not redrawn to the rule, and its misses stand in ``signoff/pending`` as ``pinrule``
-rows. Its Z0 and Z1 bars give 0.000 and 0.015 um of play, and 78 edges of its Metal2 lie within Mn.b
-(``make views``, 2026-12-20) of a patch that the router can lay on an open place of one of its six pins. The inputs of every
-C-element block have Metal1 across the band between the diffusion rows, and the cell's Metal2
-crosses the blocks above and below that band, in reach of the patches. Two redraws were tried on
-2026-12-20 with the drawing library (probe scripts, not kept), both with the OR blocks at the right
-end of each row, so that no Metal2 crosses their Z column. In the first, the inputs of the blocks
-that carry no pin were split onto landing pads under the cell's own Metal2. In the second, those
-inputs kept their bars under same-net Metal2 plates. In neither did the cell's Metal2 route in 42
-sites (103 to 302 clashing elements after 80 to 300 passes, on six floorplans). The kept
-floorplan did not route either once its blocks were redrawn with the grown bars and the side
-clearance, and with a different choice of reserved Via1 positions (35 clashing elements after 80
-passes). DRORX1's blocks therefore keep the pad-sized bars, and the cell is drawn as before.
+rows. Its blocks keep pad-sized bars, because grown bars change how the blocks and the cell route
+(below). Once the cell is routed, the drawing library widens the pin bar of each port that gives
+less than 0.02 um of play by 20 nm, on both sides alike or on one, where Metal1 keeps M1.b. That
+gives Z0 and Z1 their play (0.000 and 0.015 um before). 80 edges of its Metal2 lie within Mn.b of a
+patch that the router can lay on an open place of one of its six pins (``make views``,
+2026-12-20), 78 before Z1's bar was widened. The inputs of every C-element block have Metal1 across
+the band between the diffusion rows, and the cell's Metal2 crosses the blocks above and below that
+band, in reach of the patches. These redraws were tried on 2026-12-20 with probe scripts over the
+drawing library, which were not kept:
+
+- The OR blocks at the right end of each row, so that no Metal2 crosses their Z column, with the
+  inputs of the blocks that carry no pin split onto landing pads under the cell's own Metal2, or
+  kept under same-net Metal2 plates. The cell's Metal2 did not route in 42 sites (103 to 302
+  clashing elements after 80 to 300 passes, on six floorplans).
+- The kept floorplan with every block drawn with grown bars and the side clearance (35 clashing
+  elements after 80 passes).
+- The kept floorplan with only the OR blocks drawn with grown bars. The cell routed in 60 passes,
+  Z0 met the whole rule and 61 edges were left, but the data codes spread 4.1% in return delay
+  (3.0% before), and signoff's DRC found the tied OR block's GatPoly 0.065 um from Activ (Gat.d)
+  where the drawing library had mended a neck between two inner corners toward the diffusion.
+  The same mend left GatPoly corners off the 5 nm grid, and it now rounds its fills outward to the
+  grid, which leaves the drawings kept unchanged.
+- The kept floorplan with the reach of the patches on the two reserved Via1 positions of each pin
+  kept clear of Metal2 in the router, on all six pins, on the four inputs or on Z0 and Z1 alone,
+  with the reserved positions on a horizontal or on a vertical bar. None routed (110 to 266
+  clashing elements after 80 to 300 passes).
+- The same reach as an extra routing cost in place of a keep-out. Two of eight settings routed, in
+  45 and 48 passes, but Metal2 still lay in the reach of the reserved positions of four pins.
+- The two Via1 positions of each pin chosen after routing, as the clearest of the pin. In four
+  routings, no more than two of the six pins held two positions whose patches kept Mn.b.
+- On the drawing with grown OR bars, after routing, each open place whose patch met the cell's
+  Metal2 was shaded by growing that Metal2 over it. The edges fell from 61 to 47, and the rest lie
+  next to the reserved positions, which must stay open, or where no shade keeps Mn.b from another
+  net.
+
+None of these is kept. DRORX1's inputs are also where the first block loses its pin access time
+(``doc/block.rst``, Pin access by cell).
 
 Choosing the floorplans
 -----------------------

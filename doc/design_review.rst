@@ -293,14 +293,16 @@ covers it. A row is marked covered only when that test or run exists and passes.
      - The pin rule of ``doc/spec.rst`` (Pin access), written so that the kit cells of the block
        pass it and checked by the drawing library on every cell. C2X1, C2P1X1 and RSLATRX1 were
        redrawn to it in their old widths: 0.23 um pin bars, wide contact columns at the sides and
-       RSLATRX1's output inverter moved inside. DRORX1 was not redrawn, because no composed
-       drawing that meets the Metal2 part routed in 42 sites (``doc/cells.rst``, Pin access). Its
-       misses stand as ``pinrule:DRORX1:*`` rows in ``signoff/pending``.
+       RSLATRX1's output inverter moved inside. Of DRORX1 only the Z0 and Z1 bars were widened,
+       after routing, because no composed drawing that meets the Metal2 part routed in 42 sites
+       (``doc/cells.rst``, Pin access). Its misses stand as ``pinrule:DRORX1:*`` rows in
+       ``signoff/pending``.
      - ``tests/test_pinrule.py``: one step past and inside each limit, the worst side and the best
        pad in both orders, the old C2X1 and DRORX1 views refused, the kit cells of the block
-       passing, and missing or garbled views and pending files. ``make views`` and ``make
-       pinrule`` in CI. The dense first block in CI routes with no violation and a clean routed
-       check (``make block block-test`` and ``signoff run`` on 2026-12-20, ``doc/block.rst``).
+       passing, and missing or garbled views and pending files. ``make views`` in CI, which
+       checks the rule on every cell it draws. The dense first block in CI routes with no
+       violation and a clean routed check (``make block block-test`` and ``signoff run`` on
+       2026-12-20, ``doc/block.rst``).
      - partly (DRORX1 open)
    * - N2
      - high
@@ -310,7 +312,9 @@ covers it. A row is marked covered only when that test or run exists and passes.
        that ``[routed]`` names, with detailed routing capped at 20 iterations and a failure on any
        violation in the route report. The block line is 15 core-minutes.
      - ``make block block-test`` in CI, ``signoff run`` routed on the dense block, and the block's
-       figures and core-minutes printed by ``.ci/run`` (``doc/block.rst``). The flow takes 44.9 to
-       47.6 core-minutes against 15 (``.ci/run`` and ``python -m sluice.block first`` on
-       2026-12-20), which ``budget:block`` in ``signoff/pending`` lists.
+       figures and core-minutes printed by ``.ci/run`` (``doc/block.rst``). The flow takes 40.7 to
+       47.6 core-minutes against 15 (``.ci/run``, ``python -m sluice.block first`` and ``make
+       block`` on 2026-12-20), which ``budget:block`` in ``signoff/pending`` lists. DRORX1's pins take 212 of
+       the 224 s of pin access when it is run alone on 4 threads (``doc/block.rst``, Pin access by
+       cell).
      - partly (budget open)

@@ -6,7 +6,7 @@ from types import SimpleNamespace
 import klayout.db as db
 import pytest
 
-from sluice import kit
+from sluice import kit, pinrule
 from sluice.layout import compose
 from sluice.layout import template_values as template
 from sluice.layout.compose import ComposedBuilder, Floorplan, load_composed
@@ -138,6 +138,71 @@ def test_blocks_stay_on_tracks_and_clear_of_crossings(dror, monkeypatch):
             assert edge % 420 == 0, placed.name
     uppers = {placed.name for placed in builder.placed if placed.upper}
     assert uppers == {"xalarmb", "xm10", "xor1", "xm01"}
+
+
+# Pin bars widened after routing
+
+def bars(pin, *neighbours):
+    """A routed cell of one port Z on a pad-sized bar, with another net's Metal1 beside it."""
+    builder = ComposedBuilder.__new__(ComposedBuilder)
+    builder.cell = "BARS"
+    builder.pin_sites = {"Z": (pin, [])}
+    regions = {"M1": {"Z": db.Region(db.Box(*pin))}}
+    for number, box in enumerate(neighbours):
+        regions["M1"][f"X{number}"] = db.Region(db.Box(*box))
+    builder.grow_pin_bars(regions)
+    return builder, regions
+
+
+@pytest.mark.parametrize("pin, across", [((0, 0, 710, 210), "y"), ((0, 0, 210, 720), "x")])
+def test_pad_sized_bar_is_widened_to_the_play(pin, across):
+    builder, regions = bars(pin)
+    grown = regions["M1"]["Z"].bbox()
+    print(f"bar {pin} widened to {grown}")
+    assert builder.grown == ["Z"]
+    assert pinrule.play(regions["M1"]["Z"]) == pinrule.PLAY_LEAST
+    if across == "y":
+        assert (grown.bottom, grown.top, grown.left, grown.right) == (-10, 220, 0, 710)
+    else:
+        assert (grown.left, grown.right, grown.bottom, grown.top) == (-10, 220, 0, 720)
+
+
+def above(gap):
+    return (0, 210 + gap, 710, 210 + gap + 160)
+
+
+def below(gap):
+    return (0, -gap - 160, 710, -gap)
+
+
+@pytest.mark.parametrize("neighbours, span", [
+    ([above(kit.rule("M1.b") + 10)], (-10, 220)),
+    ([above(kit.rule("M1.b") + 5)], (-20, 210)),
+    ([below(kit.rule("M1.b") + 5)], (0, 230)),
+    ([above(kit.rule("M1.b") + 5), below(kit.rule("M1.b") + 5)], None),
+    ([above(kit.rule("M1.b") + 15), below(kit.rule("M1.b") + 5)], None),
+    ([above(kit.rule("M1.b") + 5), below(kit.rule("M1.b") + 15)], None),
+])
+def test_bar_keeps_the_metal1_spacing(neighbours, span):
+    # A growth of 10 nm a side, or of 20 nm on one side, must leave M1.b to the other net
+    pin = (0, 0, 710, 210)
+    builder, regions = bars(pin, *neighbours)
+    grown = regions["M1"]["Z"].bbox()
+    print(f"neighbours {neighbours}: bar spans {grown.bottom} to {grown.top}")
+    if span is None:
+        assert builder.grown == []
+        assert grown == db.Box(*pin)
+    else:
+        assert builder.grown == ["Z"]
+        assert (grown.bottom, grown.top) == span
+        assert pinrule.play(regions["M1"]["Z"]) == pinrule.PLAY_LEAST
+
+
+def test_bar_with_play_is_left_alone():
+    pin = (0, 0, 710, 230)
+    builder, regions = bars(pin)
+    assert builder.grown == []
+    assert regions["M1"]["Z"].bbox() == db.Box(*pin)
 
 
 # Double-height frame

@@ -247,6 +247,18 @@ def test_mend_fills_neck():
     assert (shapes - mended).is_empty()
 
 
+def test_mend_keeps_the_drawing_grid():
+    # Two GatPoly pieces meeting at a corner leave a neck of no width, which the fill must cover
+    # on the 5 nm grid, as the kit's DRC deck asks
+    width, gap = kit.rule("Gat.a"), kit.rule("Gat.b")
+    shapes = region((0, 0, 130, 300), (130, 300, 260, 600))
+    mended = CellBuilder.mend(shapes, width, gap)
+    corners = [(point.x, point.y) for polygon in mended.each() for point in polygon.each_point_hull()]
+    print(f"corner neck mended with {len(corners)} corners")
+    assert mended.width_check(width).is_empty()
+    assert all(x % 5 == 0 and y % 5 == 0 for x, y in corners), corners
+
+
 def test_mend_fills_notch():
     width, gap = kit.rule("M1.a"), kit.rule("M1.b")
     notch = (200, 200, 200 + gap - 80, 600)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import kit
+from .. import kit, pinrule
 from ..netlist import read_netlist
 from ..pins import via_sites
 from . import template_values as template
@@ -404,6 +404,7 @@ class ComposedBuilder:
         for layer, (width, gap) in rules.items():
             for net, region in regions[layer].items():
                 regions[layer][net] = CellBuilder.mend(region, kit.rule(width), kit.rule(gap))
+        self.grow_pin_bars(regions)
         check_spacing(self.cell, regions, (("M1", "M1.b"), ("PO", "Gat.b"), ("M2", "Mn.b"),
                                            ("V1", "V1.b"), ("CO", "Cnt.b")))
 
@@ -426,6 +427,43 @@ class ComposedBuilder:
         check_metal2(self.cell, self.plan.source, metal2, self.width, self.plan.rows, pins)
         self.final = regions
         return regions
+
+    def grow_pin_bars(self, regions):
+        """Widen the pin bar of each port that gives a Via1 pad too little play, where Metal1 has room.
+
+        Blocks are drawn with pad-sized bars, because grown bars change how the blocks and the cell
+        route, so the bar is widened to the single cells' width only once the cell is routed.
+        """
+        growth = pinrule.PLAY_LEAST // 2
+        spacing = kit.rule("M1.b")
+        self.grown = []
+        for port, (box, _) in sorted(self.pin_sites.items()):
+            pin = regions["M1"].get(port, db.Region()).merged()
+            if pinrule.play(pin) >= pinrule.PLAY_LEAST:
+                continue
+            # Grow both sides alike, else the whole growth on one side
+            left, bottom, right, top = box
+            if right - left < top - bottom:
+                options = [(growth, growth), (2 * growth, 0), (0, 2 * growth)]
+                shapes = [db.Box(left - low, bottom, right + high, top) for low, high in options]
+            else:
+                options = [(growth, growth), (0, 2 * growth), (2 * growth, 0)]
+                shapes = [db.Box(left, bottom - low, right, top + high) for low, high in options]
+            others = db.Region()
+            for net, region in regions["M1"].items():
+                if net != port:
+                    others += region
+            for wider in shapes:
+                added = db.Region(wider) - pin
+                if added.separation_check(others, spacing).is_empty() and (added & others).is_empty():
+                    regions["M1"][port] = (pin + db.Region(wider)).merged()
+                    self.grown.append(port)
+                    break
+            else:
+                print(f"layout {self.cell}: pin bar of {port} has no room to grow", flush=True)
+        if self.grown:
+            print(f"layout {self.cell}: pin bars of {', '.join(self.grown)} grown by {2 * growth} nm",
+                  flush=True)
 
     # Layout
 

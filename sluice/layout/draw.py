@@ -541,7 +541,10 @@ class CellBuilder:
                 box = pair.bbox()
                 grow_x = max(width - box.width(), 0) // 2 + 1
                 grow_y = max(width - box.height(), 0) // 2 + 1
-                region.insert(box.enlarged(grow_x, grow_y))
+                box = box.enlarged(grow_x, grow_y)
+
+                # Round the fill outward to the drawing grid, so that no mend leaves an off-grid corner
+                region.insert(db.Box(snap(box.left), snap(box.bottom), -snap(-box.right), -snap(-box.top)))
             region = region.merged()
         return region
 

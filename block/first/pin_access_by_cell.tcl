@@ -1,0 +1,66 @@
+# Pin access time by cell
+
+set platform /opt/orfs/flow/platforms/ihp-sg13g2
+set root [file normalize [file join [file dirname [info script]] ../..]]
+set results $root/build/block/results/ihp-sg13g2/first/base
+set keep [expr { [info exists ::env(KEEP)] ? $::env(KEEP) : "" }]
+set threads [expr { [info exists ::env(THREADS)] ? $::env(THREADS) : 4 }]
+set verbose [expr { [info exists ::env(VERBOSE)] ? $::env(VERBOSE) : 1 }]
+
+# Load the design as the global route step does
+# Leave the SDC unread: its set_disable_timing names instances that may be deleted, and pin
+# access uses no timing.
+read_liberty $platform/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+read_liberty $root/lib/sluice_tt_1p20V_25C.lib
+read_db $results/4_cts.odb
+source $platform/setRC.tcl
+set_thread_count $threads
+
+proc seconds { clock } {
+  scan $clock %d:%d:%d hours minutes secs
+  return [expr { 3600 * $hours + 60 * $minutes + $secs }]
+}
+
+proc kept { keep master } {
+  foreach pattern $keep {
+    if { [string match $pattern $master] } {
+      return 1
+    }
+  }
+  return 0
+}
+
+# Delete the instances of other masters
+set block [ord::get_db_block]
+if { $keep ne "" } {
+  puts "Keeping the instances of $keep"
+  foreach inst [$block getInsts] {
+    if { ![kept $keep [[$inst getMaster] getName]] } {
+      odb::dbInst_destroy $inst
+    }
+  }
+}
+
+# Count the instances left
+set counts [dict create]
+foreach inst [$block getInsts] {
+  dict incr counts [[$inst getMaster] getName]
+}
+set masters {}
+foreach master [lsort [dict keys $counts]] {
+  lappend masters "$master [dict get $counts $master]"
+}
+puts "Instances: [llength [$block getInsts]] ([join $masters {, }])"
+
+# Run pin access
+puts "Running pin access on $threads threads"
+set wall [lindex [time { tee -variable output [list pin_access -verbose $verbose] }] 0]
+
+# Report the router's figures
+set master_pins [lindex [regexp -all -inline {Complete (\d+) pins} $output] end]
+regexp {#unique  instances\s*=\s*(\d+)} $output -> unique
+regexp {#stdCellPinCnt\s*=\s*(\d+)} $output -> pins
+regexp {cpu time = (\S+), elapsed time = (\S+),} $output -> cpu elapsed
+puts "Pin access: $unique unique instances, $master_pins unique instance pins, $pins instance pins"
+puts [format "Pin access time: elapsed %d s, cpu %d s, whole command %.1f s" \
+  [seconds $elapsed] [seconds $cpu] [expr { $wall / 1e6 }]]

@@ -16,7 +16,7 @@ net's Metal1, as the kit's pins do.
 | C2X1 | Muller C-element, Z follows A and B when they agree | drawn to the pin access rule, signed off in DRC, abutment, LVS, extraction, LEF, originality, and logic, Liberty and arcs at the two 1.2 V corners, and routed in the dense first block |
 | C2P1X1 | asymmetric C-element, Z' = A & (BP \| Z) | as C2X1, and its swapped-input fault is caught |
 | RSLATRX1 | reset-dominant RS latch, Q' = !R & (S \| Q) | as C2X1, and its set-dominant fault is caught |
-| DRORX1 | dual-rail OR with alarm propagation, double height on DoubleSite | composed of C2X1 and OR blocks, signed off as C2X1 but not redrawn to the pin access rule (its misses are pending); its data codes within 3% in delay and 1.6% in energy (`doc/balance.rst`), six alarm figures pending |
+| DRORX1 | dual-rail OR with alarm propagation, double height on DoubleSite | composed of C2X1 and OR blocks, signed off as C2X1 and redrawn to the pin access rule only in its widened Z0 and Z1 bars (its misses are pending); its data codes within 3% in delay and 1.6% in energy (`doc/balance.rst`), six alarm figures pending |
 
 Every other cell, corner, block, study and planted fault of the design is listed in
 `signoff/pending` with the reason it is still open. `doc/cells.rst` describes the cells, their
