@@ -294,8 +294,9 @@ Two figures were compared with a hand calculation in ``tests/test_characterise.p
   energy less C times V squared within 10%.
 
 Both are within the limits of ``doc/spec.rst`` (Characterisation). Halving the time step at the
-point where it moved C2X1 most, A to Z fall at 0.6408 ns and 0.3 pF, moves the delay by 0.45 ps. ``probes/halfstep/run.py``
-makes the same comparison at every point of every sweep (2026-12-20):
+point where it moved C2X1 most, A to Z fall at 0.6408 ns and 0.3 pF, moves the delay by 0.45 ps.
+``probes/halfstep/run.py`` makes the same comparison at every point of every sweep. The table comes
+from its runs on 2026-12-21 between 00:45 and 00:53 UTC, on the cells as now drawn:
 
 .. list-table:: Half-step study
    :header-rows: 1
@@ -307,38 +308,40 @@ makes the same comparison at every point of every sweep (2026-12-20):
      - Points above 0.5 ps
    * - C2X1
      - tt_1p20V_25C
-     - 0.446
+     - 0.437
      - 0.6408 ns, 0.3 pF
      - 0 of 25
    * - C2X1
      - ss_1p08V_125C
-     - 0.530
+     - 0.540
      - 0.0186 ns, 0.0234 pF
      - 2 of 25
    * - C2P1X1
      - tt_1p20V_25C
-     - 0.877
+     - 0.892
      - 0.174 ns, 0.3 pF
      - 2 of 25
    * - RSLATRX1
      - tt_1p20V_25C
-     - 0.800
-     - 1.263 ns, 0.3 pF
-     - 2 of 25
+     - 0.770
+     - 0.174 ns, 0.3 pF
+     - 3 of 25
    * - DRORX1
      - tt_1p20V_25C
-     - 1.578
+     - 2.412
      - 2.5074 ns, 0.3 pF
-     - 5 of 25
+     - 7 of 25
    * - DRORX1
      - ss_1p08V_125C
-     - 1.229
+     - 1.319
      - 2.5074 ns, 0.3 pF
      - 9 of 25
 
 Most of the larger moves are at the heaviest load, on delays of about 1 ns and more, where the step
-may reach 40 ps. The largest share of its delay is C2X1's 0.53 ps on 289 ps at ss_1p08V_125C
-(0.18%), well inside the 1% that ``rebuilt`` allows. The points above 0.5 ps stand in
+may reach 40 ps. The largest share of its delay is C2X1's 0.54 ps on 294 ps at ss_1p08V_125C
+(0.18%), and DRORX1's 2.41 ps is on 1.45 ns (0.17%), both well inside the 1% that ``rebuilt``
+allows. The runs of 2026-12-20 on the cells as first drawn gave 0.45 to 1.58 ps, with DRORX1 at
+1.58 and 1.23 ps. The points above 0.5 ps stand in
 ``signoff/pending`` as ``characterise:half_step``.
 
 The characterisation of the four cells at both corners took 19.3 core-minutes in 2.6 minutes on 8

@@ -85,6 +85,7 @@ machine, so none was replaced.
 | Block netlist | `python block/first/stage.py` | `block/first/first.v`, `block/first/constraint.sdc` and the control's netlist and SDC in `block/control/` (committed) |
 | Block | `make block` | `build/block/results/ihp-sg13g2/first/base/6_final.{odb,gds,v}` and `build/block/first.figures.json`, stops before the flow when a cell's LEF, Liberty or GDS is missing, fails on any violation in the route report |
 | Block loop cuts and testbench | `make block-test` | report, fails on a loop that the SDC leaves uncut or on any wrong output, for the source and the final netlist |
+| Pin access by cell (outside CI) | `KEEP=DRORX1 openroad -no_init -exit block/first/pin_access_by_cell.tcl` | report of the router's pin access on the last block's placed database, with only the instances of the masters in `KEEP` left, see `doc/block.rst` |
 | Kit-only control of the block (outside CI) | `make block-control` | `build/block-control/` and `build/block-control/control.figures.json`, see `doc/block.rst` |
 | Sign-off | `signoff run signoff/sluice.toml` | `build/signoff/sluice/report.json` |
 | Placement probe (outside CI) | `probes/placement/run.sh` | `build/probe/placement/`, see `doc/block.rst` |
@@ -115,22 +116,22 @@ each pin and the blocks drawn flipped (see `cells/DRORX1/floorplan.py` and `doc/
 wall time of each stage, the core count, the costs of the characterisation and the rail-balance
 study, the first block's figures and `signoff/pending`.
 
-The last measured run was `.ci/run` on a clean clone of commit dc6e846 with an empty HOME, started
-2026-12-20 21:15 UTC on 8 cores. Its stages took 1381 s in all, and it ended with `SIGNOFF PASS`
+The last measured run was `.ci/run` on a clean clone of commit 59754c8 with an empty HOME, started
+2026-12-21 00:19 UTC on 8 cores. Its stages took 1508 s in all, and it ended with `SIGNOFF PASS`
 for the four cells, their two corners and the dense first block, with the rest of the library in
-`signoff/pending`. Its characterisation printed 22.7 core-minutes in 2.9 minutes of wall time, the
-rail-balance study 2.7 core-minutes for the 18 cycles of DRORX1, and the first block's flow 44.9
-core-minutes in 514 s, of which pin access took 170 s in the global router and 143 s in the
-detailed router. The block routed with no violation in 9 iterations at 74.3% final utilisation.
+`signoff/pending`. Its characterisation printed 24.3 core-minutes in 3.1 minutes of wall time, the
+rail-balance study 3.0 core-minutes for the 18 cycles of DRORX1, and the first block's flow 40.8
+core-minutes in 544 s, of which pin access took 200 s in the global router and 168 s in the
+detailed router. The block routed with no violation in 7 iterations at 74.3% final utilisation.
 
 | Stage | Wall time (s) |
 |---|---|
 | system packages (all present, nothing installed) | 0.0 |
-| python environment (venv, klayout-pex, `kpex --help`) | 41.7 |
-| unit tests (449) | 185.6 |
-| views (netlist, layout with the pin access rule, pin check, site file, LEF and LEF pin check of C2X1, C2P1X1, RSLATRX1 and DRORX1, and the pin access rule on the committed LEF) | 212.9 |
-| characterisation (extraction, 50 sweeps and leakage runs at the two 1.2 V corners, Verilog models) | 192.6 |
-| kit area (Yosys maps of the four cells) | 1.8 |
-| rail balance (every code of DRORX1 from its extracted netlist, `doc/balance.rst`) | 27.9 |
-| block (eight-bit first block from synthesis to GDS, route report, loop cuts, testbench on the source and final netlist) | 520.6 |
-| signoff run (logic and arcs side by side with the other checks, routed on the first block) | 198.6 |
+| python environment (venv, klayout-pex, `kpex --help`) | 39.8 |
+| unit tests (459) | 163.2 |
+| views (netlist, layout with the pin access rule, pin check, site file, LEF and LEF pin check of C2X1, C2P1X1, RSLATRX1 and DRORX1) | 227.7 |
+| characterisation (extraction, 50 sweeps and leakage runs at the two 1.2 V corners, Verilog models) | 206.7 |
+| kit area (Yosys maps of the four cells) | 1.9 |
+| rail balance (every code of DRORX1 from its extracted netlist, `doc/balance.rst`) | 30.7 |
+| block (eight-bit first block from synthesis to GDS, route report, loop cuts, testbench on the source and final netlist) | 551.0 |
+| signoff run (logic and arcs side by side with the other checks, routed on the first block) | 287.0 |
