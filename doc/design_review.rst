@@ -278,8 +278,10 @@ covers it. A row is marked covered only when that test or run exists and passes.
        ``doc/block.rst``). The assumption is stated there. A later block that must not acknowledge
        under an alarm in any order needs the alarm in the completion itself.
      - ``make block-test``: the testbench puts an alarm on each pair with the others carrying
-       data and fails if ACK rises, on the source and the final netlist, at the models' delays. No
-       kept run covers the margin at other corners or at extracted delays.
+       data and fails if ACK rises, on the source and the final netlist, at the models' delays.
+       ``block/first/ack_margin.tcl`` (outside CI) measured at least 1.076 ns on the source
+       netlist and 1.150 ns with the routed parasitics at tt_1p20V_25C (2026-12-21,
+       ``doc/block.rst``). No run covers the margin at other corners.
      - partly
    * - D1
      - high
@@ -312,9 +314,9 @@ covers it. A row is marked covered only when that test or run exists and passes.
        that ``[routed]`` names, with detailed routing capped at 20 iterations and a failure on any
        violation in the route report. The block line is 15 core-minutes.
      - ``make block block-test`` in CI, ``signoff run`` routed on the dense block, and the block's
-       figures and core-minutes printed by ``.ci/run`` (``doc/block.rst``). The flow takes 40.7 to
+       figures and core-minutes printed by ``.ci/run`` (``doc/block.rst``). The flow takes 38.9 to
        47.6 core-minutes against 15 (``.ci/run``, ``python -m sluice.block first`` and ``make
-       block`` on 2026-12-20), which ``budget:block`` in ``signoff/pending`` lists. DRORX1's pins take 212 of
+       block`` on 2026-12-20 and 2026-12-21), which ``budget:block`` in ``signoff/pending`` lists. DRORX1's pins take 212 of
        the 224 s of pin access when it is run alone on 4 threads (``doc/block.rst``, Pin access by
        cell).
      - partly (budget open)

@@ -86,6 +86,7 @@ machine, so none was replaced.
 | Block | `make block` | `build/block/results/ihp-sg13g2/first/base/6_final.{odb,gds,v}` and `build/block/first.figures.json`, stops before the flow when a cell's LEF, Liberty or GDS is missing, fails on any violation in the route report |
 | Block loop cuts and testbench | `make block-test` | report, fails on a loop that the SDC leaves uncut or on any wrong output, for the source and the final netlist |
 | Pin access by cell (outside CI) | `KEEP=DRORX1 openroad -no_init -exit block/first/pin_access_by_cell.tcl` | report of the router's pin access on the last block's placed database, with only the instances of the masters in `KEEP` left, see `doc/block.rst` |
+| ACK margin of the block (outside CI) | `sta -no_init -exit block/first/ack_margin.tcl` | report of the least time by which the alarm latches lower `clean` before `out_done` can rise, on the source netlist, or on the final one with `NETLIST` and `SPEF` set, see `doc/block.rst` |
 | Kit-only control of the block (outside CI) | `make block-control` | `build/block-control/` and `build/block-control/control.figures.json`, see `doc/block.rst` |
 | Sign-off | `signoff run signoff/sluice.toml` | `build/signoff/sluice/report.json` |
 | Placement probe (outside CI) | `probes/placement/run.sh` | `build/probe/placement/`, see `doc/block.rst` |
