@@ -24,7 +24,8 @@ proc inputs_of {pin} {
 set here [file dirname [file normalize [info script]]]
 set netlist $here/first.v
 if {[info exists env(NETLIST)]} { set netlist $env(NETLIST) }
-read_liberty /opt/orfs/flow/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+if {![info exists env(FLOW_HOME)]} { fail "FLOW_HOME is not set" }
+read_liberty $env(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 read_liberty $here/../../lib/sluice_tt_1p20V_25C.lib
 puts "ack_margin: netlist $netlist"
 read_verilog $netlist

@@ -1,6 +1,11 @@
 # Pin access time by cell
 
-set platform /opt/orfs/flow/platforms/ihp-sg13g2
+# Find the platform and the placed block
+if {![info exists ::env(FLOW_HOME)]} {
+  puts "pin_access_by_cell: FLOW_HOME is not set"
+  exit 1
+}
+set platform $::env(FLOW_HOME)/platforms/ihp-sg13g2
 set root [file normalize [file join [file dirname [info script]] ../..]]
 set results $root/build/block/results/ihp-sg13g2/first/base
 set keep [expr { [info exists ::env(KEEP)] ? $::env(KEEP) : "" }]
