@@ -56,16 +56,28 @@ foreach master [lsort [dict keys $counts]] {
   lappend masters "$master [dict get $counts $master]"
 }
 puts "Instances: [llength [$block getInsts]] ([join $masters {, }])"
+if {[llength [$block getInsts]] == 0} {
+  puts "pin_access_by_cell: no instance matches KEEP ($keep)"
+  exit 1
+}
 
 # Run pin access
 puts "Running pin access on $threads threads"
 set wall [lindex [time { tee -variable output [list pin_access -verbose $verbose] }] 0]
 
-# Report the router's figures
-set master_pins [lindex [regexp -all -inline {Complete (\d+) pins} $output] end]
-regexp {#unique  instances\s*=\s*(\d+)} $output -> unique
-regexp {#stdCellPinCnt\s*=\s*(\d+)} $output -> pins
-regexp {cpu time = (\S+), elapsed time = (\S+),} $output -> cpu elapsed
+# Read the router's figures from its last line of each kind
+proc figures {output pattern count} {
+  set found [regexp -all -inline -- $pattern $output]
+  if {[llength $found] == 0} {
+    puts "pin_access_by_cell: no line of the router matches {$pattern}"
+    exit 1
+  }
+  return [lrange $found end-[expr {$count - 1}] end]
+}
+set master_pins [figures $output {Complete (\d+) pins} 1]
+set unique [figures $output {#unique  instances\s*=\s*(\d+)} 1]
+set pins [figures $output {#stdCellPinCnt\s*=\s*(\d+)} 1]
+lassign [figures $output {cpu time = (\S+), elapsed time = (\S+),} 2] cpu elapsed
 puts "Pin access: $unique unique instances, $master_pins unique instance pins, $pins instance pins"
 puts [format "Pin access time: elapsed %d s, cpu %d s, whole command %.1f s" \
   [seconds $elapsed] [seconds $cpu] [expr { $wall / 1e6 }]]
