@@ -157,16 +157,78 @@ Corners
      - 125
    * - tt_VRED_25C
      - tt
-     - VRED
+     - VRED = 0.35
      - 25
    * - ss_VRED_m40C
      - ss
-     - VRED
+     - VRED = 0.35
      - -40
 
-VRED is set by the hold study and written here before any Liberty file is made at it. Every
+VRED is set by the hold study and written here before any Liberty file is made at it. The study
+(``python -m sluice.study.hold``, the body of ``make hold``, 2026-12-21 03:39 UTC, on the cells as
+drawn at 58aa7d7) lost its first case at 0.22 V, C2X1 at A = 0, B = 1 with 1 written, at sf and
+125 C; every C-element of the library, those inside DRORX1 included, and RSLATRX1 held to 0.23 V
+there. 0.22 V plus the guard of 50 mV plus the provisional mismatch allowance of 50 mV is 0.32 V,
+rounded up to 0.35 V (see Reduced supply below). The Liberty files of the two VRED corners carry
+the supply in their names, sluice_tt_0p35V_25C and sluice_ss_0p35V_m40C. Every
 simulation, in signoff and in the project's own characterisation, uses the ngspice options
 ``reltol=1e-4 trtol=1`` from ``signoff/sluice.toml``.
+
+Reduced supply
+--------------
+
+VRED is the lowest supply at which the library is specified. The hold study (``make hold``,
+``doc/hold.rst``) finds it from DC sweeps of the supply on the netlist that ``signoff extract``
+writes, and it is held to these rules:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Rule
+     - Reason
+   * - Hold case
+     - an input vector and a node of the cell's statetable at which the next state equals the
+       stored value for both stored values, each reached through the ports; a vector that forces
+       the node is no case
+     - A forced node holds nothing. RSLATRX1 is swept at S = R = 0 and C2P1X1 at A = 1, BP = 0
+       only; the inner C-elements of DRORX1 are reached through its ports and probed on their nets.
+   * - Sweep
+     - from 1.20 V down to 0.05 V in 10 mV steps, once with 1 written and once with 0 written,
+       every input on a rail
+     - The sweep follows the written branch down, as a supply that sags does.
+   * - Held
+     - both sweeps keep the node within 10% of its own rail
+     - A loop's gain is far below 1 at a held state, so no gain rule can qualify a supply.
+   * - Corners
+     - tt, ss, ff, sf and fs, each at -40, 25 and 125 C
+     - Hold is worst at a skewed corner and hot, while switching is slowest cold.
+   * - Hold limit
+     - the highest supply, over all cases and corners, at which some case is lost
+     -
+   * - Guard
+     - 50 mV
+     - The 1.2 V corners let the supply sit 10% below nominal (ss_1p08V_125C). The same 10% of a
+       rail near 0.4 V is 40 mV, rounded up to 50 mV.
+   * - Mismatch allowance
+     - 50 mV, provisional
+     - Three sigma of the hold limit under mismatch. Until the mismatch study measures it, a
+       30-sample probe of C2X1's hold case at sf and 125 C on the kit's mismatch models stands in
+       (sigma 14 mV, three sigma 42 mV, rounded up; run on 2026-12-21, not kept). The allowance
+       stands in ``signoff/pending`` while it is provisional.
+   * - VRED
+     - the hold limit plus the guard plus the mismatch allowance, rounded up to 50 mV
+     - The study fails when the VRED corners of ``signoff/sluice.toml`` sit at another supply.
+   * - Second simulation
+     - a transient that writes the worst case at 1.20 V and ramps the supply to 20 mV below the
+       hold limit loses the node, and one to 20 mV above keeps it, by the same 10% rule
+     - It checks the sweep's direction, the written value and the reading of the limit.
+   * - Hold study
+     - at most 10 core-minutes
+     - Its share of the 20 core-minutes that the plan gives the studies, beside at most 5 for rail
+       balance and about 5 for code agreement.
+
+The slow corner at VRED is ss at -40 C, because below about 1 V switching is slowest cold.
 
 Characterisation
 ----------------
@@ -179,7 +241,7 @@ The characteriser and its tests are held to these limits:
    * - Item
      - Limit
    * - Delay change when the time step is halved, at the table point where it moves most
-     - under 0.5 ps
+     - under 0.5 ps times the corner's pace
    * - Output level at the start and the end of each measure window
      - within 2% of its rail
    * - Delay per pF of load of an X1 output against the hand calculation from its output device
@@ -188,6 +250,13 @@ The characteriser and its tests are held to these limits:
      - within 5%, and a fall under 5% of C times V squared
    * - Characterisation of C2X1, C2P1X1, RSLATRX1 and DRORX1
      - at most 15 core-minutes for four corners
+
+The sweep timing was set at the pace of ss_1p08V_125C. A corner's *pace* is the mean delay of
+sg13g2_inv_1 into 0.0648 pF at that corner over the same at ss_1p08V_125C, rounded up to a power of
+two, and 1 up to a ratio of 1.5, so both 1.2 V corners run at pace 1. The lead, settling and walk
+times, the largest time step and the input slews of the tables all scale by the pace. At VRED a
+cell switches about five orders of magnitude slower than at 1.08 V, and an input slew of 2.5 ns
+would be no slew a block could give it there. The load axis stays as it is.
 
 First block
 -----------
