@@ -19,7 +19,8 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 SOURCES := $(filter-out sluice/block.py,$(wildcard sluice/*.py sluice/layout/*.py))
 SITES := build/lef/sluice_sites.lef
 
-CORNERS := tt_1p20V_25C ss_1p08V_125C
+# Library files of the four corners; the VRED pair carries the supply that make hold found
+CORNERS := tt_1p20V_25C ss_1p08V_125C tt_0p35V_25C ss_0p35V_m40C
 LIBS := $(CORNERS:%=build/lib/sluice_%.lib)
 TYPICAL := lib/sluice_tt_1p20V_25C.lib
 MODELS := $(CELLS:%=build/verilog/%.v)
@@ -31,7 +32,7 @@ BLOCK_PASSED := build/block/first.passed
 NUM_CORES ?= $(shell nproc)
 
 .PHONY: all venv views signoff test unit pending template lef-commit search kit-area sites clean mkdir-home pinrule \
-	extracted liberty verilog sidestates lib-commit block block-test block-control balance balance-schematic
+	extracted liberty verilog sidestates lib-commit block block-test block-control balance balance-schematic hold
 .SECONDEXPANSION:
 
 all: signoff
@@ -102,6 +103,10 @@ lib-commit: $(LIBS)
 balance: $(EXTRACTED) $(CELLS:%=cells/%/function.py) $(STUDIES) $(CHARACTERISER) $(STAMP)
 	$(PYTHON) -m sluice.study.balance
 
+# Supply sweeps of every hold case, which give VRED and must agree with the VRED corners
+hold: $(EXTRACTED) $(CELLS:%=cells/%/function.py) $(STUDIES) $(CHARACTERISER) $(CONFIG) $(STAMP)
+	$(PYTHON) -m sluice.study.hold
+
 # The same on the schematic netlists with the design margin, while a cell is designed (outside CI)
 balance-schematic: $(NETLISTS) $(CELLS:%=cells/%/function.py) $(STUDIES) $(CHARACTERISER) $(STAMP)
 	$(PYTHON) -m sluice.study.balance --schematic
@@ -158,6 +163,7 @@ test:
 	@.ci/stage "characterisation" $(MAKE) --no-print-directory liberty verilog
 	@.ci/stage "kit area" $(MAKE) --no-print-directory kit-area
 	@.ci/stage "rail balance" $(MAKE) --no-print-directory balance
+	@.ci/stage "hold study" $(MAKE) --no-print-directory hold
 	@.ci/stage "block" $(MAKE) --no-print-directory block block-test
 	@.ci/stage "signoff run" $(MAKE) --no-print-directory signoff
 

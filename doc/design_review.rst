@@ -76,23 +76,27 @@ covers it. A row is marked covered only when that test or run exists and passes.
      - A held state has a loop gain far below 1, so a gain rule would accept no supply as VRED.
      - Held means that sweeps from a written 1 and a written 0 each keep the node within 10% of
        its rail.
-     - Hold rule unit test on a good loop at 1.2 V.
-     - no
+     - ``tests/test_hold.py``: the drawn C2X1 holds both written values at 1.20 V and is lost
+       below 0.30 V at tt and 25 C; a node 1% inside and 1% past the rule each way; the transient
+       check of ``make hold`` (``doc/hold.rst``).
+     - yes
    * - L2
      - high
      - Disagreeing inputs force RSLATRX1 and C2P1X1, and the latch's only hold state is never
        swept.
      - Hold cases come from each statetable, and forced vectors are refused.
-     - Unit tests of the hold cases of RSLATRX1 and C2P1X1.
-     - no
+     - ``tests/test_hold.py``: RSLATRX1 gives exactly S = R = 0 with Q at 1 and at 0, C2P1X1
+       exactly A = 1, BP = 0, and five forced vectors are refused.
+     - yes
    * - L3
      - high
      - Hold is worst at sf and 125 C, and below 1 V switching is slowest at -40 C, so an ss 125 C
        reduced corner is neither worst case.
      - Hold is swept over five processes and three temperatures, and the slow reduced corner is
        ss_VRED_m40C.
-     - The hold report over all corners, signoff logic at ss_VRED_m40C.
-     - no
+     - ``make hold`` in CI writes ``doc/hold.rst`` over the five processes at -40, 25 and 125 C
+       (the first case is lost at sf and 125 C); ``signoff run`` passes logic at ss_VRED_m40C.
+     - yes
    * - L4
      - medium
      - A fresh machine fails at setup: the python3.12 shim refuses without a version file,

@@ -25,6 +25,19 @@ that CI has just built.
      - 1.08
      - 125
      - ``lib/sluice_ss_1p08V_125C.lib``
+   * - tt_VRED_25C
+     - tt
+     - 0.35
+     - 25
+     - ``lib/sluice_tt_0p35V_25C.lib``
+   * - ss_VRED_m40C
+     - ss
+     - 0.35
+     - -40
+     - ``lib/sluice_ss_0p35V_m40C.lib``
+
+VRED, the reduced supply, comes from the hold study (``doc/hold.rst``) and is stated in
+``doc/spec.rst`` (Corners). Each file name carries its corner's supply in the kit's form.
 
 How the cells are modelled
 --------------------------
@@ -171,6 +184,10 @@ The points lie on the kit's own index for an X1 drive, and units and thresholds 
 Liberty: ns, pF, pJ and pW, delays at 50%, transitions from 20% to 80%. Input pins carry
 ``max_transition`` 2.5074 ns and outputs ``max_capacitance`` 0.3 pF, the ends of the axes.
 
+At a VRED corner the input transitions are those above times the corner's pace (below), because a
+cell there switches in microseconds and no block could give it a 2.5 ns edge. The load axis stays
+the same. ``max_transition`` is the last transition of the corner's own axis.
+
 Each delay is that of the slowest side state that the arc allows. ``make sidestates`` runs every
 side state of every arc at one table point (0.6408 ns, 0.0648 pF, tt_1p20V_25C) and writes the
 slowest, with the delays of all the others, to ``cells/NAME/sidestates.json``. CI sweeps only the
@@ -197,6 +214,14 @@ steps in its own folder under ``build/characterise/``:
    faster than a walk at the table's own load, because the DC solution recharges the OR stack's
    floating nodes. With ``.ic`` the two agreed within 0.4%.
 
+The timing above was set at the pace of ss_1p08V_125C. Before it sweeps, the characteriser times
+sg13g2_inv_1 into 0.0648 pF at each corner and at ss_1p08V_125C, and runs the corner at the ratio
+of the two, rounded up to a power of two and kept at 1 up to 1.5 (``sluice/characterise/pace.py``,
+``doc/spec.rst``, Characterisation). Both 1.2 V corners run at pace 1, so their tables do not
+depend on it. The walk's step, the lead before the edge, the settling times, the largest time step
+and the input transitions all scale by the pace. ``tests/test_pace.py`` holds the inverter's delay
+at tt_1p20V_25C within 25% of the kit's own typical Liberty at the same edge and load.
+
 Each point then drives the measured edge as a straight ramp, waits for the outputs to settle, drives
 the return edge and waits again. The settling time after each ramp is 1 ns plus 25 ns for each pF of
 load. An output that is off its rail at the start or end of either window, by the limit of
@@ -206,7 +231,13 @@ output that never crosses its thresholds or an ngspice run that fails.
 The ngspice options are the ``[spice] options`` of ``signoff/sluice.toml`` (``reltol=1e-4
 trtol=1``), which every signoff simulation shares, with seed 1 and one thread a run. The largest time
 step is 10 ps plus 0.1 ps for each fF of load, at most 40 ps, because an output into a light load
-switches in a few ps. A pool as wide as the machine runs the sweeps of all cells and corners and
+switches in a few ps. At a corner with a pace above 1 the base of 10 ps is 2.5 ps, both times the
+pace. Signoff's ``arcs`` check allows 5% or 2 ps, and at 1.2 V the 2 ps covers the step's error on
+a light load's edge, but at VRED it covers nothing: with the base at 10 ps, five transitions into
+1 fF at ss_VRED_m40C came out 5% to 15% slower than signoff's own simulation, and a quarter of the
+step brought RSLATRX1's R to Q fall from 2352 ns to 2148 ns against signoff's 2156 ns (probe runs
+of ``run_sweep`` at a quarter and a sixteenth of the step, 2026-12-21, not kept). The finer step
+costs about 2.7 times the time of a VRED sweep. A pool as wide as the machine runs the sweeps of all cells and corners and
 one leakage run for each cell and corner.
 
 .. list-table:: Figures
@@ -262,7 +293,7 @@ Commands
    * - ``make sidestates``
      - searches the slowest side states and writes ``cells/NAME/sidestates.json`` (not in CI)
    * - ``make liberty``
-     - characterises every cell at both corners into ``build/lib/``
+     - characterises every cell at the four corners into ``build/lib/``
    * - ``make verilog``
      - writes ``build/verilog/NAME.v`` from the committed typical Liberty
    * - ``make lib-commit``
@@ -349,3 +380,26 @@ workers in ``.ci/run`` on a clean clone of commit 96f1c06 (2026-12-20, 06:29 UTC
 run of d71ee08 before it. In ``make lib-commit`` on 2026-12-20 it took 18.0, of which DRORX1 took
 16.7. The limit of ``doc/spec.rst`` (Characterisation) is 15 core-minutes for four corners, so this
 stands in ``signoff/pending`` as ``budget:characterisation``.
+
+Reduced supply
+~~~~~~~~~~~~~~
+
+The VRED corners were first characterised by ``make liberty`` on 2026-12-21, on the cells as drawn
+at 58aa7d7. The pace came out at 1024 for tt_VRED_25C (inverter delay ratio 624) and 131072 for
+ss_VRED_m40C (ratio 69500), so their input transitions run from 19 ns to 2.6 us and from 2.4 us to
+329 us. At ss_VRED_m40C, C2X1's A to Z rise takes 19.2 us at the fastest input and 1 fF, and
+DRORX1's first Z1 fall table reaches 243 us at the slowest input and 0.3 pF. The 1.2 V files came
+out byte for byte as committed.
+
+``make signoff`` on 2026-12-21 (its signoff run from 04:30 to 04:34 UTC) passed liberty, logic and
+arcs at all four corners with every other check, SIGNOFF PASS. Of the arcs items at the VRED
+corners, the largest delay difference was RSLATRX1's S to Q rise at ss_VRED_m40C, 0.82% (24.24 us
+against 24.44 us), and the largest transition difference C2P1X1's A to Z rise at tt_VRED_25C, 0.93%.
+The first signoff run at these corners, with the 1.2 V base step, failed arcs on five transitions
+into 1 fF by 5.3% to 14.6%, which led to the finer base step above. Leakage at ss_VRED_m40C is a
+fraction of a pW per cell (DRORX1 0.16 to 0.45 pW by state), and signoff's leakage items agreed with
+the tables there.
+
+The characterisation of the four corners took 54.5 core-minutes in 7.1 minutes on 8 workers in that
+``make liberty``, of which the two VRED corners took about 30. It stands in ``signoff/pending`` as
+``budget:characterisation``.

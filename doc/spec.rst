@@ -166,13 +166,13 @@ Corners
 
 VRED is set by the hold study and written here before any Liberty file is made at it. The study
 (``python -m sluice.study.hold``, the body of ``make hold``, 2026-12-21 03:39 UTC, on the cells as
-drawn at 58aa7d7) lost its first case at 0.22 V, C2X1 at A = 0, B = 1 with 1 written, at sf and
-125 C; every C-element of the library, those inside DRORX1 included, and RSLATRX1 held to 0.23 V
-there. 0.22 V plus the guard of 50 mV plus the provisional mismatch allowance of 50 mV is 0.32 V,
-rounded up to 0.35 V (see Reduced supply below). The Liberty files of the two VRED corners carry
-the supply in their names, sluice_tt_0p35V_25C and sluice_ss_0p35V_m40C. Every
-simulation, in signoff and in the project's own characterisation, uses the ngspice options
-``reltol=1e-4 trtol=1`` from ``signoff/sluice.toml``.
+drawn at 58aa7d7, and ``make hold`` again at 04:43 UTC for ``doc/hold.rst``) lost its first case at
+0.22 V, C2X1 at A = 0, B = 1 with 1 written, at sf and 125 C; every C-element of the library, those
+inside DRORX1 included, and RSLATRX1 held to 0.23 V there. 0.22 V plus the guard of 50 mV plus the
+provisional mismatch allowance of 50 mV is 0.32 V, rounded up to 0.35 V (see Reduced supply below).
+The Liberty files of the two VRED corners carry the supply in their names, sluice_tt_0p35V_25C and
+sluice_ss_0p35V_m40C. Every simulation, in signoff and in the project's own characterisation, uses
+the ngspice options ``reltol=1e-4 trtol=1`` from ``signoff/sluice.toml``.
 
 Reduced supply
 --------------
@@ -254,7 +254,9 @@ The characteriser and its tests are held to these limits:
 The sweep timing was set at the pace of ss_1p08V_125C. A corner's *pace* is the mean delay of
 sg13g2_inv_1 into 0.0648 pF at that corner over the same at ss_1p08V_125C, rounded up to a power of
 two, and 1 up to a ratio of 1.5, so both 1.2 V corners run at pace 1. The lead, settling and walk
-times, the largest time step and the input slews of the tables all scale by the pace. At VRED a
+times, the largest time step and the input slews of the tables all scale by the pace, and above
+pace 1 the base of the largest time step is a quarter of its base at 1.2 V, because signoff's 2 ps
+floor no longer covers the step's error on a light load's edge there. At VRED a
 cell switches about five orders of magnitude slower than at 1.08 V, and an input slew of 2.5 ns
 would be no slew a block could give it there. The load axis stays as it is.
 

@@ -27,8 +27,9 @@ def orfs_read(path):
     return subprocess.run(["yosys", "-q", "-p", f"{ORFS_READ} {path}"], capture_output=True, text=True)
 
 
-def test_both_corners_are_committed():
-    assert [path.name for path in LIBERTY] == ["sluice_ss_1p08V_125C.lib", "sluice_tt_1p20V_25C.lib"]
+def test_every_corner_is_committed():
+    assert [path.name for path in LIBERTY] == ["sluice_ss_0p35V_m40C.lib", "sluice_ss_1p08V_125C.lib",
+                                               "sluice_tt_0p35V_25C.lib", "sluice_tt_1p20V_25C.lib"]
 
 
 @pytest.mark.parametrize("path", LIBERTY, ids=lambda path: path.name)
@@ -94,6 +95,20 @@ def test_written_tables_read_back(tmp_path):
     np.testing.assert_allclose(values_of(power.first("fall_power")), np.arange(25).reshape(5, 5) * 1e-3)
     set_only = next(group for group in output.all("timing") if group.attributes["related_pin"] == "S")
     assert set_only.first("cell_fall") is None
+
+
+def test_slews_follow_the_corner_pace(tmp_path):
+    function, tables = small_tables()
+    corner = Corner("tt_VRED_25C", "tt", 0.35, 25, pace=1024)
+    path = write_library(tmp_path / "test.lib", "test_tt", corner, [(function, tables, 14.5152)])
+    library = read_library(path)
+    slews = [float(value) for value in library.first("lu_table_template").attributes["index_1"][0].split(",")]
+    print(f"slews {slews} ns")
+    assert slews == pytest.approx([value * 1024 for value in (0.0186, 0.174, 0.6408, 1.263, 2.5074)], rel=1e-5)
+    assert float(library.attributes["default_max_transition"]) == pytest.approx(2.5074 * 1024, rel=1e-5)
+    reset = next(group for group in library.first("cell", "RSLATRX1").first("pin", "Q").all("timing")
+                 if group.attributes["related_pin"] == "R")
+    assert reset.first("cell_rise").attributes["index_1"] == library.first("lu_table_template").attributes["index_1"]
 
 
 @pytest.mark.parametrize("text, problem", [

@@ -9,10 +9,11 @@ from pathlib import Path
 import numpy as np
 
 from sluice.characterise.function import load_function
+from sluice.characterise.pace import paced
 from sluice.characterise.setup import corner_of, read_setup
 from sluice.characterise.sidestates import read_sidestates
-from sluice.characterise.tables import POINTS, plan
-from sluice.characterise.trial import LOADS_PF, SLEWS_NS, run_sweep
+from sluice.characterise.tables import plan
+from sluice.characterise.trial import LOADS_PF, SLEWS_NS, points, run_sweep
 
 
 def main(argv=None):
@@ -24,7 +25,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     setup = read_setup()
-    corner = corner_of(setup, arguments.corner)
+    corner = paced([corner_of(setup, arguments.corner)], setup.options, Path(arguments.work) / "pace")[0]
     function = load_function(arguments.cell)
     planned = plan(function, read_sidestates(function, Path("cells") / arguments.cell / "sidestates.json"))
     netlist = Path("build/extracted") / f"{arguments.cell}.spice"
@@ -37,7 +38,8 @@ def main(argv=None):
     def run(job):
         index, scale = job
         folder = Path(arguments.work) / arguments.cell / corner.name / f"sweep{index}-{scale}"
-        return run_sweep(function, planned[index].sweep, netlist, corner, setup.options, POINTS, folder, step_scale=scale)
+        return run_sweep(function, planned[index].sweep, netlist, corner, setup.options, points(corner.pace), folder,
+                         step_scale=scale)
 
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         results = list(pool.map(run, jobs))
@@ -54,12 +56,13 @@ def main(argv=None):
                     moves[place] = max(moves[place], move)
                     if move > worst[0]:
                         worst = (move, f"{planned[index].sweep.label} ({side} edge, {pin}) at slew "
-                                       f"{SLEWS_NS[place[0]]} ns, load {LOADS_PF[place[1]]} pF")
+                                       f"{SLEWS_NS[place[0]] * corner.pace:g} ns, load {LOADS_PF[place[1]]} pF")
     print("largest move in ps, slew down, load across:")
     for row in moves:
         print("  " + " ".join(f"{value * 1e12:6.3f}" for value in row))
     print(f"halfstep {arguments.cell}: largest {worst[0] * 1e12:.3f} ps, {worst[1]}; "
-          f"{int((moves > 0.5e-12).sum())} of {moves.size} points move by more than 0.5 ps")
+          f"{int((moves > 0.5e-12 * corner.pace).sum())} of {moves.size} points move by more than "
+          f"{0.5 * corner.pace:g} ps, the limit at pace {corner.pace}")
     return 0
 
 

@@ -12,10 +12,11 @@ from .function import FunctionError, load_function
 from .leakage import measure_leakage
 from .liberty import LibertyError, write_library
 from .ngspice import Clock, SimulationError
+from .pace import paced
 from .setup import SetupError, corner_of, read_setup
 from .sidestates import SideStateError, read_sidestates, search, write_sidestates
 from .tables import POINTS, assemble, plan
-from .trial import MeasureError, run_sweep
+from .trial import MeasureError, points, run_sweep
 
 ERRORS = (FunctionError, SimulationError, MeasureError, SideStateError, SetupError, LibertyError, LefError, ValueError)
 
@@ -26,7 +27,10 @@ def cell_area(name, lef_dir):
 
 
 def library_name(corner):
-    return f"sluice_{corner.name}"
+    """sluice_ with the process, supply and temperature in the kit's form, as sluice_ss_1p08V_125C."""
+    volts = f"{corner.vdd:.2f}".replace(".", "p")
+    temp = f"{'m' if corner.temp < 0 else ''}{abs(corner.temp):g}"
+    return f"sluice_{corner.process}_{volts}V_{temp}C"
 
 
 def characterise(setup, corners, names, arguments):
@@ -37,6 +41,7 @@ def characterise(setup, corners, names, arguments):
         chosen = read_sidestates(function, Path(arguments.cells_dir) / name / "sidestates.json")
         plans[name] = plan(function, chosen)
     areas = {name: cell_area(name, arguments.lef) for name in names}
+    corners = paced(corners, setup.options, Path(arguments.work) / "pace")
 
     # Largest cells first, so that the pool ends evenly
     order = sorted(names, key=lambda name: -len(functions[name].states) * len(functions[name].inputs))
@@ -56,7 +61,7 @@ def characterise(setup, corners, names, arguments):
             return clock.timed(lambda: measure_leakage(functions[name], netlist, corner, setup.options, folder / "leakage"),
                                f"{corner.name} {name} leakage")
         sweep = plans[name][index].sweep
-        return clock.timed(lambda: run_sweep(functions[name], sweep, netlist, corner, setup.options, POINTS,
+        return clock.timed(lambda: run_sweep(functions[name], sweep, netlist, corner, setup.options, points(corner.pace),
                                              folder / f"sweep{index}"),
                            f"{corner.name} {name} {sweep.label}")
 

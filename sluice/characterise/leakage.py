@@ -29,7 +29,7 @@ def walk_deck(function, netlist, corner, options, walks):
     lines = circuit(function, netlist, corner, options, f"{function.name} leakage states at {corner.name}")
     shapes = []
     for _, path in walks:
-        edges, end = walk_edges(path, function.inputs)
+        edges, end = walk_edges(path, function.inputs, corner.pace)
         shapes.append(({pin: pwl(path[0][at], edges[pin], corner.vdd) for at, pin in enumerate(function.inputs)}, end))
     lines += [f"v{node(pin)} {node(pin)} 0 pwl({shapes[0][0][pin]})" for pin in function.inputs]
     lines += [f"cload_{node(pin)} {node(pin)} 0 {WALK_LOAD:g}" for pin in function.outputs]
@@ -37,7 +37,8 @@ def walk_deck(function, netlist, corner, options, walks):
     for index, (shape, end) in enumerate(shapes):
         if index:
             lines += [f"alter @v{node(pin)}[pwl] = [ {shape[pin]} ]" for pin in function.inputs]
-        lines += [f"tran {WALK_STEP / 100:.3e} {end:.3e} 0 {WALK_STEP / 20:.3e}", f"wrnodev state{index}.ic",
+        step = corner.pace * WALK_STEP
+        lines += [f"tran {step / 100:.3e} {end:.3e} 0 {step / 20:.3e}", f"wrnodev state{index}.ic",
                   "destroy all"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"

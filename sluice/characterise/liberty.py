@@ -11,8 +11,7 @@ from .trial import DELAY_SHARE, LOADS_PF, SLEW_SHARES, SLEWS_NS
 
 GENERATOR = "make liberty (python -m sluice.characterise)"
 
-# Limits on the pins, as the kit gives them for an X1 drive
-MAX_TRANSITION_NS = SLEWS_NS[-1]
+# Limits on the pins, as the kit gives them for an X1 drive; slews follow the corner's pace
 MAX_CAPACITANCE_PF = LOADS_PF[-1]
 
 ROW_WORDS = {None: "-", 0: "L", 1: "H", "hold": "N"}
@@ -30,10 +29,14 @@ def index(values):
     return ", ".join(number(value) for value in values)
 
 
-def table(kind, template, values, scale, indent):
+def slews_ns(corner):
+    return [slew * corner.pace for slew in SLEWS_NS]
+
+
+def table(kind, template, values, scale, indent, corner):
     rows = ", \\\n".join(f'{indent}    "{index(row * scale)}"' for row in np.asarray(values))
     return (f"{indent}{kind} ({template}) {{\n"
-            f'{indent}  index_1 ("{index(SLEWS_NS)}");\n'
+            f'{indent}  index_1 ("{index(slews_ns(corner))}");\n'
             f'{indent}  index_2 ("{index(LOADS_PF)}");\n'
             f"{indent}  values ( \\\n{rows} \\\n{indent}  );\n"
             f"{indent}}}\n")
@@ -54,7 +57,7 @@ def header(name, corner):
             '  pulling_resistance_unit : "1kohm";\n'
             '  time_unit : "1ns";\n'
             '  voltage_unit : "1V";\n'
-            f"  default_max_transition : {number(MAX_TRANSITION_NS)};\n"
+            f"  default_max_transition : {number(slews_ns(corner)[-1])};\n"
             f"{thresholds}"
             "  slew_derate_from_library : 1;\n"
             "  nom_process : 1;\n"
@@ -71,18 +74,18 @@ def header(name, corner):
             "  lu_table_template (delay_template_5x5) {\n"
             "    variable_1 : input_net_transition;\n"
             "    variable_2 : total_output_net_capacitance;\n"
-            f'    index_1 ("{index(SLEWS_NS)}");\n'
+            f'    index_1 ("{index(slews_ns(corner))}");\n'
             f'    index_2 ("{index(LOADS_PF)}");\n'
             "  }\n"
             "  power_lut_template (energy_template_5x5) {\n"
             "    variable_1 : input_transition_time;\n"
             "    variable_2 : total_output_net_capacitance;\n"
-            f'    index_1 ("{index(SLEWS_NS)}");\n'
+            f'    index_1 ("{index(slews_ns(corner))}");\n'
             f'    index_2 ("{index(LOADS_PF)}");\n'
             "  }\n")
 
 
-def cell_group(function, tables, area):
+def cell_group(function, tables, area, corner):
     """One cell: leakage, supplies, statetable, internal nodes, inputs and outputs with their arcs."""
     lines = [f"  cell ({function.name}) {{", f"    area : {number(area)};"]
     leakage = tables.leakage
@@ -105,7 +108,7 @@ def cell_group(function, tables, area):
         rise, fall = tables.capacitance[pin][1] * 1e12, tables.capacitance[pin][0] * 1e12
         lines += [f"    pin ({pin}) {{", "      direction : input;", f"      capacitance : {number((rise + fall) / 2)};",
                   f"      rise_capacitance : {number(rise)};", f"      fall_capacitance : {number(fall)};",
-                  f"      max_transition : {number(MAX_TRANSITION_NS)};",
+                  f"      max_transition : {number(slews_ns(corner)[-1])};",
                   '      related_power_pin : "VDD";', '      related_ground_pin : "VSS";', "    }"]
 
     for pin, expression in function.outputs.items():
@@ -120,13 +123,13 @@ def cell_group(function, tables, area):
                     f"        timing_sense : {function.sense(related, pin)};", "        timing_type : combinational;"]
             for edge in (1, 0):
                 if edge in arcs:
-                    text.append(table(f"cell_{EDGES[edge]}", "delay_template_5x5", tables.delay[arcs[edge]], 1e9, "        ").rstrip("\n"))
-                    text.append(table(f"{EDGES[edge]}_transition", "delay_template_5x5", tables.slew[arcs[edge]], 1e9, "        ").rstrip("\n"))
+                    text.append(table(f"cell_{EDGES[edge]}", "delay_template_5x5", tables.delay[arcs[edge]], 1e9, "        ", corner).rstrip("\n"))
+                    text.append(table(f"{EDGES[edge]}_transition", "delay_template_5x5", tables.slew[arcs[edge]], 1e9, "        ", corner).rstrip("\n"))
             lines += [*text, "      }"]
             power = ["      internal_power () {", f'        related_pin : "{related}";']
             for edge in (1, 0):
                 if edge in arcs:
-                    power.append(table(f"{EDGES[edge]}_power", "energy_template_5x5", tables.energy[arcs[edge]], 1e12, "        ").rstrip("\n"))
+                    power.append(table(f"{EDGES[edge]}_power", "energy_template_5x5", tables.energy[arcs[edge]], 1e12, "        ", corner).rstrip("\n"))
             lines += [*power, "      }"]
         lines.append("    }")
     lines.append("  }")
@@ -135,7 +138,7 @@ def cell_group(function, tables, area):
 
 def write_library(path, name, corner, cells):
     """cells is a list of (function, tables, area in um2). Written to a temporary name, then renamed."""
-    return write_whole(path, header(name, corner) + "".join(cell_group(*cell) for cell in cells) + "}\n")
+    return write_whole(path, header(name, corner) + "".join(cell_group(*cell, corner) for cell in cells) + "}\n")
 
 
 # Reading

@@ -20,6 +20,9 @@ class Corner:
     temp: float
     lib: tuple = ()
 
+    # Time scale of the sweeps against the reference corner (pace.py)
+    pace: int = 1
+
 
 @dataclass
 class Setup:

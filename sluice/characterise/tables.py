@@ -5,9 +5,9 @@ from dataclasses import dataclass
 import numpy as np
 
 from .sidestates import label
-from .trial import LOADS_PF, SLEWS_NS, Sweep
+from .trial import LOADS_PF, SLEWS_NS, Sweep, points
 
-POINTS = [(slew * 1e-9, load * 1e-12) for slew in SLEWS_NS for load in LOADS_PF]
+POINTS = points()
 
 
 @dataclass

@@ -34,6 +34,10 @@ STEP_S = 10e-12
 STEP_S_PER_F = 0.1e-12 / 1e-15
 MOST_STEP_S = 40e-12
 
+# At a slower corner the 2 ps floor of signoff's arcs tolerance no longer covers the step's error on a
+# light load's edge (15% on DRORX1 at 1 fF), so the base of the step is a quarter there
+PACED_STEP_S = 2.5e-12
+
 # An output must end this close to its rail in each window
 SETTLED_SHARE = 0.02
 
@@ -50,12 +54,18 @@ def ramp(slew):
     return slew / (SLEW_SHARES[1] - SLEW_SHARES[0])
 
 
-def settle(load):
-    return SETTLE_S + SETTLE_S_PER_F * load
+def settle(load, pace=1):
+    return pace * (SETTLE_S + SETTLE_S_PER_F * load)
 
 
-def max_step(load, scale=1.0):
-    return scale * min(MOST_STEP_S, STEP_S + STEP_S_PER_F * load)
+def max_step(load, scale=1.0, pace=1):
+    base = STEP_S if pace == 1 else PACED_STEP_S
+    return pace * scale * min(MOST_STEP_S, base + STEP_S_PER_F * load)
+
+
+def points(pace=1):
+    """(slew, load) of every table point in seconds and farads; slews follow the corner's pace."""
+    return [(slew * pace * 1e-9, load * 1e-12) for slew in SLEWS_NS for load in LOADS_PF]
 
 
 @dataclass(frozen=True)
@@ -87,26 +97,26 @@ class Timeline:
     end: float
 
 
-def timeline(sweep, inputs, slew, load):
+def timeline(sweep, inputs, slew, load, pace=1):
     """Input edges and the two measure windows of one point, from the side state at time zero."""
     length = ramp(slew)
-    event = LEAD_S + length / 2
-    turn = event + length + settle(load)
-    end = turn + length / 2 + settle(load)
+    event = pace * LEAD_S + length / 2
+    turn = event + length + settle(load, pace)
+    end = turn + length / 2 + settle(load, pace)
     moved = inputs.index(sweep.pin)
     edges = {pin: [] for pin in inputs}
     edges[sweep.pin] += [(event, slew, sweep.after[moved]), (turn, slew, sweep.before[moved])]
     return Timeline(edges, (event - length / 2, turn - length / 2), (turn - length / 2, end), event, turn, end)
 
 
-def walk_edges(path, inputs):
+def walk_edges(path, inputs, pace=1):
     """Quick edges along a path of input vectors, one vector a step, and the time at which the last has settled."""
     edges = {pin: [] for pin in inputs}
     for step in range(1, len(path)):
         for at, pin in enumerate(inputs):
             if path[step][at] != path[step - 1][at]:
-                edges[pin].append((step * WALK_STEP, QUICK_SLEW, path[step][at]))
-    return edges, len(path) * WALK_STEP
+                edges[pin].append((step * pace * WALK_STEP, pace * QUICK_SLEW, path[step][at]))
+    return edges, len(path) * pace * WALK_STEP
 
 
 def pwl(start, edges, vdd):
@@ -142,11 +152,12 @@ def circuit(function, netlist, corner, options, title):
 def walk_deck(function, sweep, netlist, corner, options):
     """A transient along the sweep's path that writes every node voltage at the side state."""
     lines = circuit(function, netlist, corner, options, f"{function.name} walk to {sweep.label} at {corner.name}")
-    edges, end = walk_edges(sweep.path[:-1], function.inputs)
+    edges, end = walk_edges(sweep.path[:-1], function.inputs, corner.pace)
     lines += [f"v{node(pin)} {node(pin)} 0 pwl({pwl(sweep.path[0][at], edges[pin], corner.vdd)})"
               for at, pin in enumerate(function.inputs)]
     lines += [f"cload_{node(pin)} {node(pin)} 0 {WALK_LOAD:g}" for pin in function.outputs]
-    lines += [".control", f"tran {WALK_STEP / 100:.3e} {end:.6e} 0 {WALK_STEP / 20:.3e}", "wrnodev side.ic",
+    step = corner.pace * WALK_STEP
+    lines += [".control", f"tran {step / 100:.3e} {end:.6e} 0 {step / 20:.3e}", "wrnodev side.ic",
               "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -157,7 +168,7 @@ def sweep_deck(function, sweep, netlist, corner, options, points, step_scale=1.0
     inputs, outputs = function.inputs, list(function.outputs)
     lines = circuit(function, netlist, corner, options, f"{function.name} {sweep.label} at {corner.name}")
     lines.append(".include side.ic")
-    first = timeline(sweep, inputs, *points[0])
+    first = timeline(sweep, inputs, *points[0], corner.pace)
     for at, pin in enumerate(inputs):
         lines.append(f"v{node(pin)} {node(pin)} 0 pwl({pwl(sweep.before[at], first.edges[pin], vdd)})")
     lines += [f"cload_{node(pin)} {node(pin)} 0 {points[0][1]:.6e}" for pin in outputs]
@@ -166,12 +177,12 @@ def sweep_deck(function, sweep, netlist, corner, options, points, step_scale=1.0
               *(f"i(v{node(pin)})" for pin in inputs)]
     lines += [".control", "set wr_singlescale", f"save {' '.join(probes)}"]
     for index, (slew, load) in enumerate(points):
-        shape = timeline(sweep, inputs, slew, load)
+        shape = timeline(sweep, inputs, slew, load, corner.pace)
         if index:
             lines += [f"alter @v{node(pin)}[pwl] = [ {pwl(sweep.before[at], shape.edges[pin], vdd)} ]"
                       for at, pin in enumerate(inputs)]
             lines += [f"alter cload_{node(pin)} = {load:.6e}" for pin in outputs]
-        step = max_step(load, step_scale)
+        step = max_step(load, step_scale, corner.pace)
         lines += [f"tran {step / 10:.3e} {shape.end:.6e} 0 {step:.3e}",
                   f"wrdata point{index}.txt {' '.join(probes)}", "destroy all"]
     lines += ["quit", ".endc", ".end"]
@@ -290,7 +301,7 @@ def run_sweep(function, sweep, netlist, corner, options, points, folder, step_sc
     for index, (slew, load) in enumerate(points):
         where = f"{what}, {point_name(slew, load)}"
         waves = read_columns(folder / f"point{index}.txt", probes, where)
-        shape = timeline(sweep, function.inputs, slew, load)
+        shape = timeline(sweep, function.inputs, slew, load, corner.pace)
         forward = measure_window(waves, function, sweep.pin, before, after, shape.forward, shape.event,
                                  corner.vdd, where)
         turned = measure_window(waves, function, sweep.pin, after, back, shape.back, shape.turn,

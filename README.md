@@ -13,7 +13,7 @@ net's Metal1, as the kit's pins do.
 
 | Cell | Function | Status |
 |---|---|---|
-| C2X1 | Muller C-element, Z follows A and B when they agree | drawn to the pin access rule, signed off in DRC, abutment, LVS, extraction, LEF, originality, and logic, Liberty and arcs at the two 1.2 V corners, and routed in the dense first block |
+| C2X1 | Muller C-element, Z follows A and B when they agree | drawn to the pin access rule, signed off in DRC, abutment, LVS, extraction, LEF, originality, and logic, Liberty and arcs at the two 1.2 V corners and the two corners at the reduced supply VRED = 0.35 V, holds state down to 0.23 V at every process and temperature (`doc/hold.rst`), and routed in the dense first block |
 | C2P1X1 | asymmetric C-element, Z' = A & (BP \| Z) | as C2X1, and its swapped-input fault is caught |
 | RSLATRX1 | reset-dominant RS latch, Q' = !R & (S \| Q) | as C2X1, and its set-dominant fault is caught |
 | DRORX1 | dual-rail OR with alarm propagation, double height on DoubleSite | composed of C2X1 and OR blocks, signed off as C2X1 and redrawn to the pin access rule only in its widened Z0 and Z1 bars (its misses are pending); its data codes within 3% in delay and 1.6% in energy (`doc/balance.rst`), six alarm figures pending |
@@ -22,7 +22,8 @@ Every other cell, corner, block, study and planted fault of the design is listed
 `signoff/pending` with the reason it is still open. `doc/cells.rst` describes the cells, their
 functions and their area beside the kit's own, `doc/spec.rst` gives the limits they are held to,
 `doc/template.rst` the row template read from the kit, `doc/lef.rst` the form of the LEF
-views, `doc/liberty.rst` the Liberty and Verilog models and how they are characterised, and
+views, `doc/liberty.rst` the Liberty and Verilog models and how they are characterised,
+`doc/hold.rst` the hold study that sets the reduced supply VRED, and
 `doc/block.rst` the first block, an eight-bit dual-rail stage, its flow and its figures beside a
 kit-only control, and what a placement probe showed
 about the double-height cells in OpenROAD's rows.
@@ -77,10 +78,11 @@ machine, so none was replaced.
 | Pin access rule (outside CI) | `make pinrule` | report on the committed LEF, fails on a miss of the pin rule of `doc/spec.rst` that `signoff/pending` does not list, or a row without a miss; the drawing step checks the same rule |
 | Extraction | `make extracted` | `build/extracted/NAME.spice` from `signoff extract` |
 | Side states (outside CI) | `make sidestates` | `cells/NAME/sidestates.json` (committed) |
-| Liberty | `make liberty` | `build/lib/sluice_CORNER.lib` for both 1.2 V corners |
+| Liberty | `make liberty` | `build/lib/sluice_CORNER.lib` for the two 1.2 V corners and the two VRED corners |
 | Verilog | `make verilog` | `build/verilog/NAME.v` from the committed typical Liberty |
 | Rail balance | `make balance` | `doc/balance.rst`, delay and energy of every code of each dual-rail cell from its extracted netlist, fails on a miss without its row in `signoff/pending` or a row without a miss |
 | Rail balance of a schematic (outside CI) | `make balance-schematic` | `build/balance/schematic.rst`, fails on a spread past the design margin of `doc/spec.rst` |
+| Hold study | `make hold` | `doc/hold.rst` and `doc/hold_worst.png`, supply sweeps of every hold case at five processes and three temperatures, fails when VRED from the sweeps differs from the VRED corners of `signoff/sluice.toml` or the transient check disagrees with the sweeps |
 | Kit area | `make kit-area` | report, fails when a cell is larger than the kit cells Yosys maps its function onto |
 | Block netlist | `python block/first/stage.py` | `block/first/first.v`, `block/first/constraint.sdc` and the control's netlist and SDC in `block/control/` (committed) |
 | Block | `make block` | `build/block/results/ihp-sg13g2/first/base/6_final.{odb,gds,v}` and `build/block/first.figures.json`, stops before the flow when a cell's LEF, Liberty or GDS is missing, fails on any violation in the route report |
@@ -114,8 +116,8 @@ each pin and the blocks drawn flipped (see `cells/DRORX1/floorplan.py` and `doc/
 ## CI
 
 `.ci/run` installs what it uses, builds the Python environment and runs `make test`. It prints the
-wall time of each stage, the core count, the costs of the characterisation and the rail-balance
-study, the first block's figures and `signoff/pending`.
+wall time of each stage, the core count, the costs of the characterisation, the rail-balance
+study and the hold study, the first block's figures and `signoff/pending`.
 
 The last measured run was `.ci/run` on a clean clone of commit 59754c8 with an empty HOME, started
 2026-12-21 00:19 UTC on 8 cores. Its stages took 1508 s in all, and it ended with `SIGNOFF PASS`
