@@ -318,7 +318,7 @@ covers it. A row is marked covered only when that test or run exists and passes.
        that ``[routed]`` names, with detailed routing capped at 20 iterations and a failure on any
        violation in the route report. The block line is 15 core-minutes.
      - ``make block block-test`` in CI, ``signoff run`` routed on the dense block, and the block's
-       figures and core-minutes printed by ``.ci/run`` (``doc/block.rst``). The flow takes 38.9 to
+       figures and core-minutes printed by ``.ci/run`` (``doc/block.rst``). The flow takes 29.2 to
        47.6 core-minutes against 15 (``.ci/run``, ``python -m sluice.block first`` and ``make
        block`` on 2026-12-20 and 2026-12-21), which ``budget:block`` in ``signoff/pending`` lists. DRORX1's pins take 212 of
        the 224 s of pin access when it is run alone on 4 threads (``doc/block.rst``, Pin access by

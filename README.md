@@ -119,22 +119,24 @@ each pin and the blocks drawn flipped (see `cells/DRORX1/floorplan.py` and `doc/
 wall time of each stage, the core count, the costs of the characterisation, the rail-balance
 study and the hold study, the first block's figures and `signoff/pending`.
 
-The last measured run was `.ci/run` on a clean clone of commit 59754c8 with an empty HOME, started
-2026-12-21 00:19 UTC on 8 cores. Its stages took 1508 s in all, and it ended with `SIGNOFF PASS`
-for the four cells, their two corners and the dense first block, with the rest of the library in
-`signoff/pending`. Its characterisation printed 24.3 core-minutes in 3.1 minutes of wall time, the
-rail-balance study 3.0 core-minutes for the 18 cycles of DRORX1, and the first block's flow 40.8
-core-minutes in 544 s, of which pin access took 200 s in the global router and 168 s in the
-detailed router. The block routed with no violation in 7 iterations at 74.3% final utilisation.
+The last measured run was `.ci/run` on a clean clone of commit d4b8e4c with an empty HOME, started
+2026-12-21 04:43 UTC on 8 cores. Its stages took 1599 s in all, and it ended with `SIGNOFF PASS`
+for the four cells at their four corners and the dense first block, with the rest of the library in
+`signoff/pending`. Its characterisation printed 50.7 core-minutes in 6.6 minutes of wall time for the
+four corners, the rail-balance study 2.4 core-minutes for the 18 cycles of DRORX1, the hold study 7.2
+core-minutes for 540 supply sweeps, and the first block's flow 29.2 core-minutes in 389 s, of which
+pin access took 139 s in the global router and 114 s in the detailed router. The block routed with
+no violation in 7 iterations at 74.3% final utilisation.
 
 | Stage | Wall time (s) |
 |---|---|
 | system packages (all present, nothing installed) | 0.0 |
-| python environment (venv, klayout-pex, `kpex --help`) | 39.8 |
-| unit tests (459) | 163.2 |
-| views (netlist, layout with the pin access rule, pin check, site file, LEF and LEF pin check of C2X1, C2P1X1, RSLATRX1 and DRORX1) | 227.7 |
-| characterisation (extraction, 50 sweeps and leakage runs at the two 1.2 V corners, Verilog models) | 206.7 |
+| python environment (venv, klayout-pex, matplotlib, `kpex --help`) | 60.6 |
+| unit tests (508) | 204.6 |
+| views (netlist, layout with the pin access rule, pin check, site file, LEF and LEF pin check of C2X1, C2P1X1, RSLATRX1 and DRORX1) | 221.3 |
+| characterisation (extraction, 100 sweeps and leakage runs at the two 1.2 V and the two VRED corners, Verilog models) | 414.1 |
 | kit area (Yosys maps of the four cells) | 1.9 |
-| rail balance (every code of DRORX1 from its extracted netlist, `doc/balance.rst`) | 30.7 |
-| block (eight-bit first block from synthesis to GDS, route report, loop cuts, testbench on the source and final netlist) | 551.0 |
-| signoff run (logic and arcs side by side with the other checks, routed on the first block) | 287.0 |
+| rail balance (every code of DRORX1 from its extracted netlist, `doc/balance.rst`) | 21.5 |
+| hold study (540 supply sweeps of 52 hold cases at 15 corners and the transient check, `doc/hold.rst`) | 68.0 |
+| block (eight-bit first block from synthesis to GDS, route report, loop cuts, testbench on the source and final netlist) | 394.8 |
+| signoff run (logic and arcs at four corners side by side with the other checks, routed on the first block) | 211.8 |
