@@ -166,7 +166,7 @@ Corners
 
 VRED is set by the hold study and written here before any Liberty file is made at it. The study
 (``python -m sluice.study.hold``, the body of ``make hold``, 2026-12-21 03:39 UTC, on the cells as
-drawn at 58aa7d7, and ``make hold`` again at 04:43 UTC for ``doc/hold.rst``) lost its first case at
+drawn at 58aa7d7, and ``make hold`` again at 05:46 UTC for ``doc/hold.rst``) lost its first case at
 0.22 V, C2X1 at A = 0, B = 1 with 1 written, at sf and 125 C; every C-element of the library, those
 inside DRORX1 included, and RSLATRX1 held to 0.23 V there. 0.22 V plus the guard of 50 mV plus the
 provisional mismatch allowance of 50 mV is 0.32 V, rounded up to 0.35 V (see Reduced supply below).

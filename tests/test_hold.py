@@ -7,6 +7,7 @@ import pytest
 
 from sluice.characterise.function import load_function
 from sluice.characterise.ngspice import SimulationError
+from sluice.characterise.setup import Corner
 from sluice.study import hold
 from sluice.study.hold import Case, HoldError, Outcome, Place
 
@@ -110,14 +111,13 @@ def test_vred_rounds_up_to_fifty_millivolts(limit, vred):
     assert hold.vred_mv(limit) == vred
 
 
-def test_vred_corners_must_sit_at_vred(tmp_path):
-    config = tmp_path / "sluice.toml"
-    config.write_text('[[corner]]\nname = "tt_VRED_25C"\nvdd = 0.35\n[[corner]]\nname = "ss_VRED_m40C"\nvdd = 0.40\n')
-    problems = hold.check_corners(config, 350)
+def test_vred_corners_must_sit_at_vred():
+    corners = {"tt_VRED_25C": Corner("tt_VRED_25C", "tt", 0.35, 25), "ss_VRED_m40C": Corner("ss_VRED_m40C", "ss", 0.40, -40)}
+    problems = hold.check_corners(corners, 350, "sluice.toml")
     print(problems)
     assert len(problems) == 1 and "ss_VRED_m40C has vdd 0.4" in problems[0]
-    config.write_text('[[corner]]\nname = "tt_VRED_25C"\nvdd = 0.35\n')
-    assert hold.check_corners(config, 350) == [f"{config} has no corner ss_VRED_m40C"]
+    del corners["ss_VRED_m40C"]
+    assert hold.check_corners(corners, 350, "sluice.toml") == ["sluice.toml has no corner ss_VRED_m40C"]
 
 
 # Runs that cannot be read
@@ -156,24 +156,24 @@ def test_run_that_prints_nothing_fails(functions, tmp_path):
     sweep = sweep_of(functions["C2X1"], (0, 1), 1)
     what = "C2X1 hold at ss_m40C, A=0 B=1, 1 written"
     with pytest.raises(SimulationError, match=f"{what}: ngspice wrote no hold.txt"):
-        hold.read_sweeps(tmp_path / "hold.txt", ["v(s0_z)"], [sweep], what)
+        hold.read_sweep(tmp_path / "hold.txt", ["v(s_z)"], sweep, what)
     (tmp_path / "hold.txt").write_text("")
     with pytest.raises(SimulationError, match=what):
-        hold.read_sweeps(tmp_path / "hold.txt", ["v(s0_z)"], [sweep], what)
+        hold.read_sweep(tmp_path / "hold.txt", ["v(s_z)"], sweep, what)
 
 
 def test_short_sweep_fails(functions, tmp_path):
     sweep = sweep_of(functions["C2X1"], (0, 1), 1)
     write_columns(tmp_path / "hold.txt", [(supply / 1000, supply / 1000) for supply in hold.sweep_points()[:-1]])
     with pytest.raises(HoldError, match="holds 115 supply points"):
-        hold.read_sweeps(tmp_path / "hold.txt", ["v(s0_z)"], [sweep], "C2X1 hold")
+        hold.read_sweep(tmp_path / "hold.txt", ["v(s_z)"], sweep, "C2X1 hold")
 
 
 def test_sweep_that_does_not_start_at_the_written_value_fails(functions, tmp_path):
     sweep = sweep_of(functions["C2X1"], (0, 1), 1)
     write_columns(tmp_path / "hold.txt", [(supply / 1000, 0.0) for supply in hold.sweep_points()])
     with pytest.raises(HoldError, match="IQ did not start at the written 1"):
-        hold.read_sweeps(tmp_path / "hold.txt", ["v(s0_z)"], [sweep], "C2X1 hold")
+        hold.read_sweep(tmp_path / "hold.txt", ["v(s_z)"], sweep, "C2X1 hold")
 
 
 # Simulations of the drawn C2X1

@@ -5,7 +5,6 @@ import math
 import os
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from datetime import datetime, timezone
@@ -75,6 +74,10 @@ def sweep_points():
 
 # Hold cases
 
+def shown(function, vector):
+    return " ".join(f"{pin}={level}" for pin, level in zip(function.inputs, vector))
+
+
 @dataclass(frozen=True)
 class Case:
     """A state node held at an input vector, with both stored values reachable."""
@@ -84,7 +87,7 @@ class Case:
     vector: tuple
 
     def label(self, function):
-        return f"{self.node} at " + " ".join(f"{pin}={level}" for pin, level in zip(function.inputs, self.vector))
+        return f"{self.node} at {shown(function, self.vector)}"
 
 
 def reached(function, vector):
@@ -100,25 +103,28 @@ def hold_case(function, name, vector):
     if len(vector) != len(function.inputs) or any(level not in (0, 1) for level in vector):
         raise HoldError(f"{function.name}: {vector} is no vector of {', '.join(function.inputs)}")
     at = function.states.index(name)
-    shown = " ".join(f"{pin}={level}" for pin, level in zip(function.inputs, vector))
     states = reached(function, vector)
     for state in states:
         other = tuple(1 - level if index == at else level for index, level in enumerate(state.stored))
         kept = {function.next_stored(vector, stored)[at] for stored in (state.stored, other)}
         if len(kept) == 1:
-            raise HoldError(f"{function.name}: {shown} forces {name} to {kept.pop()}, so it is no hold case")
+            raise HoldError(f"{function.name}: {shown(function, vector)} forces {name} to {kept.pop()}, "
+                            "so it is no hold case")
     found = {state.stored[at] for state in states}
     if found != {0, 1}:
         missing = sorted({0, 1} - found)
-        raise HoldError(f"{function.name}: {name} cannot be written to {missing[0]} at {shown} through the ports")
+        raise HoldError(f"{function.name}: {name} cannot be written to {missing[0]} at {shown(function, vector)} "
+                        "through the ports")
     return Case(function.name, name, vector)
 
 
 def hold_cases(function):
     """Every hold case of every state node, in the order of the states and the vectors."""
+    paths, _ = function.explore()
+    vectors = sorted({state.vector for state in paths if state.known})
     cases = []
     for name in function.states:
-        for vector in sorted({state.vector for state in reached_all(function)}):
+        for vector in vectors:
             try:
                 cases.append(hold_case(function, name, vector))
             except HoldError:
@@ -126,11 +132,6 @@ def hold_cases(function):
     if not cases:
         raise HoldError(f"{function.name}: the statetable gives no hold case")
     return cases
-
-
-def reached_all(function):
-    paths, _ = function.explore()
-    return [state for state in paths if state.known]
 
 
 @dataclass(frozen=True)
@@ -154,8 +155,7 @@ def plan_sweeps(function, cases):
             stored = next((state.stored for state in sorted(states, key=lambda state: state.stored)
                            if all(state.stored[function.states.index(name)] == written for name in names)), None)
             if stored is None:
-                shown = " ".join(f"{pin}={level}" for pin, level in zip(function.inputs, vector))
-                raise HoldError(f"{function.name}: no state reached at {shown} holds "
+                raise HoldError(f"{function.name}: no state reached at {shown(function, vector)} holds "
                                 f"{', '.join(sorted(names))} all at {written}")
             sweeps.append(Sweep(vector, written, stored, members))
     return sweeps
@@ -180,11 +180,11 @@ def places():
     return [Place(process, temp) for process in PROCESSES for temp in TEMPERATURES]
 
 
-def probe(ports, index, net):
-    """Node of a net in instance index: the outer node for a port, else the inner net."""
+def probe(ports, net):
+    """Node of a net: the outer node for a port, else the inner net."""
     if net in ports:
-        return f"s{index}_{node(net)}"
-    return f"xdut{index}.{node(net)}"
+        return f"s_{node(net)}"
+    return f"xdut.{node(net)}"
 
 
 def write_states(function, netlist, options, sweeps, folder):
@@ -199,9 +199,8 @@ def write_states(function, netlist, options, sweeps, folder):
         if state not in paths:
             raise HoldError(f"{function.name}: the state {sweep.stored} at {sweep.vector} is not reached")
         walks.append((state, paths[state]))
-    shown = "; ".join(" ".join(f"{pin}={level}" for pin, level in zip(function.inputs, sweep.vector))
-                      + f", {sweep.written} written" for sweep in sweeps)
-    what = f"{function.name} hold at {WALK_CORNER.name}, walk to {shown}"
+    states = "; ".join(f"{shown(function, sweep.vector)}, {sweep.written} written" for sweep in sweeps)
+    what = f"{function.name} hold at {WALK_CORNER.name}, walk to {states}"
     try:
         run_deck(walk_deck(function, netlist, WALK_CORNER, options, walks), folder, "walk", what)
         ports = {node(port) for port in check_ports(function, netlist)}
@@ -224,53 +223,47 @@ def write_states(function, netlist, options, sweeps, folder):
     return found
 
 
-def sweep_deck(function, netlist, place, options, sweeps, starts):
-    """Sweeps of one cell at one place, each its own instance on the one swept supply.
-
-    starts gives each sweep's node voltages at full supply, so the first point lands on the
-    written branch."""
+def sweep_deck(function, netlist, place, options, sweep, start):
+    """One sweep of one cell at one place; start gives its node voltages at full supply, so the first
+    point lands on the written branch."""
     ports = check_ports(function, netlist)
-    lines = [f"* {function.name} hold sweeps at {place.name}", *header(place.corner(), options),
-             f'.include "{Path(netlist).resolve()}"', f"vvdd vdd 0 {TOP_MV / 1000:g}", "vvss vss 0 0"]
-    probes = []
-    for index, sweep in enumerate(sweeps):
-        levels = dict(zip(function.inputs, sweep.vector))
-        wired = []
-        for port in ports:
-            if port in levels:
-                wired.append("vdd" if levels[port] else "vss")
-            elif port in ("VDD", "VSS"):
-                wired.append(port.lower())
-            else:
-                wired.append(f"s{index}_{node(port)}")
-        lines.append(f"xdut{index} {' '.join(wired)} {function.name}")
-        outer = {node(port): port for port in ports}
-        for net, value in sorted(starts[index].items()):
-            if net in outer and outer[net] in (*function.inputs, "VDD", "VSS"):
-                continue
-            lines.append(f".nodeset v({probe(ports, index, outer.get(net, net))})={value:.6g}")
-        probes += [f"v({probe(ports, index, function.nets[case.node])})" for case in sweep.cases]
+    levels = dict(zip(function.inputs, sweep.vector))
+    wired = []
+    for port in ports:
+        if port in levels:
+            wired.append("vdd" if levels[port] else "vss")
+        elif port in ("VDD", "VSS"):
+            wired.append(port.lower())
+        else:
+            wired.append(f"s_{node(port)}")
+    lines = [f"* {function.name} hold sweep at {place.name}", *header(place.corner(), options),
+             f'.include "{Path(netlist).resolve()}"', f"vvdd vdd 0 {TOP_MV / 1000:g}", "vvss vss 0 0",
+             f"xdut {' '.join(wired)} {function.name}"]
+    outer = {node(port): port for port in ports}
+    for net, value in sorted(start.items()):
+        if net in outer and outer[net] in (*function.inputs, "VDD", "VSS"):
+            continue
+        lines.append(f".nodeset v({probe(ports, outer.get(net, net))})={value:.6g}")
+    probes = [f"v({probe(ports, function.nets[case.node])})" for case in sweep.cases]
     lines += [".control", "set wr_singlescale",
               f"dc vvdd {TOP_MV / 1000:g} {FLOOR_MV / 1000:g} {-STEP_MV / 1000:g}",
               f"wrdata hold.txt {' '.join(probes)}", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", probes
 
 
-def read_sweeps(path, probes, sweeps, what):
-    """{(sweep index, node): volts} and the supplies in mV, checked against the planned points."""
+def read_sweep(path, probes, sweep, what):
+    """The supplies in mV and {node: volts} of one sweep, checked against the planned points."""
     columns = read_columns(path, probes, what)
     supplies = [round(value * 1000) for value in columns["time"]]
     if supplies != sweep_points():
         raise HoldError(f"{what}: the sweep holds {len(supplies)} supply points, not the "
                         f"{len(sweep_points())} from {TOP_MV} to {FLOOR_MV} mV")
-    volts, at = {}, 0
-    for index, sweep in enumerate(sweeps):
-        for case in sweep.cases:
-            volts[(index, case.node)] = columns[probes[at]]
-            if not held(volts[(index, case.node)][0], TOP_MV / 1000, sweep.written):
-                raise HoldError(f"{what}: {case.node} did not start at the written {sweep.written} "
-                                f"({volts[(index, case.node)][0]:.3f} V at {TOP_MV / 1000:.2f} V)")
-            at += 1
+    volts = {}
+    for case, column in zip(sweep.cases, probes):
+        volts[case.node] = columns[column]
+        if not held(volts[case.node][0], TOP_MV / 1000, sweep.written):
+            raise HoldError(f"{what}: {case.node} did not start at the written {sweep.written} "
+                            f"({volts[case.node][0]:.3f} V at {TOP_MV / 1000:.2f} V)")
     return supplies, volts
 
 
@@ -304,7 +297,7 @@ def judge(sweeps, measured, place):
     for sweep, (supplies, volts) in zip(sweeps, measured):
         for case in sweep.cases:
             outcome = found.setdefault(case, Outcome(case, place, {}))
-            outcome.lost[sweep.written] = lost_at(supplies, volts[(0, case.node)], sweep.written)
+            outcome.lost[sweep.written] = lost_at(supplies, volts[case.node], sweep.written)
     for outcome in found.values():
         if set(outcome.lost) != {0, 1}:
             raise HoldError(f"{outcome.case.cell} {outcome.case.node} at {place.name}: the case was not swept "
@@ -314,15 +307,14 @@ def judge(sweeps, measured, place):
 
 def run_sweep(function, netlist, place, options, sweep, start, folder):
     """(supplies, volts) of one sweep, in a run of its own."""
-    shown = " ".join(f"{pin}={level}" for pin, level in zip(function.inputs, sweep.vector))
-    what = f"{function.name} hold at {place.name}, {shown}, {sweep.written} written"
+    what = f"{function.name} hold at {place.name}, {shown(function, sweep.vector)}, {sweep.written} written"
     result = Path(folder) / "hold.txt"
     if result.exists():
         result.unlink()
     try:
-        text, probes = sweep_deck(function, netlist, place, options, [sweep], [start])
+        text, probes = sweep_deck(function, netlist, place, options, sweep, start)
         run_deck(text, folder, "hold", what)
-        return read_sweeps(result, probes, [sweep], what)
+        return read_sweep(result, probes, sweep, what)
     except SimulationError as error:
         raise HoldError(str(error)) from None
 
@@ -343,20 +335,14 @@ def vred_mv(limit_mv):
     return ROUND_MV * math.ceil(total / ROUND_MV)
 
 
-def check_corners(config, vred):
+def check_corners(corners, vred, config):
     """The VRED corners of the sign-off configuration must sit at the VRED found."""
-    path = Path(config)
-    try:
-        values = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise HoldError(f"{path} cannot be read ({error})") from None
-    corners = {entry.get("name"): entry for entry in values.get("corner", [])}
     problems = []
     for name in VRED_CORNERS:
         if name not in corners:
-            problems.append(f"{path} has no corner {name}")
-        elif round(float(corners[name].get("vdd", -1)) * 1000) != vred:
-            problems.append(f"{path} corner {name} has vdd {corners[name].get('vdd')}, "
+            problems.append(f"{config} has no corner {name}")
+        elif round(corners[name].vdd * 1000) != vred:
+            problems.append(f"{config} corner {name} has vdd {corners[name].vdd:g}, "
                             f"but the hold study gives VRED = {vred / 1000:.2f} V")
     return problems
 
@@ -401,8 +387,8 @@ def check_deck(function, netlist, place, options, case, written, supply_mv):
 def run_check(function, netlist, place, options, case, written, supply_mv, folder):
     """(kept, node volts, supply volts) at the end of the transient."""
     what = f"{function.name} {case.node} transient hold at {supply_mv} mV, {place.name}"
-    text, watched = check_deck(function, netlist, place, options, case, written, supply_mv)
     try:
+        text, watched = check_deck(function, netlist, place, options, case, written, supply_mv)
         log = run_deck(text, folder, "check", what)
     except SimulationError as error:
         raise HoldError(str(error)) from None
@@ -496,8 +482,10 @@ def plot_worst(outcome, traces, path):
     axes.plot(supply, (1 - RAIL_SHARE) * supply, "k:", linewidth=0.8, label="hold rule")
     axes.plot(supply, RAIL_SHARE * supply, "k:", linewidth=0.8)
     axes.axvline(outcome.limit / 1000, color="grey", linewidth=0.8)
-    axes.set_xlim(0, 0.6)
-    axes.set_ylim(0, 0.6)
+    # The region round the limit; the sweep goes on to 1.2 V
+    reach = max(0.6, 2 * outcome.limit / 1000)
+    axes.set_xlim(0, reach)
+    axes.set_ylim(0, reach)
     axes.set_xlabel("supply (V)")
     axes.set_ylabel(f"{outcome.case.node} (V)")
     axes.set_title(f"{outcome.case.cell} {outcome.case.node}, {outcome.place.name}", fontsize=9)
@@ -588,7 +576,7 @@ def main(argv=None):
             for index, sweep in enumerate(study["sweeps"]):
                 if found.case in sweep.cases:
                     supplies, volts = measured[(found.case.cell, found.place, index)]
-                    traces[sweep.written] = (supplies, volts[(0, found.case.node)])
+                    traces[sweep.written] = (supplies, volts[found.case.node])
             plot_worst(found, traces, arguments.plot)
 
         core_minutes = clock.seconds / 60
@@ -612,7 +600,7 @@ def main(argv=None):
             problems += [f"the transient {check['name']} ({check['supply']:.3f} V) left the node "
                          f"{'kept' if check['kept'] else 'lost'}, and the sweeps say {check['expected']}"
                          for check in checks if ("kept" if check["kept"] else "lost") != check["expected"]]
-            problems += check_corners(arguments.config, vred)
+            problems += check_corners(setup.corners, vred, arguments.config)
     except (HoldError, SimulationError, FunctionError, SetupError, kit.KitError) as error:
         print(f"hold: {error}", file=sys.stderr)
         return 1
