@@ -69,3 +69,12 @@ def test_paced_step_is_a_quarter_at_light_load_and_unchanged_at_pace_one():
     assert max_step(1e-15, pace=1024) == pytest.approx(2.6e-12 * 1024)
     assert max_step(0.3e-12, pace=1024) == pytest.approx(32.5e-12 * 1024)
     assert max_step(0.3e-12) == pytest.approx(40e-12)
+
+
+@pytest.mark.parametrize("log, problem", [("fall = 1.0e-10\n", "printed no rise delay"),
+                                          ("rise = failed\nfall = 1.0e-10\n", "are not numbers"),
+                                          ("rise = -1.0e-10\nfall = 1.0e-10\n", "is not positive")])
+def test_missing_or_garbled_delay_fails(monkeypatch, tmp_path, log, problem):
+    monkeypatch.setattr(pace, "run_deck", lambda *arguments: log)
+    with pytest.raises(SimulationError, match=problem):
+        pace.inverter_delay(Corner("tt_1p20V_25C", "tt", 1.2, 25), OPTIONS, tmp_path)
