@@ -225,8 +225,8 @@ writes, and it is held to these rules:
      - It checks the sweep's direction, the written value and the reading of the limit.
    * - Hold study
      - at most 10 core-minutes
-     - Its share of the 20 core-minutes that the plan gives the studies, beside at most 5 for rail
-       balance and about 5 for code agreement.
+     - Its share of the 20 core-minutes that the studies may take together (CI, below), beside at
+       most 5 for rail balance and about 5 for code agreement.
 
 The slow corner at VRED is ss at -40 C, because below about 1 V switching is slowest cold.
 
@@ -351,4 +351,35 @@ because most minterm C-elements of DRFAX1 would never store a 1.
 CI
 --
 
-``.ci/run`` must end within 60 minutes on the machine that runs it.
+``.ci/run`` must end within 60 minutes on the machine that runs it. That machine has 8 cores today
+and may have as few as 2, so each stage is held to a count of core-minutes, the processor time of
+all its processes, rather than to a wall time. ``.ci/run`` prints both for every stage, with the
+machine's core count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Limit
+   * - Whole run, from the system packages to the last line of ``signoff run``
+     - at most 60 minutes of wall time
+   * - Characterisation of C2X1, C2P1X1, RSLATRX1 and DRORX1 at four corners
+     - at most 15 core-minutes
+   * - Place and route of the first block, synthesis to GDS
+     - at most 15 core-minutes
+   * - The studies together (hold, rail balance and code agreement)
+     - at most 20 core-minutes
+   * - Hold study
+     - at most 10 core-minutes of the studies' 20
+   * - Rail balance of DRORX1
+     - at most 5 core-minutes of the studies' 20
+   * - Code agreement
+     - about 5 core-minutes of the studies' 20, once it is built
+
+The stages share the cores by count. ``make test`` runs the whole build as one ``make -j`` on every
+core, so that a view or an extraction that several stages read is built once, and each stage takes
+a fixed share of make's job slots: the unit tests half the cores beside the views, the block flow
+half beside the characterisation and the two studies, which take turns on the other half, and
+``signoff run`` every core once the rest has ended. A stage takes its whole share at once or waits,
+so on a machine too small to give each stage its share the stages queue. xschem runs one at a time
+on the whole machine, tests included, because parallel starts can lose a netlist.
