@@ -6,11 +6,13 @@ import numpy as np
 import pytest
 
 from sluice.characterise.function import load_function
-from sluice.characterise.leakage import leakage_states, measure_leakage, read_leakage
 from sluice.characterise.liberty import read_library, values_of
-from sluice.characterise.ngspice import SimulationError, header, read_columns, run_deck
+from sluice.characterise.ngspice import Clock, SimulationError, header, read_columns, run_deck
 from sluice.characterise.setup import SetupError, corner_of, read_setup
-from sluice.characterise.trial import LOADS_PF, SLEWS_NS, MeasureError, Sweep, charge, measure_window, run_sweep
+from sluice.characterise.sidestates import read_sidestates
+from sluice.characterise.tables import POINTS, plan, return_points
+from sluice.characterise.trial import (LOADS_PF, SLEWS_NS, MeasureError, Sweep, charge, measure_window, pwl,
+                                       run_sweep, sweep_deck, timeline)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "characterise"
@@ -47,6 +49,47 @@ def test_half_step_moves_delay_by_less_than_half_a_picosecond(c2x1, c2x1_extract
     print(f"A->Z fall at slew {where[0] * 1e9} ns, load {where[1] * 1e12} pF: "
           f"{delays[0] * 1e12:.3f} ps, {delays[1] * 1e12:.3f} ps at half the step")
     assert abs(delays[0] - delays[1]) < 0.5e-12
+
+
+# Return windows
+
+def port_netlist(function, folder):
+    """A netlist that gives the cell's ports and nothing else, enough to write a deck."""
+    path = Path(folder) / f"{function.name}.spice"
+    ports = " ".join([*function.inputs, *function.outputs, "VDD", "VSS"])
+    path.write_text(f".subckt {function.name} {ports}\n.ends\n")
+    return path
+
+
+@pytest.mark.parametrize("cell", ["C2X1", "C2P1X1", "RSLATRX1", "DRORX1"])
+def test_return_window_runs_only_where_the_tables_read_it(cell, setup, typical, tmp_path):
+    """A sweep whose return edge serves an arc runs it at every point; any other stops soon after the
+    forward window except at the lightest load, where the input charge of both edges is taken."""
+    function = load_function(cell, ROOT / "cells")
+    netlist = port_netlist(function, tmp_path)
+    for entry in plan(function, read_sidestates(function, ROOT / "cells" / cell / "sidestates.json")):
+        text, _ = sweep_deck(function, entry.sweep, netlist, typical, setup.options, POINTS,
+                             returns=return_points(entry))
+        runs = [line.split() for line in text.splitlines() if line.startswith("tran ")]
+        assert len(runs) == len(POINTS)
+        whole = []
+        for (slew, load), run in zip(POINTS, runs):
+            shape = timeline(entry.sweep, function.inputs, slew, load)
+            stop, step = float(run[2]), float(run[4])
+            if entry.back or load == LOADS_PF[0] * 1e-12:
+                assert stop == pytest.approx(shape.end, rel=1e-6)
+                whole.append(f"{load * 1e12:g}")
+                continue
+
+            # Past the forward window's end, either by two steps or at a corner of the return ramp
+            moved = function.inputs.index(entry.sweep.pin)
+            corners = pwl(entry.sweep.before[moved], shape.edges[entry.sweep.pin], typical.vdd)
+            assert corners in text
+            assert shape.forward[1] < stop < shape.end
+            assert run[2] in corners.split()[0::2] or stop == pytest.approx(shape.forward[1] + 2 * step, rel=1e-5)
+        print(f"{cell} {entry.sweep.label}, return edge serves {[arc.name for arc in entry.back]}: "
+              f"whole runs at loads {sorted(set(whole), key=float)} pF")
+        assert len(whole) == (len(POINTS) if entry.back else len(SLEWS_NS))
 
 
 # Hand calculations
@@ -161,29 +204,16 @@ def test_unreadable_wave_file_fails(tmp_path):
         read_columns(tmp_path / "absent.txt", ["v(a)"], "C2X1 test point")
 
 
-# Leakage
+# Cost
 
-def test_leakage_of_each_condition(c2x1, c2x1_extracted, setup, typical, tmp_path):
-    watts = measure_leakage(c2x1, c2x1_extracted, typical, setup.options, tmp_path)
-    print({when: f"{value * 1e12:.1f} pW" for when, value in watts.items()})
-    assert set(watts) == {c2x1.when(state) for state in c2x1.stable_states()}
-    assert all(10e-12 < value < 10e-9 for value in watts.values())
-
-
-def test_leakage_without_printed_current_fails(c2x1, typical):
-    groups = leakage_states(c2x1)
-    with pytest.raises(SimulationError) as error:
-        read_leakage(c2x1, groups, "ngspice-45 done\n", typical, "C2X1 leakage at tt_1p20V_25C")
-    print(error.value)
-    assert str(error.value).startswith("C2X1 leakage") and "!A&!B&!Z" in str(error.value)
-
-
-def test_leakage_state_that_is_lost_fails(c2x1, typical):
-    groups = leakage_states(c2x1)
-    lines = [f"-i(v.x{index}.vvdd) = 1.0e-10\nv(x{index}.z) = 0.6" for index in range(6)]
-    with pytest.raises(SimulationError) as error:
-        read_leakage(c2x1, groups, "\n".join(lines), typical, "C2X1 leakage at tt_1p20V_25C")
-    assert "does not hold Z" in str(error.value)
+def test_clock_sums_each_job_under_its_corner_and_cell():
+    clock = Clock()
+    for corner, cell in (("tt", "C2X1"), ("tt", "DRORX1"), ("ss", "DRORX1")):
+        assert clock.timed(lambda: cell, f"{corner} {cell}", (corner, cell)) == cell
+    print({tag: f"{seconds:.2g} s" for tag, seconds in clock.tagged.items()})
+    assert clock.jobs == 3 and set(clock.tagged) == {"tt", "ss", "C2X1", "DRORX1"}
+    assert clock.tagged["tt"] + clock.tagged["ss"] == pytest.approx(clock.seconds)
+    assert clock.tagged["C2X1"] + clock.tagged["DRORX1"] == pytest.approx(clock.seconds)
 
 
 # Configuration
@@ -256,17 +286,3 @@ def test_charge_takes_the_mean_standing_current():
     found = charge(time, pulse + ringing + standing, 0, 10e-9)
     print(f"charge {found * 1e15:.4f} fC against 1000 fC")
     assert found == pytest.approx(1e-12, rel=1e-3)
-
-
-@pytest.mark.parametrize("volts, fails", [(0.11, False), (0.13, True)])
-def test_leakage_state_must_hold_within_a_tenth_of_the_supply(c2x1, typical, volts, fails):
-    groups = leakage_states(c2x1)
-    levels = [c2x1.levels(state)["Z"] for members in groups.values() for state, _ in members]
-    lines = [f"-i(v.x{index}.vvdd) = 1.0e-10\nv(x{index}.z) = {abs(level * 1.2 - volts)}"
-             for index, level in enumerate(levels)]
-    if fails:
-        with pytest.raises(SimulationError):
-            read_leakage(c2x1, groups, "\n".join(lines), typical, "C2X1 leakage at tt_1p20V_25C")
-    else:
-        watts = read_leakage(c2x1, groups, "\n".join(lines), typical, "C2X1 leakage at tt_1p20V_25C")
-        assert all(value == pytest.approx(1.2e-10) for value in watts.values())

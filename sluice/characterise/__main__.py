@@ -15,7 +15,7 @@ from .ngspice import Clock, SimulationError
 from .pace import paced
 from .setup import SetupError, corner_of, read_setup
 from .sidestates import SideStateError, read_sidestates, search, write_sidestates
-from .tables import POINTS, assemble, plan
+from .tables import POINTS, assemble, plan, return_points
 from .trial import MeasureError, points, run_sweep
 
 ERRORS = (FunctionError, SimulationError, MeasureError, SideStateError, SetupError, LibertyError, LefError, ValueError)
@@ -57,13 +57,15 @@ def characterise(setup, corners, names, arguments):
         corner, name, index = task
         netlist = Path(arguments.extracted) / f"{name}.spice"
         folder = Path(arguments.work) / corner.name / name
+        tags = (corner.name, name)
         if index == "leakage":
             return clock.timed(lambda: measure_leakage(functions[name], netlist, corner, setup.options, folder / "leakage"),
-                               f"{corner.name} {name} leakage")
-        sweep = plans[name][index].sweep
-        return clock.timed(lambda: run_sweep(functions[name], sweep, netlist, corner, setup.options, points(corner.pace),
-                                             folder / f"sweep{index}"),
-                           f"{corner.name} {name} {sweep.label}")
+                               f"{corner.name} {name} leakage", tags)
+        entry = plans[name][index]
+        return clock.timed(lambda: run_sweep(functions[name], entry.sweep, netlist, corner, setup.options,
+                                             points(corner.pace), folder / f"sweep{index}",
+                                             returns=return_points(entry)),
+                           f"{corner.name} {name} {entry.sweep.label}", tags)
 
     start = time.monotonic()
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
@@ -81,10 +83,13 @@ def characterise(setup, corners, names, arguments):
         path = Path(arguments.out) / f"{library_name(corner)}.lib"
         written.append(write_library(path, library_name(corner), corner, cells))
         print(f"characterise: wrote {path}", flush=True)
-    summary = (f"characterise: {clock.jobs} sweeps and leakage runs took {clock.seconds / 60:.1f} core-minutes "
-               f"in {wall / 60:.1f} minutes on {arguments.jobs} workers")
-    print(summary, flush=True)
-    (Path(arguments.work) / "cost.txt").write_text(summary + "\n")
+    summary = [f"characterise: {clock.jobs} sweeps and leakage runs took {clock.seconds / 60:.1f} core-minutes "
+               f"in {wall / 60:.1f} minutes on {arguments.jobs} workers"]
+    for kind, tags in (("corner", [corner.name for corner in corners]), ("cell", names)):
+        shares = ", ".join(f"{tag} {clock.tagged.get(tag, 0.0) / 60:.1f}" for tag in tags)
+        summary.append(f"characterise: core-minutes by {kind}: {shares}")
+    print("\n".join(summary), flush=True)
+    (Path(arguments.work) / "cost.txt").write_text("\n".join(summary) + "\n")
     return written
 
 

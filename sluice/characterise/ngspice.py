@@ -20,20 +20,23 @@ class SimulationError(Exception):
 
 
 class Clock:
-    """Core-seconds of the ngspice work, one thread a job."""
+    """Core-seconds of the ngspice work, one thread a job, in total and under each tag of a job."""
 
     def __init__(self):
         self.seconds = 0.0
         self.jobs = 0
+        self.tagged = {}
         self.lock = threading.Lock()
 
-    def timed(self, work, text):
+    def timed(self, work, text, tags=()):
         start = time.monotonic()
         result = work()
         spent = time.monotonic() - start
         with self.lock:
             self.seconds += spent
             self.jobs += 1
+            for tag in tags:
+                self.tagged[tag] = self.tagged.get(tag, 0.0) + spent
         print(f"  {text} ({spent:.1f} s)", flush=True)
         return result
 

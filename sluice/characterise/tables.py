@@ -8,6 +8,10 @@ from .sidestates import label
 from .trial import LOADS_PF, SLEWS_NS, Sweep, points
 
 POINTS = points()
+SHAPE = (len(SLEWS_NS), len(LOADS_PF))
+
+# Input charge, and with it the pin capacitance, is taken at the lightest load
+CHARGE_LOAD = 0
 
 
 @dataclass
@@ -58,19 +62,29 @@ class CellTables:
     sweeps: int = 0
 
 
+def charged(index):
+    """Whether the tables take the input charge at a point."""
+    return np.unravel_index(index, SHAPE)[1] == CHARGE_LOAD
+
+
+def return_points(entry):
+    """Points whose return window the tables read: all when the return edge serves an arc, else
+    those at which the input charge is taken."""
+    return {index for index in range(len(POINTS)) if entry.back or charged(index)}
+
+
 def assemble(function, planned, results, vdd, leakage):
     """Tables from the measured points of every planned sweep."""
-    shape = (len(SLEWS_NS), len(LOADS_PF))
     delay, slew, energy = {}, {}, {}
     charges = {pin: {0: [], 1: []} for pin in function.inputs}
     for entry, points in zip(planned, results):
         moved_at = function.inputs.index(entry.sweep.pin)
         for arcs, side in ((entry.forward, "forward"), (entry.back, "back")):
             for arc in arcs:
-                delay[arc], slew[arc], energy[arc] = (np.zeros(shape) for _ in range(3))
+                delay[arc], slew[arc], energy[arc] = (np.zeros(SHAPE) for _ in range(3))
                 for index, point in enumerate(points):
                     edge = getattr(point, side)
-                    at = np.unravel_index(index, shape)
+                    at = np.unravel_index(index, SHAPE)
                     delay[arc][at] = edge.delays[arc.pin]
                     slew[arc][at] = edge.slews[arc.pin]
                     energy[arc][at] = internal_energy(edge, point.load, vdd)
@@ -78,7 +92,7 @@ def assemble(function, planned, results, vdd, leakage):
         # Input charge at the lightest load, over both edges of the moved pin; a falling edge takes charge back
         level = entry.sweep.after[moved_at]
         for index, point in enumerate(points):
-            if np.unravel_index(index, shape)[1] == 0:
+            if charged(index):
                 for edge, taken in ((level, point.forward.input_charge), (1 - level, point.back.input_charge)):
                     charges[entry.sweep.pin][edge].append(taken if edge else -taken)
 

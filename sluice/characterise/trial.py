@@ -162,8 +162,11 @@ def walk_deck(function, sweep, netlist, corner, options):
     return "\n".join(lines) + "\n"
 
 
-def sweep_deck(function, sweep, netlist, corner, options, points, step_scale=1.0):
-    """One deck that starts every (slew, load) point of a sweep from the walked side state."""
+def sweep_deck(function, sweep, netlist, corner, options, points, step_scale=1.0, returns=None):
+    """One deck that starts every (slew, load) point of a sweep from the walked side state.
+
+    The points in returns (every point when None) run on through the return edge; the others stop soon
+    after the forward window."""
     vdd = corner.vdd
     inputs, outputs = function.inputs, list(function.outputs)
     lines = circuit(function, netlist, corner, options, f"{function.name} {sweep.label} at {corner.name}")
@@ -183,10 +186,29 @@ def sweep_deck(function, sweep, netlist, corner, options, points, step_scale=1.0
                       for at, pin in enumerate(inputs)]
             lines += [f"alter cload_{node(pin)} = {load:.6e}" for pin in outputs]
         step = max_step(load, step_scale, corner.pace)
-        lines += [f"tran {step / 10:.3e} {shape.end:.6e} 0 {step:.3e}",
+        stop = shape.end if returned(index, returns) else cut_stop(shape, slew, step)
+        lines += [f"tran {step / 10:.3e} {stop:.6e} 0 {step:.3e}",
                   f"wrdata point{index}.txt {' '.join(probes)}", "destroy all"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", probes
+
+
+def returned(index, returns):
+    return returns is None or index in returns
+
+
+def cut_stop(shape, slew, step):
+    """End of a run that measures the forward edge alone.
+
+    The deck rounds the window's end, so the measures read the first sample after it too, and that sample
+    must come out as in the whole run. ngspice solves a run's last point otherwise than the same point in a
+    longer run, and makes its first step after a corner a tenth of the smaller of the step before and the
+    time to the next corner. So the run goes two steps past the corner, or to the end of the return ramp
+    where that comes sooner."""
+    length = ramp(slew)
+    if length <= 2 * step:
+        return shape.turn + length / 2
+    return shape.forward[1] + 2 * step
 
 
 # Measures
@@ -265,18 +287,22 @@ def measure_window(waves, function, pin, levels_before, levels_after, window, mo
 
 @dataclass
 class PointResult:
+    """Measures of one point; back is None where the run stopped before the return edge."""
+
     slew: float
     load: float
     forward: Edge
-    back: Edge
+    back: Edge | None
 
 
 def point_name(slew, load):
     return f"point slew {slew * 1e9:.4g} ns load {load * 1e12:.4g} pF"
 
 
-def run_sweep(function, sweep, netlist, corner, options, points, folder, step_scale=1.0):
-    """Measures of every point of one sweep: a walk to the side state, then one ngspice run for all points."""
+def run_sweep(function, sweep, netlist, corner, options, points, folder, step_scale=1.0, returns=None):
+    """Measures of every point of one sweep: a walk to the side state, then one ngspice run for all points.
+
+    Only the points in returns (every point when None) measure the return edge."""
     folder = Path(folder)
     what = f"{function.name} {sweep.label}" + (f" ({sweep.serves})" if sweep.serves else "") + f" at {corner.name}"
     stored = side_state(function, sweep)
@@ -284,7 +310,7 @@ def run_sweep(function, sweep, netlist, corner, options, points, folder, step_sc
              f"{what}, walk to the side state ahead of {point_name(*points[0])}")
     if not (folder / "side.ic").is_file():
         raise SimulationError(f"{what}: the walk to the side state wrote no node voltages")
-    text, probes = sweep_deck(function, sweep, netlist, corner, options, points, step_scale)
+    text, probes = sweep_deck(function, sweep, netlist, corner, options, points, step_scale, returns)
     for old in folder.glob("point*.txt"):
         old.unlink()
     try:
@@ -304,8 +330,10 @@ def run_sweep(function, sweep, netlist, corner, options, points, folder, step_sc
         shape = timeline(sweep, function.inputs, slew, load, corner.pace)
         forward = measure_window(waves, function, sweep.pin, before, after, shape.forward, shape.event,
                                  corner.vdd, where)
-        turned = measure_window(waves, function, sweep.pin, after, back, shape.back, shape.turn,
-                                corner.vdd, f"{where}, return edge")
+        turned = None
+        if returned(index, returns):
+            turned = measure_window(waves, function, sweep.pin, after, back, shape.back, shape.turn,
+                                    corner.vdd, f"{where}, return edge")
         results.append(PointResult(slew, load, forward, turned))
     return results
 
