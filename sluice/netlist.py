@@ -16,6 +16,7 @@ PIN_TYPES = ("ipin", "opin", "iopin")
 MOS_KINDS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 PATH_MARK = "sluice library path="
 XSCHEM_TIMEOUT = 300
+LOCK_NAME = "sluice.lock"
 
 # Tokens ahead of the property block, per object type of the xschem file format
 SHAPES = {
@@ -503,6 +504,10 @@ def ensure_xschem_home():
     return folder
 
 
+def xschem_lock():
+    return ensure_xschem_home() / LOCK_NAME
+
+
 def default_library_path():
     """XSCHEM_LIBRARY_PATH as the kit's xschemrc builds it, for checks without an xschem run."""
     binary = shutil.which("xschem")
@@ -527,11 +532,11 @@ def xschem_command(schematic, out, filename):
 def run_xschem(cell, schematic, out, filename):
     """Netlist one schematic into OUT/FILENAME and return xschem's library path."""
     environment = dict(os.environ, PDK=kit.KIT, PDK_ROOT=str(kit.kit_root().parent))
-    ensure_xschem_home()
     command = xschem_command(schematic.resolve(), out.resolve(), filename)
 
-    # Run one xschem at a time, because parallel starts can fail without a netlist
-    with open(out / ".xschem.lock", "w") as lock:
+    # Run one xschem at a time per xschem home, which test workers and make views share, because
+    # parallel starts can fail without a netlist
+    with open(xschem_lock(), "a") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         try:
             result = subprocess.run(command, cwd=schematic.parent, env=environment,

@@ -1,5 +1,6 @@
 """Composed cell tests"""
 
+import shutil
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -23,27 +24,19 @@ def dror(netlists):
     return SimpleNamespace(path=path, netlist=read_netlist(path, "DRORX1"))
 
 
-def floorplan(tmp_path, change=None, drop=None):
-    """A copy of DRORX1's floorplan next to the real one, with one setting changed."""
-    text = FLOORPLAN.read_text()
-    lines = [line for line in text.splitlines() if not (drop and line.startswith(drop))]
-    text = "\n".join(lines) + "\n" + (change or "") + "\n"
-    path = FLOORPLAN.parent / f"test_floorplan_{tmp_path.name}.py"
-    path.write_text(text)
-    return path
-
-
 @pytest.fixture
 def edited(tmp_path):
-    made = []
+    """DRORX1's floorplan with one setting changed, in a cells folder of its own beside the C2X1 it reads."""
+    shutil.copytree(ROOT / "cells" / "C2X1", tmp_path / "C2X1")
+    (tmp_path / "DRORX1").mkdir()
 
     def make(change=None, drop=None):
-        path = floorplan(tmp_path, change, drop)
-        made.append(path)
+        text = FLOORPLAN.read_text()
+        lines = [line for line in text.splitlines() if not (drop and line.startswith(drop))]
+        path = tmp_path / "DRORX1" / f"test_floorplan_{tmp_path.name}.py"
+        path.write_text("\n".join(lines) + "\n" + (change or "") + "\n")
         return path
-    yield make
-    for path in made:
-        path.unlink(missing_ok=True)
+    return make
 
 
 # Hierarchical netlist

@@ -90,7 +90,7 @@ def test_area_limit(area, held):
 
 
 def test_command_prints_every_cell(capsys):
-    assert main(list(CELLS)) == 0
+    assert main([*CELLS, "--cells-dir", str(ROOT / "cells"), "--lef", str(ROOT / "lef")]) == 0
     output = capsys.readouterr().out
     print(output)
     for cell in CELLS:

@@ -285,11 +285,14 @@ def test_mend_gap_at_spacing(shortfall, count):
 
 # Determinism
 
-def test_c2x1_redraw_is_identical(c2x1_views, tmp_path):
+def test_c2x1_redraw_is_identical(c2x1_netlist, request, tmp_path):
     out = tmp_path / "C2X1.gds"
-    draw_cell("C2X1", c2x1_views.netlist, FLOORPLAN, out)
+    draw_cell("C2X1", c2x1_netlist, FLOORPLAN, out)
+
+    # Take the shared drawing only now, so that another test worker can draw it meanwhile
+    views = request.getfixturevalue("c2x1_views")
     print(f"C2X1 drawn twice, {out.stat().st_size} bytes")
-    assert out.read_bytes() == c2x1_views.gds.read_bytes()
+    assert out.read_bytes() == views.gds.read_bytes()
 
 
 # Contact end caps

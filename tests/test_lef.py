@@ -67,14 +67,8 @@ def test_port_mismatch_fails(c2x1_views, tmp_path):
 
 
 def test_committed_lef_is_current(c2x1_views):
-    built = ROOT / "build" / "lef" / "C2X1.lef"
-    if not built.is_file():
-        print("build/lef/C2X1.lef is missing, building it")
-        write_lef("C2X1", c2x1_views.gds, c2x1_views.netlist, built)
-    print("comparing lef/C2X1.lef with build/lef/C2X1.lef")
-    assert built.read_bytes() == c2x1_views.lef.read_bytes(), \
-        "build/lef/C2X1.lef is older than the sources, rebuild it with make views"
-    assert (ROOT / "lef" / "C2X1.lef").read_bytes() == built.read_bytes(), \
+    print("comparing lef/C2X1.lef with a LEF freshly written from the sources")
+    assert (ROOT / "lef" / "C2X1.lef").read_bytes() == c2x1_views.lef.read_bytes(), \
         "lef/C2X1.lef is stale, run make lef-commit"
 
 

@@ -1,6 +1,7 @@
 """Netlist step tests"""
 
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -29,6 +30,15 @@ C2X1_DEVICES = [
     ("MP5", "pmos", "keep_p", "B", "VDD", "VDD", 800),
     ("MP6", "pmos", "Z", "nz", "VDD", "VDD", 1120),
 ]
+
+# A stand-in that logs its start and end around the real xschem, and waits half a second first
+# so that two runs without the lock would overlap
+TIMED = """echo "$$ start $(date +%s.%N)" >> {log}
+sleep 0.5
+{real} "$@"
+status=$?
+echo "$$ end $(date +%s.%N)" >> {log}
+exit $status"""
 
 
 @pytest.fixture(autouse=True)
@@ -113,6 +123,56 @@ def test_pdk_variable_is_overridden(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK", "nokit")
     path = netlist_cell("INV", CASES, tmp_path)
     assert len(read_netlist(path, "INV").devices) == 2
+
+
+# One xschem at a time
+
+def test_lock_is_in_the_xschem_home(tmp_path, monkeypatch):
+    print("check that xschem runs while $HOME/.xschem/sluice.lock is held")
+    home = tmp_path / "home"
+    home.mkdir()
+    lock = home / ".xschem" / netlist.LOCK_NAME
+    report = tmp_path / "flock.txt"
+    real = shutil.which("xschem")
+    assert real, "xschem is not on PATH"
+    monkeypatch.setenv("HOME", str(home))
+    monkeypatch.setenv("PATH", fake_xschem(tmp_path / "bin", f'flock -n "{lock}" true\necho $? > "{report}"\n'
+                                                             f'exec "{real}" "$@"'))
+    netlist_cell("INV", CASES, tmp_path / "out")
+
+    # flock -n exits 1 on a held lock
+    assert report.read_text() == "1\n"
+    assert not (tmp_path / "out" / ".xschem.lock").exists()
+
+
+def test_parallel_runs_take_turns(tmp_path, monkeypatch):
+    print("check that two netlist runs into different folders never overlap")
+    home = tmp_path / "home"
+    home.mkdir()
+    log = tmp_path / "runs.txt"
+    real = shutil.which("xschem")
+    assert real, "xschem is not on PATH"
+    monkeypatch.setenv("HOME", str(home))
+    monkeypatch.setenv("PATH", fake_xschem(tmp_path / "bin", TIMED.format(log=f'"{log}"', real=f'"{real}"')))
+    runs = [subprocess.Popen([sys.executable, "-m", "sluice.netlist", "INV", "--cells", str(CASES),
+                              "--out", str(tmp_path / f"out{index}")],
+                             stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+            for index in (1, 2)]
+    for index, run in enumerate(runs, 1):
+        _, stderr = run.communicate()
+        assert run.returncode == 0, stderr
+        assert (tmp_path / f"out{index}" / "INV.spice").is_file()
+
+    # Pair each run's start and end by its process id
+    times = {}
+    for line in log.read_text().splitlines():
+        process, event, moment = line.split()
+        times.setdefault(process, {})[event] = float(moment)
+    assert len(times) == 2 and all(set(run) == {"start", "end"} for run in times.values()), times
+    first, second = sorted(times.values(), key=lambda run: run["start"])
+    print(f"runs of {first['end'] - first['start']:.3f} s and {second['end'] - second['start']:.3f} s, "
+          f"the second starting {second['start'] - first['end']:.3f} s after the first ends")
+    assert first["end"] <= second["start"]
 
 
 # Bad schematics
