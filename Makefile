@@ -29,7 +29,18 @@ STUDIES := $(wildcard sluice/study/*.py)
 
 BLOCK_RESULTS := build/block/results/ihp-sg13g2/first/base
 BLOCK_PASSED := build/block/first.passed
-NUM_CORES ?= $(shell nproc)
+
+# Cores of each step, by count; a step alone takes the machine, and make test splits it
+NPROC := $(shell nproc)
+NUM_CORES ?= $(NPROC)
+SIM_CORES ?= $(NPROC)
+UNIT_CORES ?= $(NPROC)
+SIGNOFF_CORES ?= $(NPROC)
+HALF := $(shell echo $$(( $(NPROC) > 1 ? $(NPROC) / 2 : 1 )))
+REST := $(shell echo $$(( $(NPROC) > 1 ? $(NPROC) - $(NPROC) / 2 : 1 )))
+
+# Each step runs as a stage of its own share, which it takes from make's job slots
+STAGE := .ci/stage
 
 .PHONY: all venv views signoff test unit pending template lef-commit search kit-area sites clean mkdir-home pinrule \
 	extracted liberty verilog sidestates lib-commit block block-test block-control balance balance-schematic hold
@@ -53,18 +64,18 @@ mkdir-home:
 # Netlists one cell at a time, because parallel xschem runs can drop their output
 # A composed cell also netlists the schematics of its blocks
 build/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym $(wildcard cells/*/*.sch cells/*/*.sym) $(STAMP) | mkdir-home
-	$(PYTHON) -m sluice.netlist $*
+	$(STAGE) views 1 $(PYTHON) -m sluice.netlist $*
 
 # A composed cell also reads the floorplans of the cells it holds
 build/gds/%.gds: build/netlist/%.spice $$(wildcard cells/*/floorplan.py) $(SOURCES) $(STAMP)
-	$(PYTHON) -m sluice.layout $*
-	$(PYTHON) -m sluice.pins $*
+	$(STAGE) views 1 $(PYTHON) -m sluice.layout $*
+	$(STAGE) views 1 $(PYTHON) -m sluice.pins $*
 
 build/lef/%.lef: build/gds/%.gds build/netlist/%.spice cells/$$*/floorplan.py $(SITES) $(STAMP)
-	$(PYTHON) -m sluice.lef $*
+	$(STAGE) views 1 $(PYTHON) -m sluice.lef $*
 
 $(SITES): sluice/sites.py sluice/layout/template_values.py $(STAMP)
-	$(PYTHON) -m sluice.sites --out $@
+	$(STAGE) views 1 $(PYTHON) -m sluice.sites --out $@
 
 sites: $(SITES)
 
@@ -72,20 +83,20 @@ views: $(NETLISTS) $(LAYOUTS) $(SITES) $(LEFS)
 
 # The flat netlist with parasitics that signoff simulates, and the characteriser with it
 build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice $(CONFIG)
-	signoff extract $(CONFIG) $*
+	$(STAGE) extraction 1 signoff extract $(CONFIG) $*
 
 extracted: $(EXTRACTED)
 
 # Every corner from one pool of ngspice runs
 $(LIBS) &: $(EXTRACTED) $(CELLS:%=cells/%/function.py) $(CELLS:%=cells/%/sidestates.json) \
 		$(CELLS:%=lef/%.lef) $(CHARACTERISER) $(CONFIG) $(STAMP)
-	$(PYTHON) -m sluice.characterise --out build/lib
+	$(STAGE) characterisation $(SIM_CORES) $(PYTHON) -m sluice.characterise --out build/lib --jobs $(SIM_CORES)
 
 liberty: $(LIBS)
 
 # Verilog delays come from the committed typical Liberty
 build/verilog/%.v: $(TYPICAL) cells/$$*/function.py sluice/verilog.py $(CHARACTERISER) $(STAMP)
-	$(PYTHON) -m sluice.verilog $* --liberty $(TYPICAL) --out build/verilog
+	$(STAGE) characterisation 1 $(PYTHON) -m sluice.verilog $* --liberty $(TYPICAL) --out build/verilog
 
 verilog: $(MODELS)
 
@@ -101,11 +112,11 @@ lib-commit: $(LIBS)
 
 # Delay and energy of every code of each dual-rail cell, from its extracted netlist
 balance: $(EXTRACTED) $(CELLS:%=cells/%/function.py) $(STUDIES) $(CHARACTERISER) $(STAMP)
-	$(PYTHON) -m sluice.study.balance
+	$(STAGE) "rail balance" $(SIM_CORES) $(PYTHON) -m sluice.study.balance --jobs $(SIM_CORES)
 
 # Supply sweeps of every hold case, which give VRED and must agree with the VRED corners
 hold: $(EXTRACTED) $(CELLS:%=cells/%/function.py) $(STUDIES) $(CHARACTERISER) $(CONFIG) $(STAMP)
-	$(PYTHON) -m sluice.study.hold
+	$(STAGE) "hold study" $(SIM_CORES) $(PYTHON) -m sluice.study.hold --jobs $(SIM_CORES)
 
 # The same on the schematic netlists with the design margin, while a cell is designed (outside CI)
 balance-schematic: $(NETLISTS) $(CELLS:%=cells/%/function.py) $(STUDIES) $(CHARACTERISER) $(STAMP)
@@ -117,16 +128,16 @@ balance-schematic: $(NETLISTS) $(CELLS:%=cells/%/function.py) $(STUDIES) $(CHARA
 $(BLOCK_PASSED): block/first/first.v block/first/config.mk block/first/constraint.sdc \
 		block/first/straps.tcl $(LAYOUTS) $(CELLS:%=lef/%.lef) lef/sluice_sites.lef $(TYPICAL) \
 		sluice/block.py $(STAMP)
-	$(PYTHON) -m sluice.block first --cores $(NUM_CORES)
+	$(STAGE) block $(NUM_CORES) $(PYTHON) -m sluice.block first --cores $(NUM_CORES)
 
 block: $(BLOCK_PASSED)
 
 # Loop cuts and testbench on the source netlist and on the flow's final netlist
 block-test: $(BLOCK_PASSED) $(STAMP)
-	$(PYTHON) -m sluice.block first --loops block/first/first.v block/first/constraint.sdc
-	$(PYTHON) -m sluice.block first --loops $(BLOCK_RESULTS)/6_final.v $(BLOCK_RESULTS)/6_final.sdc
-	$(PYTHON) -m sluice.block first --testbench block/first/first.v
-	$(PYTHON) -m sluice.block first --testbench $(BLOCK_RESULTS)/6_final.v
+	$(STAGE) block 1 $(PYTHON) -m sluice.block first --loops block/first/first.v block/first/constraint.sdc
+	$(STAGE) block 1 $(PYTHON) -m sluice.block first --loops $(BLOCK_RESULTS)/6_final.v $(BLOCK_RESULTS)/6_final.sdc
+	$(STAGE) block 1 $(PYTHON) -m sluice.block first --testbench block/first/first.v
+	$(STAGE) block 1 $(PYTHON) -m sluice.block first --testbench $(BLOCK_RESULTS)/6_final.v
 
 # The first block's nets on kit cells alone, a routing control for the block's figures (outside CI)
 block-control: block/control/control.v block/control/config.mk block/control/constraint.sdc sluice/block.py $(STAMP)
@@ -138,7 +149,7 @@ lef-commit: $(LEFS) $(SITES)
 
 # Area beside the kit cells that Yosys maps each cell's function onto
 kit-area: $(STAMP)
-	$(PYTHON) -m sluice.kitarea $(CELLS)
+	$(STAGE) "kit area" 1 $(PYTHON) -m sluice.kitarea $(CELLS)
 
 # Pin access rule on the committed LEF views; a miss passes only while signoff/pending lists it
 pinrule: $(CELLS:%=lef/%.lef) signoff/pending $(STAMP)
@@ -151,21 +162,23 @@ search: $(NETLISTS)
 	$(PYTHON) -m sluice.layout --search $(CELLS)
 
 signoff: views liberty verilog block
-	signoff run $(CONFIG)
+	$(STAGE) "signoff run" $(SIGNOFF_CORES) signoff run -j $(SIGNOFF_CORES) $(CONFIG)
 
 unit: $(STAMP) | mkdir-home
-	$(PYTHON) -m pytest -q tests
+	$(STAGE) "unit tests" $(UNIT_CORES) $(PYTHON) -m pytest -q -n $(UNIT_CORES) --dist worksteal -p no:cacheprovider tests
 
-# Unit tests, then the views and sign-off on what was just built
-test:
-	@.ci/stage "unit tests" $(MAKE) --no-print-directory unit
-	@.ci/stage "views" $(MAKE) --no-print-directory views
-	@.ci/stage "characterisation" $(MAKE) --no-print-directory liberty verilog
-	@.ci/stage "kit area" $(MAKE) --no-print-directory kit-area
-	@.ci/stage "rail balance" $(MAKE) --no-print-directory balance
-	@.ci/stage "hold study" $(MAKE) --no-print-directory hold
-	@.ci/stage "block" $(MAKE) --no-print-directory block block-test
-	@.ci/stage "signoff run" $(MAKE) --no-print-directory signoff
+# The whole graph in one make, so that a view or extraction that several stages read is built once.
+# The unit tests take half the cores beside the views, the block flow half beside the simulation
+# stages, which queue for the other half, and sign-off waits until every core is free.
+CI_GOALS := unit kit-area views extracted liberty verilog balance hold block block-test signoff
+test: $(STAMP)
+	$(MAKE) --no-print-directory -j$(NPROC) UNIT_CORES=$(HALF) NUM_CORES=$(HALF) SIM_CORES=$(REST) QUEUED=1 $(CI_GOALS)
+
+# The two studies queue behind the characterisation, the longest of the three, so that it never
+# waits for a share while the block's half of the machine stands idle at the end
+ifdef QUEUED
+balance hold: | $(LIBS)
+endif
 
 pending:
 	@cat signoff/pending
