@@ -96,7 +96,7 @@ liberty: $(LIBS)
 
 # Verilog delays come from the committed typical Liberty
 build/verilog/%.v: $(TYPICAL) cells/$$*/function.py sluice/verilog.py $(CHARACTERISER) $(STAMP)
-	$(STAGE) characterisation 1 $(PYTHON) -m sluice.verilog $* --liberty $(TYPICAL) --out build/verilog
+	$(STAGE) "verilog models" 1 $(PYTHON) -m sluice.verilog $* --liberty $(TYPICAL) --out build/verilog
 
 verilog: $(MODELS)
 

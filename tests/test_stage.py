@@ -110,6 +110,14 @@ def test_a_make_inside_a_stage_keeps_to_the_share(tmp_path):
     assert "jobserver" not in flags and "-j" not in flags
 
 
+def test_a_stage_inside_a_stage_is_not_logged_twice(tmp_path):
+    log = tmp_path / "log.tsv"
+    result = stage("signoff run", 1, sys.executable, STAGE, "extraction", 1, "true", log=log)
+    print(result.stdout.strip())
+    assert result.returncode == 0
+    assert [line.split("\t")[0] for line in log.read_text().splitlines()] == ["signoff run"]
+
+
 # Core-minutes
 
 def test_core_minutes_match_the_children_own_clocks(tmp_path):
