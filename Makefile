@@ -174,8 +174,9 @@ CI_GOALS := unit kit-area views extracted liberty verilog balance hold block blo
 test: $(STAMP)
 	$(MAKE) --no-print-directory -j$(NPROC) UNIT_CORES=$(HALF) NUM_CORES=$(HALF) SIM_CORES=$(REST) QUEUED=1 $(CI_GOALS)
 
-# The two studies queue behind the characterisation, the longest of the three, so that it never
-# waits for a share while the block's half of the machine stands idle at the end
+# The two studies queue behind the characterisation, the longest of the three. Started first, it
+# ends before the block does, and the studies then take the cores that the block leaves at its end
+# instead of making the characterisation wait for them.
 ifdef QUEUED
 balance hold: | $(LIBS)
 endif

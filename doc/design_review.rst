@@ -8,7 +8,8 @@ reading the architecture again after widening and composed large cells were adde
 found by simulating the first drawn DRORX1, and V7 to V10 by reading the rail-balance plan that V6
 led to. F1 was found by reasoning about the first block's handshake when it was built. D1 was
 found by routing a dense datapath of the first four cells, and N2 by one reviewer of the plan change
-that grew the first block to fill its core. Each row
+that grew the first block to fill its core. P2 to P4 were found by one reviewer of the plan change
+that put the CI stages side by side. Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. A row is marked covered only when that test or run exists and passes.
 
@@ -110,10 +111,22 @@ covers it. A row is marked covered only when that test or run exists and passes.
    * - B2
      - high
      - Sign-off was budgeted at 34 core-minutes, far below what DRFAX1's arcs, logic, Monte
-       Carlo and code-study faults need.
-     - The line is restated at 70 core-minutes and measured on the first cells.
-     - ``.ci/run`` stage times after the C2X1 and DRORX1 issues.
-     - no
+       Carlo and code-study faults need, and four cells already cost about 120 core-minutes and
+       31 minutes of wall time a landing, DRORX1 taking 54 of the characterisation's 57.6.
+     - The line is restated and measured on the first cells. The characteriser runs a return edge
+       only where a figure is read from it and finds every leakage state in one copy of the cell,
+       and the stages run side by side on fixed shares of the cores (P2 to P4).
+     - ``.ci/run`` prints every stage's core-minutes, ``signoff run`` included: 26.7 for sign-off
+       and 124 for the whole run on a clean clone of 5ffa886 (2026-12-21, 8 cores, README, CI).
+       ``tests/test_characterise.py`` checks on the written decks that a sweep with an arc on its
+       return edge keeps the whole return window and one without keeps it at the lightest load
+       only; ``tests/test_leakage.py`` holds each one-copy leakage state to a separate operating
+       point of that state alone. ``python -m sluice.characterise`` on 2026-12-21 took 32.9
+       core-minutes against 65.6 before, with every delay, transition, capacitance and energy
+       line as committed (``doc/liberty.rst``, Cost). Still open: the characterisation (36.1 in
+       CI) and the block (41.5) stand over their limits of 15, and leakage at ss_VRED_m40C moved
+       by up to 1.3e-4 (``signoff/pending``).
+     - partly (budgets open)
    * - B3
      - high
      - Default ngspice step control moved a C-element delay by 9.7%, beyond the 5% or 2 ps arcs
@@ -324,3 +337,38 @@ covers it. A row is marked covered only when that test or run exists and passes.
        the 224 s of pin access when it is run alone on 4 threads (``doc/block.rst``, Pin access by
        cell).
      - partly (budget open)
+   * - P2
+     - high
+     - About 330 core-minutes take at least 62.5 minutes on 4 cores and 125 on 2, and sign-off had
+       only a wall time, so no landing showed what a smaller machine would need.
+     - Every stage prints its core-minutes with its share and the core count, and on a small
+       machine the stages queue for their shares instead of each getting less than a core. A run
+       over 60 minutes stands in ``signoff/pending`` with its measured time.
+     - ``.ci/stage`` and its summary in ``.ci/run``; ``tests/test_stage.py`` (a stage that needs
+       two slots waits for both, a share that is missing or larger than the machine fails, the
+       core-minutes against the children's own clocks, the summary's first start, last end and
+       largest share in both orders). ``.ci/run`` on a clean clone of 5ffa886 took 20.8 minutes
+       on 8 cores (README, CI).
+     - yes
+   * - P3
+     - high
+     - Three makes side by side would each start ``signoff extract`` on the same cell, which holds
+       a lock per extraction and replaces the netlist in place, so a stage could stop or read half
+       a file.
+     - ``make test`` is one ``make -j`` over the whole graph, so every extraction is built once,
+       ahead of the characterisation and the two studies that read it.
+     - ``tests/test_stage.py``: a dry run of ``make test`` as on a clean build lists each cell's
+       extraction once, before its readers, and a failing stage beside another fails the run with
+       the stage named. ``.ci/run`` on a clean clone of 5ffa886 extracted each cell once.
+     - yes
+   * - P4
+     - medium
+     - The unit tests, spread over the cores beside the views, netlist with real xschem into their
+       own folders, and the netlist step's lock was one per output folder, so test workers and
+       ``make views`` could start xschem together, which lost netlists in 5 of 32 parallel starts.
+     - One lock for the whole machine in ``$HOME/.xschem``, which the tests and the views share,
+       and tests that write only into their own temporary folders.
+     - ``tests/test_netlist.py``: two netlist runs into different folders never overlap in time,
+       and the lock lives in the xschem home. The unit tests passed beside the views on 4 workers
+       in ``.ci/run`` on a clean clone of 5ffa886.
+     - yes

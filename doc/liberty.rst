@@ -200,8 +200,13 @@ Characterisation
 ----------------
 
 A sweep is one input edge from one side state, followed in the same ngspice run by the return edge
-of the same input, at every one of the 25 table points. The characteriser runs each sweep in two
-steps in its own folder under ``build/characterise/``:
+of the same input, at the 25 table points. The return edge runs at every point only when an arc is
+measured on it (C2P1X1 and RSLATRX1 have such sweeps). Elsewhere it runs only at the lightest load,
+where the input's charge is read for the pin capacitance, and every other point stops two time steps
+after the forward window, or at the end of the return ramp where that comes sooner. The run goes past
+the window because ngspice solves a run's last point otherwise than the same point inside a longer
+run, and the measures read the first sample after the window's end. The characteriser runs each
+sweep in two steps in its own folder under ``build/characterise/``:
 
 #. A walk drives the inputs along the shortest path of input vectors from power-up to the side state
    at a light load, one vector every 2 ns, and writes every node voltage at the end with ``wrnodev``.
@@ -257,13 +262,22 @@ one leakage run for each cell and corner.
      - charge from the input's source over the window, less its standing current, over the swing;
        the mean of every such edge of the pin at the lightest load
    * - leakage_power
-     - VDD times the VDD current at the operating point of each reachable state, started at the
-       node voltages of a walk to that state; the mean of up to two states under each condition
-       on the inputs and outputs
+     - VDD times the VDD current at the operating point of each reachable state; the mean of up to
+       two states under each condition on the inputs and outputs
 
 The standing current is a mean over a stretch, not the last sample, because the trapezoidal method
 makes single current samples ring from step to step while their integral stays exact. Leakage counts
 the VDD supply only, so the gate current that the inputs draw from their drivers is not in it.
+
+All states of a cell are found in one ngspice run on one copy of the cell, one DC sweep a state. A
+plain operating point loses a held state, so each sweep sets the inputs of the state and pulls every
+stored net to its level through a conductance that falls from 1 S to nothing over eight points. The
+first point has one solution, and the last is the cell alone, where the current is read. A state
+whose stored net or output ends more than 10% of the supply from its level fails the run with the
+cell, corner and state named. A DC walk of the inputs was tried first and lost a held state in 2 of
+12 trial runs of DRORX1, where Newton failed on a switching edge and ngspice solved that point
+afresh. ``tests/test_leakage.py`` holds each of C2X1's six states within one part in a million of a
+separate operating point of that state alone, started from a walk to it.
 
 Verilog models
 --------------
@@ -403,3 +417,48 @@ the tables there.
 The characterisation of the four corners took 54.5 core-minutes in 7.1 minutes on 8 workers in that
 ``make liberty``, of which the two VRED corners took about 30. It stands in ``signoff/pending`` as
 ``budget:characterisation``.
+
+Cost
+~~~~
+
+Two cuts halved the characterisation without changing a table value: the return edge runs only
+where a figure is read from it, and the leakage states share one copy of the cell instead of one
+copy each (DRORX1 read 49 copies). Both runs below are ``python -m sluice.characterise --out
+build/lib --jobs 5`` on 2026-12-21, the first on the characteriser of 9ca06c6 and the second at
+11:14 UTC on the cut one, with other work on the machine.
+
+.. list-table:: Core-minutes by corner
+   :header-rows: 1
+
+   * - Corner
+     - Before
+     - After
+   * - tt_1p20V_25C
+     - 8.9
+     - 5.6
+   * - ss_1p08V_125C
+     - 14.2
+     - 6.0
+   * - tt_VRED_25C
+     - 20.5
+     - 10.8
+   * - ss_VRED_m40C
+     - 22.1
+     - 10.4
+   * - all four
+     - 65.6
+     - 32.9
+
+Of the 32.9 core-minutes DRORX1 took 30.1, C2X1 1.4, RSLATRX1 0.8 and C2P1X1 0.6. DRORX1's
+leakage run went from 53 to 101 s a corner down to 3.3 to 3.5 s. One DRORX1 sweep (A0 rising from
+A0=0 A1=1 B0=0 B1=0) took 0.72 of its ngspice time at tt_1p20V_25C and 0.79 at ss_VRED_m40C, where
+the five whole runs at the lightest load carry most of what is left.
+
+Every delay, transition, capacitance and energy line of the four files came out byte for byte as
+the files committed at 9ca06c6, and the first run reproduced them too. Leakage agreed within one
+unit of its sixth digit at the three other corners (0, 2 and 3 lines of 50 moved by one unit), but
+at ss_VRED_m40C 49 of 50 leakage lines moved, by up to 56 units (1.3e-4 of the value, median 10
+units). There the leakage is 0.03 to 1 pW, and repeated solves of one settled state already move
+the current by about 5e-5, so neither figure is better than about 1e-4. The files in ``lib/`` now
+hold the new leakage, and the miss stands in ``signoff/pending`` as
+``characterise:leakage_digits``.

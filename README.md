@@ -42,6 +42,9 @@ Both create `.venv` with Python 3.12 (`.python-version` pins 3.12.1, because the
 python3.12 refuses to run without it), install the `sluice` package with klayout and klayout-pex,
 and check `kpex --help` before they mark the environment complete. The Makefile exports
 `PDK=ihp-sg13g2` for every step, because the machine's default PDK names another kit.
+A step that you start alone (`make liberty`, `make block`, `make unit`) uses every core, and `make
+test` shares them out among its stages (see CI below). You can set `SIM_CORES`, `NUM_CORES`,
+`UNIT_CORES` and `SIGNOFF_CORES` on the command line to give a step fewer.
 
 ## Tools
 
@@ -91,6 +94,7 @@ machine, so none was replaced.
 | ACK margin of the block (outside CI) | `sta -no_init -exit block/first/ack_margin.tcl` | report of the least time by which the alarm latches lower `clean` before `out_done` can rise, on the source netlist, or on the final one with `NETLIST` and `SPEF` set, see `doc/block.rst` |
 | Kit-only control of the block (outside CI) | `make block-control` | `build/block-control/` and `build/block-control/control.figures.json`, see `doc/block.rst` |
 | Sign-off | `signoff run signoff/sluice.toml` | `build/signoff/sluice/report.json` |
+| Stage | `.ci/stage NAME CORES COMMAND...` | runs one step on a share of make's job slots, fails when the share is missing or larger than the machine; `.ci/stage --summary LOG` prints the stage table |
 | Placement probe (outside CI) | `probes/placement/run.sh` | `build/probe/placement/`, see `doc/block.rst` |
 | Half-step study (outside CI) | `.venv/bin/python probes/halfstep/run.py NAME` | report, see `doc/liberty.rst` |
 
@@ -115,28 +119,39 @@ each pin and the blocks drawn flipped (see `cells/DRORX1/floorplan.py` and `doc/
 
 ## CI
 
-`.ci/run` installs what it uses, builds the Python environment and runs `make test`. It prints the
-wall time of each stage, the core count, the costs of the characterisation, the rail-balance
-study and the hold study, the first block's figures and `signoff/pending`.
+`.ci/run` installs what it uses, builds the Python environment and runs `make test`. `make test`
+runs the whole build as one `make -j` on every core, so that a view or an extraction that several
+stages read is built once. Each step runs under `.ci/stage`, which takes a fixed share of make's job
+slots before it starts and gives them back when it ends: the unit tests take half the cores beside
+the views, the block flow half beside the characterisation, the rail-balance study and the hold
+study, which queue for the other half, and `signoff run` takes every core once the rest has ended.
+A stage that can't have its whole share waits, so on a small machine the stages queue. `.ci/run`
+prints each stage's wall time (from its first start to its last end), its core-minutes (the
+processor time of all its processes) and its share, the machine's core count, the costs of the
+characterisation by corner and by cell, of the rail-balance and hold studies, the first block's
+figures and `signoff/pending`.
 
-The last measured run was `.ci/run` on a clean clone of commit d4b8e4c with an empty HOME, started
-2026-12-21 04:43 UTC on 8 cores. Its stages took 1599 s in all, and it ended with `SIGNOFF PASS`
-for the four cells at their four corners and the dense first block, with the rest of the library in
-`signoff/pending`. Its characterisation printed 50.7 core-minutes in 6.6 minutes of wall time for the
-four corners, the rail-balance study 2.4 core-minutes for the 18 cycles of DRORX1, the hold study 7.2
-core-minutes for 540 supply sweeps, and the first block's flow 29.2 core-minutes in 389 s, of which
-pin access took 139 s in the global router and 114 s in the detailed router. The block routed with
-no violation in 7 iterations at 74.3% final utilisation.
+The last measured run was `.ci/run` on a clean clone of commit 5ffa886 with an empty HOME, started
+2026-12-21 11:36 UTC on 8 idle cores. It took 1250 s (20.8 minutes) and 124 core-minutes, and it
+ended with `SIGNOFF PASS` for the four cells at their four corners and the dense first block, with
+the rest of the library in `signoff/pending`. The block flow was the longest path: it started when
+the last layout was drawn, 183 s in, and ran 822 s on 4 cores, of which pin access took 284 s in
+the global router and 279 s in the detailed router. The block routed with no violation in 7
+iterations at 74.3% final utilisation. That run logged the views and extractions that signoff
+rebuilds for its planted faults under the views and extraction stages as well; the table leaves
+them out, and `.ci/stage` no longer logs a stage inside a stage.
 
-| Stage | Wall time (s) |
-|---|---|
-| system packages (all present, nothing installed) | 0.0 |
-| python environment (venv, klayout-pex, matplotlib, `kpex --help`) | 60.6 |
-| unit tests (508) | 204.6 |
-| views (netlist, layout with the pin access rule, pin check, site file, LEF and LEF pin check of C2X1, C2P1X1, RSLATRX1 and DRORX1) | 221.3 |
-| characterisation (extraction, 100 sweeps and leakage runs at the two 1.2 V and the two VRED corners, Verilog models) | 414.1 |
-| kit area (Yosys maps of the four cells) | 1.9 |
-| rail balance (every code of DRORX1 from its extracted netlist, `doc/balance.rst`) | 21.5 |
-| hold study (540 supply sweeps of 52 hold cases at 15 corners and the transient check, `doc/hold.rst`) | 68.0 |
-| block (eight-bit first block from synthesis to GDS, route report, loop cuts, testbench on the source and final netlist) | 394.8 |
-| signoff run (logic and arcs at four corners side by side with the other checks, routed on the first block) | 211.8 |
+| Stage | Share (cores) | Wall time (s) | Core-minutes |
+|---|---|---|---|
+| system packages (all present, nothing installed) | 1 | 0.0 | 0.0 |
+| python environment (venv, klayout-pex, pytest-xdist, `kpex --help`) | 1 | 49.5 | 0.8 |
+| unit tests (545, `pytest -n 4 --dist worksteal`) | 4 | 62.1 | 3.7 |
+| views (netlist, layout with the pin access rule, pin check, site file, LEF and LEF pin check of the four cells) | 1 a job | 133.9 | 3.4 |
+| extraction (`signoff extract` of each cell as its layout is drawn) | 1 a job | 1.8 to 2.5 a cell | 0.2 |
+| kit area (Yosys maps of the four cells) | 1 | 2.0 | 0.0 |
+| characterisation (84 sweeps and 16 leakage runs at the two 1.2 V and the two VRED corners) | 4 | 562.6 | 36.1 |
+| rail balance (every code of DRORX1 from its extracted netlist, `doc/balance.rst`) | 4 | 43.6 | 2.7 |
+| hold study (540 supply sweeps of 52 hold cases at 15 corners and the transient check, `doc/hold.rst`) | 4 | 150.2 | 8.9 |
+| block (eight-bit first block from synthesis to GDS, route report, loop cuts, testbench on the source and final netlist) | 4 | 822.3 | 41.5 |
+| signoff run (every check, logic and arcs at four corners, routed on the first block, planted faults) | 8 | 245.3 | 26.7 |
+| whole run | 8 | 1250.4 | 124 |
