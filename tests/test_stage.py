@@ -1,5 +1,7 @@
 """Stage runner tests"""
 
+import importlib.machinery
+import importlib.util
 import os
 import subprocess
 import sys
@@ -101,6 +103,21 @@ def test_a_share_waits_for_its_whole_count_of_slots(tmp_path):
     assert found["two"][0] < found["one"][1] and found["one"][0] < found["two"][1]
 
 
+def test_a_share_larger_than_make_gives_fails_at_once(tmp_path):
+    """A share wider than make's -j could never be had, so the stage stops instead of waiting."""
+    loader = importlib.machinery.SourceFileLoader("stage", str(STAGE))
+    module = importlib.util.module_from_spec(importlib.util.spec_from_loader("stage", loader))
+    loader.exec_module(module)
+    fifo = tmp_path / "slots"
+    os.mkfifo(fifo)
+    jobserver = module.Jobserver(f" -j2 --jobserver-auth=fifo:{fifo}")
+    with pytest.raises(module.StageError) as error:
+        jobserver.take(3)
+    print(error.value)
+    assert "a share of 3 cores can never have make's 2 job slots" in str(error.value)
+    assert jobserver._grab(1) == b"", "the stage lent make's slot back before it failed"
+
+
 def test_a_make_inside_a_stage_keeps_to_the_share(tmp_path):
     rules = f"all:\n\t@{sys.executable} {STAGE} inner 2 sh -c 'echo \"flags: $$MAKEFLAGS\"'\n"
     result = make(tmp_path, rules, 4, tmp_path / "log.tsv")
@@ -167,11 +184,15 @@ def test_summary_keeps_a_failure(tmp_path, order):
     assert result.stdout.splitlines()[1].split()[-1] == "2"
 
 
-def test_summary_of_a_missing_or_garbled_log_fails(tmp_path):
+def test_summary_of_a_missing_empty_or_garbled_log_fails(tmp_path):
     result = stage("--summary", tmp_path / "none.tsv")
     print(result.stderr.strip())
     assert result.returncode == 2 and "not found" in result.stderr
     log = tmp_path / "log.tsv"
+    log.write_text("")
+    result = stage("--summary", log)
+    print(result.stderr.strip())
+    assert result.returncode == 2 and "holds no stage" in result.stderr
     log.write_text("views\t1.0\t2.0\tmany\t1\t0\n")
     result = stage("--summary", log)
     print(result.stderr.strip())
