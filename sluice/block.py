@@ -19,7 +19,11 @@ from .characterise.liberty import LibertyError, read_library
 from .files import write_whole
 
 ROOT = Path(__file__).resolve().parent.parent
+
+# The flow's time-out only guards a hang. Pin access runs on every thread, so a flow on fewer cores
+# than 8 is given longer in proportion.
 FLOW_TIMEOUT_S = 1800
+FLOW_TIMEOUT_CORES = 8
 PRINT_TIMEOUT_S = 60
 TESTBENCH_TIMEOUT_S = 300
 MODELS = ROOT / "verilog"
@@ -546,8 +550,14 @@ def flow_environment():
     return {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
 
 
-def run_flow(flow, cores, folders, time_limit=FLOW_TIMEOUT_S):
+def flow_time_limit(cores):
+    """Seconds the flow may run on a number of cores."""
+    return FLOW_TIMEOUT_S * max(1, FLOW_TIMEOUT_CORES // max(1, cores))
+
+
+def run_flow(flow, cores, folders, time_limit=None):
     """Synthesis to GDS from an empty folder, with the wall and CPU time of every process the flow starts."""
+    time_limit = time_limit or flow_time_limit(cores)
     for folder in folders:
         shutil.rmtree(folder, ignore_errors=True)
     log_path = flow.work / f"{flow.name}.flow.log"

@@ -526,6 +526,12 @@ def test_silent_flow_past_its_time_limit_fails(tmp_path):
         block.run_flow(flow, 1, [], time_limit=1)
 
 
+@pytest.mark.parametrize("cores, seconds", [(16, 1800), (8, 1800), (7, 1800), (4, 3600), (2, 7200), (1, 14400)])
+def test_time_limit_grows_as_the_flow_gets_fewer_cores(cores, seconds):
+    print(f"{cores} cores: {block.flow_time_limit(cores)} s")
+    assert block.flow_time_limit(cores) == seconds
+
+
 def test_flow_that_fails_is_named(tmp_path):
     flow = fake_flow(tmp_path, "@echo '[ERROR GRT-0000] no route'; exit 3")
     with pytest.raises(BlockError, match="the flow exited 2"):
