@@ -116,15 +116,15 @@ covers it. A row is marked covered only when that test or run exists and passes.
      - The line is restated and measured on the first cells. The characteriser runs a return edge
        only where a figure is read from it and finds every leakage state in one copy of the cell,
        and the stages run side by side on fixed shares of the cores (P2 to P4).
-     - ``.ci/run`` prints every stage's core-minutes, ``signoff run`` included: 26.7 for sign-off
-       and 124 for the whole run on a clean clone of 5ffa886 (2026-12-21, 8 cores, README, CI).
+     - ``.ci/run`` prints every stage's core-minutes, ``signoff run`` included: 26.0 for sign-off
+       and 120 for the whole run on a clean clone of 035c609 (2026-12-21, 8 cores, README, CI).
        ``tests/test_characterise.py`` checks on the written decks that a sweep with an arc on its
        return edge keeps the whole return window and one without keeps it at the lightest load
        only; ``tests/test_leakage.py`` holds each one-copy leakage state to a separate operating
        point of that state alone. ``python -m sluice.characterise`` on 2026-12-21 took 32.9
        core-minutes against 65.6 before, with every delay, transition, capacitance and energy
-       line as committed (``doc/liberty.rst``, Cost). Still open: the characterisation (36.1 in
-       CI) and the block (41.5) stand over their limits of 15, and leakage at ss_VRED_m40C moved
+       line as committed (``doc/liberty.rst``, Cost). Still open: the characterisation (35.3 in
+       CI) and the block (40.4) stand over their limits of 15, and leakage at ss_VRED_m40C moved
        by up to 1.3e-4 (``signoff/pending``).
      - partly (budgets open)
    * - B3
@@ -347,7 +347,7 @@ covers it. A row is marked covered only when that test or run exists and passes.
      - ``.ci/stage`` and its summary in ``.ci/run``; ``tests/test_stage.py`` (a stage that needs
        two slots waits for both, a share that is missing or larger than the machine fails, the
        core-minutes against the children's own clocks, the summary's first start, last end and
-       largest share in both orders). ``.ci/run`` on a clean clone of 5ffa886 took 20.8 minutes
+       largest share in both orders). ``.ci/run`` on a clean clone of 035c609 took 20.3 minutes
        on 8 cores (README, CI).
      - yes
    * - P3
@@ -359,7 +359,7 @@ covers it. A row is marked covered only when that test or run exists and passes.
        ahead of the characterisation and the two studies that read it.
      - ``tests/test_stage.py``: a dry run of ``make test`` as on a clean build lists each cell's
        extraction once, before its readers, and a failing stage beside another fails the run with
-       the stage named. ``.ci/run`` on a clean clone of 5ffa886 extracted each cell once.
+       the stage named. ``.ci/run`` on a clean clone of 035c609 extracted each cell once.
      - yes
    * - P4
      - medium
@@ -370,5 +370,5 @@ covers it. A row is marked covered only when that test or run exists and passes.
        and tests that write only into their own temporary folders.
      - ``tests/test_netlist.py``: two netlist runs into different folders never overlap in time,
        and the lock lives in the xschem home. The unit tests passed beside the views on 4 workers
-       in ``.ci/run`` on a clean clone of 5ffa886.
+       in ``.ci/run`` on a clean clone of 035c609.
      - yes

@@ -364,28 +364,28 @@ machine's core count.
      - Measured
    * - Whole run, from the system packages to the last line of ``signoff run``
      - at most 60 minutes of wall time
-     - 20.8 minutes on 8 cores
+     - 20.3 minutes on 8 cores
    * - Characterisation of C2X1, C2P1X1, RSLATRX1 and DRORX1 at four corners
      - at most 15 core-minutes
-     - 36.1
+     - 35.3
    * - Place and route of the first block, synthesis to GDS
      - at most 15 core-minutes
-     - 41.5
+     - 40.4
    * - The studies together (hold, rail balance and code agreement)
      - at most 20 core-minutes
-     - 11.6
+     - 11.1
    * - Hold study
      - at most 10 core-minutes of the studies' 20
-     - 8.9
+     - 8.6
    * - Rail balance of DRORX1
      - at most 5 core-minutes of the studies' 20
-     - 2.7
+     - 2.4
    * - Code agreement
      - about 5 core-minutes of the studies' 20, once it is built
      - not built
 
-The measured column is from ``.ci/run`` on a clean clone of commit 5ffa886 with an empty HOME,
-started 2026-12-21 11:36 UTC on 8 idle cores (README, CI). The characterisation and the
+The measured column is from ``.ci/run`` on a clean clone of commit 035c609 with an empty HOME,
+started 2026-12-21 12:40 UTC on 8 idle cores (README, CI). The characterisation and the
 block stand over their limits in ``signoff/pending``.
 
 The stages share the cores by count. ``make test`` runs the whole build as one ``make -j`` on every

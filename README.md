@@ -131,27 +131,30 @@ processor time of all its processes) and its share, the machine's core count, th
 characterisation by corner and by cell, of the rail-balance and hold studies, the first block's
 figures and `signoff/pending`.
 
-The last measured run was `.ci/run` on a clean clone of commit 5ffa886 with an empty HOME, started
-2026-12-21 11:36 UTC on 8 idle cores. It took 1250 s (20.8 minutes) and 124 core-minutes, and it
+The last measured run was `.ci/run` on a clean clone of commit 035c609 with an empty HOME, started
+2026-12-21 12:40 UTC on 8 idle cores. It took 1219 s (20.3 minutes) and 120 core-minutes, and it
 ended with `SIGNOFF PASS` for the four cells at their four corners and the dense first block, with
 the rest of the library in `signoff/pending`. The block flow was the longest path: it started when
-the last layout was drawn, 183 s in, and ran 822 s on 4 cores, of which pin access took 284 s in
-the global router and 279 s in the detailed router. The block routed with no violation in 7
-iterations at 74.3% final utilisation. That run logged the views and extractions that signoff
-rebuilds for its planted faults under the views and extraction stages as well; the table leaves
-them out, and `.ci/stage` no longer logs a stage inside a stage.
+the last layout was drawn, 171 s in, and ran 796 s on 4 cores, of which pin access took 287 s in
+the global router and 268 s in the detailed router. The block routed with no violation in 7
+iterations at 74.3% final utilisation. The characterisation ran beside it from 174 s to 717 s, and
+the rail-balance and hold studies after it on the same half of the machine.
 
 | Stage | Share (cores) | Wall time (s) | Core-minutes |
 |---|---|---|---|
 | system packages (all present, nothing installed) | 1 | 0.0 | 0.0 |
-| python environment (venv, klayout-pex, pytest-xdist, `kpex --help`) | 1 | 49.5 | 0.8 |
-| unit tests (545, `pytest -n 4 --dist worksteal`) | 4 | 62.1 | 3.7 |
-| views (netlist, layout with the pin access rule, pin check, site file, LEF and LEF pin check of the four cells) | 1 a job | 133.9 | 3.4 |
-| extraction (`signoff extract` of each cell as its layout is drawn) | 1 a job | 1.8 to 2.5 a cell | 0.2 |
+| python environment (venv, klayout-pex, pytest-xdist, `kpex --help`) | 1 | 54.9 | 0.9 |
+| unit tests (553, `pytest -n 4 --dist worksteal`) | 4 | 56.7 | 3.3 |
+| views (netlist, layout with the pin access rule, pin check, site file, LEF and LEF pin check of the four cells) | 1 a job | 117.1 | 3.0 |
+| extraction (`signoff extract` of each cell as its layout is drawn) | 1 a job | 1.8 to 2.2 a cell | 0.2 |
+| Verilog models (from the committed typical Liberty) | 1 a job | 5.7 | 0.1 |
 | kit area (Yosys maps of the four cells) | 1 | 2.0 | 0.0 |
-| characterisation (84 sweeps and 16 leakage runs at the two 1.2 V and the two VRED corners) | 4 | 562.6 | 36.1 |
-| rail balance (every code of DRORX1 from its extracted netlist, `doc/balance.rst`) | 4 | 43.6 | 2.7 |
-| hold study (540 supply sweeps of 52 hold cases at 15 corners and the transient check, `doc/hold.rst`) | 4 | 150.2 | 8.9 |
-| block (eight-bit first block from synthesis to GDS, route report, loop cuts, testbench on the source and final netlist) | 4 | 822.3 | 41.5 |
-| signoff run (every check, logic and arcs at four corners, routed on the first block, planted faults) | 8 | 245.3 | 26.7 |
-| whole run | 8 | 1250.4 | 124 |
+| characterisation (84 sweeps and 16 leakage runs at the two 1.2 V and the two VRED corners) | 4 | 543.2 | 35.3 |
+| rail balance (every code of DRORX1 from its extracted netlist, `doc/balance.rst`) | 4 | 40.9 | 2.4 |
+| hold study (540 supply sweeps of 52 hold cases at 15 corners and the transient check, `doc/hold.rst`) | 4 | 145.1 | 8.6 |
+| block (eight-bit first block from synthesis to GDS, route report, loop cuts, testbench on the source and final netlist) | 4 | 795.5 | 40.4 |
+| signoff run (every check, logic and arcs at four corners, routed on the first block, planted faults) | 8 | 251.4 | 26.0 |
+| whole run | 8 | 1218.5 | 120.3 |
+
+The run before it, on 5ffa886 at 11:36 UTC, took 1250 s and gave the same picture (characterisation
+36.1 core-minutes, block 41.5).
