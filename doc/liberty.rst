@@ -276,7 +276,7 @@ first point has one solution, and the last is the cell alone, where the current 
 whose stored net or output ends more than 10% of the supply from its level fails the run with the
 cell, corner and state named. A DC walk of the inputs was tried first and lost a held state in 2 of
 12 trial runs of DRORX1, where Newton failed on a switching edge and ngspice solved that point
-afresh. ``tests/test_leakage.py`` holds each of C2X1's six states within one part in a million of a
+afresh (probe runs on 2026-12-21, not kept). ``tests/test_leakage.py`` holds each of C2X1's six states within one part in a million of a
 separate operating point of that state alone, started from a walk to it.
 
 Verilog models
@@ -459,6 +459,7 @@ the files committed at 9ca06c6, and the first run reproduced them too. Leakage a
 unit of its sixth digit at the three other corners (0, 2 and 3 lines of 50 moved by one unit), but
 at ss_VRED_m40C 49 of 50 leakage lines moved, by up to 56 units (1.3e-4 of the value, median 10
 units). There the leakage is 0.03 to 1 pW, and repeated solves of one settled state already move
-the current by about 5e-5, so neither figure is better than about 1e-4. The files in ``lib/`` now
+the current by about 5e-5 (probe runs the same day, not kept), so neither figure is better than
+about 1e-4. The files in ``lib/`` now
 hold the new leakage, and the miss stands in ``signoff/pending`` as
 ``characterise:leakage_digits``.
