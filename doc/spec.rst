@@ -364,7 +364,7 @@ machine's core count.
      - Measured
    * - Whole run, from the system packages to the last line of ``signoff run``
      - at most 60 minutes of wall time
-     - 20.3 minutes on 8 cores
+     - 20.3 minutes on 8 cores, 52.4 on 2
    * - Characterisation of C2X1, C2P1X1, RSLATRX1 and DRORX1 at four corners
      - at most 15 core-minutes
      - 35.3
@@ -385,7 +385,8 @@ machine's core count.
      - not built
 
 The measured column is from ``.ci/run`` on a clean clone of commit 035c609 with an empty HOME,
-started 2026-12-21 12:40 UTC on 8 idle cores (README, CI). The characterisation and the
+started 2026-12-21 12:40 UTC on 8 idle cores, and from the same commit on 2 cores at 13:03 UTC
+(README, CI). The characterisation and the
 block stand over their limits in ``signoff/pending``.
 
 The stages share the cores by count. ``make test`` runs the whole build as one ``make -j`` on every

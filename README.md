@@ -157,4 +157,8 @@ the rail-balance and hold studies after it on the same half of the machine.
 | whole run | 8 | 1218.5 | 120.3 |
 
 The run before it, on 5ffa886 at 11:36 UTC, took 1250 s and gave the same picture (characterisation
-36.1 core-minutes, block 41.5).
+36.1 core-minutes, block 41.5). The same commit 035c609 run under `taskset -c 6,7`, which gives
+`.ci/run` two cores, started 13:03 UTC and ended with `SIGNOFF PASS` after 3143 s (52.4 minutes)
+and 100 core-minutes. There every stage had one core and `signoff run` two, the block flow and the
+characterisation ran side by side for about 34 and 31 minutes, and the views and Verilog models
+that only sign-off reads queued behind them.
