@@ -43,7 +43,8 @@ REST := $(shell echo $$(( $(NPROC) > 1 ? $(NPROC) - $(NPROC) / 2 : 1 )))
 STAGE := .ci/stage
 
 .PHONY: all venv views signoff test unit pending template lef-commit search kit-area sites clean mkdir-home pinrule \
-	extracted liberty verilog sidestates lib-commit block block-test block-control balance balance-schematic hold
+	extracted liberty verilog sidestates lib-commit block block-test block-control balance balance-schematic hold \
+	slowest
 .SECONDEXPANSION:
 
 all: signoff
@@ -117,6 +118,11 @@ balance: $(EXTRACTED) $(CELLS:%=cells/%/function.py) $(STUDIES) $(CHARACTERISER)
 # Supply sweeps of every hold case, which give VRED and must agree with the VRED corners
 hold: $(EXTRACTED) $(CELLS:%=cells/%/function.py) $(STUDIES) $(CHARACTERISER) $(CONFIG) $(STAMP)
 	$(STAGE) "hold study" $(SIM_CORES) $(PYTHON) -m sluice.study.hold --jobs $(SIM_CORES)
+
+# Every side state at the corner points of each committed table, which must not lie below the slowest
+slowest: $(EXTRACTED) $(CELLS:%=cells/%/function.py) $(CORNERS:%=lib/sluice_%.lib) $(STUDIES) $(CHARACTERISER) \
+		$(CONFIG) $(STAMP)
+	$(STAGE) "side-state check" $(SIM_CORES) $(PYTHON) -m sluice.study.slowest --jobs $(SIM_CORES)
 
 # The same on the schematic netlists with the design margin, while a cell is designed (outside CI)
 balance-schematic: $(NETLISTS) $(CELLS:%=cells/%/function.py) $(STUDIES) $(CHARACTERISER) $(STAMP)

@@ -248,8 +248,17 @@ The characteriser and its tests are held to these limits:
      - within 10%
    * - Supply energy of an output rise into 0.3 pF against C times V squared
      - within 5%, and a fall under 5% of C times V squared
-   * - Characterisation of C2X1, C2P1X1, RSLATRX1 and DRORX1
+   * - Each delay entry against the slowest side state that its arc allows at the same point,
+       at the four corner points of every table of every corner
+     - not more than 5% and 2 ps below it, the bar of 5% or 2 ps that the Liberty is held to
+   * - Characterisation of C2X1, C2P1X1, RSLATRX1 and DRORX1, with the side-state check
      - at most 15 core-minutes for four corners
+
+The side-state check (``make slowest``) runs every side state of every arc from its own walk at the
+four corner points of each corner's table, the fastest and slowest input with the lightest and the
+heaviest load, and compares each table entry with the slowest of them. A table may lie above the
+slowest state, but an entry more than 5% and more than 2 ps below it fails the check, unless
+``signoff/pending`` lists it as a row ``slowest:CELL:CORNER:ARC`` that quotes the shortfall.
 
 The sweep timing was set at the pace of ss_1p08V_125C. A corner's *pace* is the mean delay of
 sg13g2_inv_1 into 0.0648 pF at that corner over the same at ss_1p08V_125C, rounded up to a power of
@@ -365,7 +374,8 @@ machine's core count.
    * - Whole run, from the system packages to the last line of ``signoff run``
      - at most 60 minutes of wall time
      - 20.3 minutes on 8 cores, 52.4 on 2
-   * - Characterisation of C2X1, C2P1X1, RSLATRX1 and DRORX1 at four corners
+   * - Characterisation of C2X1, C2P1X1, RSLATRX1 and DRORX1 at four corners, with the side-state
+       check
      - at most 15 core-minutes
      - 35.3
    * - Place and route of the first block, synthesis to GDS
