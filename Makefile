@@ -176,15 +176,15 @@ unit: $(STAMP) | mkdir-home
 # The whole graph in one make, so that a view or extraction that several stages read is built once.
 # The unit tests take half the cores beside the views, the block flow half beside the simulation
 # stages, which queue for the other half, and sign-off waits until every core is free.
-CI_GOALS := unit kit-area views extracted liberty verilog balance hold block block-test signoff
+CI_GOALS := unit kit-area views extracted liberty verilog balance hold slowest block block-test signoff
 test: $(STAMP)
 	$(MAKE) --no-print-directory -j$(NPROC) UNIT_CORES=$(HALF) NUM_CORES=$(HALF) SIM_CORES=$(REST) QUEUED=1 $(CI_GOALS)
 
-# The two studies queue behind the characterisation, the longest of the three. Started first, it
-# ends before the block does, and the studies then take the cores that the block leaves at its end
-# instead of making the characterisation wait for them.
+# The studies and the side-state check queue behind the characterisation. Started first, it ends
+# before the block does, and the rest then take the cores that the block leaves at its end instead
+# of making the characterisation wait for them.
 ifdef QUEUED
-balance hold: | $(LIBS)
+balance hold slowest: | $(LIBS)
 endif
 
 pending:

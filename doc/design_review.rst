@@ -9,7 +9,8 @@ found by simulating the first drawn DRORX1, and V7 to V10 by reading the rail-ba
 led to. F1 was found by reasoning about the first block's handshake when it was built. D1 was
 found by routing a dense datapath of the first four cells, and N2 by one reviewer of the plan change
 that grew the first block to fill its core. P2 to P4 were found by one reviewer of the plan change
-that put the CI stages side by side. Each row
+that put the CI stages side by side. T1 was found by running every side state at the corner points
+of the tables. Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. A row is marked covered only when that test or run exists and passes.
 
@@ -50,7 +51,7 @@ covers it. A row is marked covered only when that test or run exists and passes.
      - Sweeps are counted per input edge and side state, the slowest side state is searched
        outside CI and committed, and a rise shares its run with the return edge.
      - ``make sidestates`` writes ``cells/NAME/sidestates.json`` for the four first cells, CI
-       sweeps only those states (20 sweeps a corner, each rise with its return edge), and
+       sweeps only those states (22 to 28 sweeps a corner, each rise with its return edge), and
        ``.ci/run`` prints the characterisation's stage time and core-minutes. The four cells took
        19.3 core-minutes at two corners in ``.ci/run`` on 2026-12-20, over the limit of ``doc/spec.rst``
        (``budget:characterisation`` in ``signoff/pending``). Still open: the one-corner timing of DRFAX1.
@@ -373,4 +374,11 @@ covers it. A row is marked covered only when that test or run exists and passes.
      - ``tests/test_netlist.py``: two netlist runs into different folders never overlap in time,
        and the lock lives in the xschem home. The unit tests passed beside the views on 4 workers
        in ``.ci/run`` on a clean clone of 035c609.
+     - yes
+   * - T1
+     - high
+     - DRORX1 side states chosen at one table point left six arcs 5.4% to 7.3% fast at a table
+       corner.
+     - Each corner sweeps every state slowest at one corner point.
+     - ``make slowest`` in CI
      - yes

@@ -188,13 +188,30 @@ At a VRED corner the input transitions are those above times the corner's pace (
 cell there switches in microseconds and no block could give it a 2.5 ns edge. The load axis stays
 the same. ``max_transition`` is the last transition of the corner's own axis.
 
-Each delay is that of the slowest side state that the arc allows. ``make sidestates`` runs every
-side state of every arc at one table point (0.6408 ns, 0.0648 pF, tt_1p20V_25C) and writes the
-slowest, with the delays of all the others, to ``cells/NAME/sidestates.json``. CI sweeps only the
-states named there. Signoff's ``arcs`` check tries side states of its own, so a stale file fails
-there. DRORX1 has 98 side states over its 16 arcs. The slowest rise of every arc is an alarm, and
-the slowest fall comes after a minterm or alarm node was set and the inputs returned to clear in a
-particular order.
+Each delay is that of the slowest side state that the arc allows, at that point of the table and
+at that corner. ``make sidestates`` runs every side state of every arc, each from its own walk, at
+the four corner points of each corner's table: the fastest and the slowest input transition, each
+with the lightest and the heaviest load. For each corner and arc it writes to
+``cells/NAME/sidestates.json`` every state that is the slowest at one of those points at least,
+with its delays there. CI sweeps each of those states over the whole table of its corner, and each
+entry comes from the slowest of them at that point, its transition and energy from the same sweep.
+
+DRORX1 has 98 side states over its 16 arcs, of which 17, 12, 18 and 17 are swept at tt_1p20V_25C,
+ss_1p08V_125C, tt_VRED_25C and ss_VRED_m40C. At the two 1.2 V corners every rise entry comes from
+an alarm. At the VRED corners a data code gives some rise entries: A1 to Z1 (A=1
+B=0) at 24 of the 25 points at tt_VRED_25C and 23 at ss_VRED_m40C, B0 to Z0 (A=0 B=0) at 20 points
+at both, and A0 to Z0 (A=0 B=0) at one point at tt_VRED_25C. The slowest fall comes after a minterm
+or alarm node was set and the inputs returned to clear in a particular order, and at some corners
+two or three such orders each give part of a table. C2P1X1's A to Z fall and RSLATRX1's R to Q fall
+also come from two states each at every corner. The states swept and their shares of the tables are
+what ``make liberty`` printed in its run that ended on 2026-12-21 at 21:35 UTC.
+
+The side-state check, ``make slowest``, runs every side state again at the same four points of
+each corner and fails where a committed entry lies more than 5% and more than 2 ps below the
+slowest (``doc/spec.rst``, Characterisation), so a stale side-state file or a characteriser that
+drops a state fails in CI. The state that is the slowest at a point inside the table need not be
+the slowest at a corner point. ``probes/allpoints/run.py`` runs every side state over the whole
+table of a corner and compares the committed tables with the slowest of them at every point.
 
 Characterisation
 ----------------
@@ -290,7 +307,7 @@ unknown elsewhere, so a C-element with one input at x keeps a stored value that 
 agrees with.
 
 Each ``specify`` delay is the typical table's entry at the third slew and third load, 0.6408 ns and
-0.0648 pF, the point at which side states are compared. An arc with both output edges gives the rise
+0.0648 pF, the middle of the table. An arc with both output edges gives the rise
 and the fall delay, and an arc with one edge gives that delay alone. ``tests/test_verilog.py`` holds
 every delay to its table entry.
 
@@ -305,7 +322,11 @@ Commands
    * - ``make extracted``
      - ``signoff extract`` of every cell into ``build/extracted/``
    * - ``make sidestates``
-     - searches the slowest side states and writes ``cells/NAME/sidestates.json`` (not in CI)
+     - runs every side state at the corner points of each corner and writes the states to sweep to
+       ``cells/NAME/sidestates.json`` (not in CI)
+   * - ``make slowest``
+     - runs every side state at the corner points of each corner and fails where a committed delay
+       lies more than 5% and 2 ps below the slowest
    * - ``make liberty``
      - characterises every cell at the four corners into ``build/lib/``
    * - ``make verilog``
@@ -463,3 +484,12 @@ the current by about 5e-5 (probe runs the same day, not kept), so neither figure
 about 1e-4. The files in ``lib/`` now
 hold the new leakage, and the miss stands in ``signoff/pending`` as
 ``characterise:leakage_digits``.
+
+Each corner now sweeps its own side states, those that are the slowest at one corner point of its
+table, which makes 104 sweeps over the four corners where the states chosen at one point of one
+corner made 84. ``make liberty SIM_CORES=8`` on 2026-12-21, ending at 21:35 UTC with nothing else on
+the machine, took 32.1 core-minutes in 4.3 minutes on 8 workers: tt_1p20V_25C 5.4, ss_1p08V_125C
+4.4, tt_VRED_25C 11.6 and ss_VRED_m40C 10.7, of which DRORX1 took 29.3. The side-state search,
+``make sidestates``, ran 440 sweeps of the four corner points in 40.6 core-minutes (5.4 minutes on
+8 workers, ending at 21:30 UTC) outside CI. The side-state check runs the same 440 sweeps in CI,
+and its cost counts in the characterisation's line of ``doc/spec.rst`` (CI).

@@ -67,7 +67,8 @@ def test_return_window_runs_only_where_the_tables_read_it(cell, setup, typical, 
     forward window except at the lightest load, where the input charge of both edges is taken."""
     function = load_function(cell, ROOT / "cells")
     netlist = port_netlist(function, tmp_path)
-    for entry in plan(function, read_sidestates(function, ROOT / "cells" / cell / "sidestates.json")):
+    chosen = read_sidestates(function, ROOT / "cells" / cell / "sidestates.json")[typical.name][1]
+    for entry in plan(function, chosen):
         text, _ = sweep_deck(function, entry.sweep, netlist, typical, setup.options, POINTS,
                              returns=return_points(entry))
         runs = [line.split() for line in text.splitlines() if line.startswith("tran ")]

@@ -55,14 +55,14 @@ def test_entry_just_inside_and_past_the_bar(table_ps, slowest_ps, missed):
 
 def test_slowest_state_wins_in_either_order(c2x1, typical):
     tables = {RISE: np.full((5, 5), 100e-12)}
-    fast = ("fast", {RISE: [90e-12, 90e-12, 90e-12, 90e-12]})
-    slow = ("slow", {RISE: [90e-12, 120e-12, 90e-12, 90e-12]})
+    fast = ((((0, 0), (0, 1), (1, 1)), "A"), "fast", {RISE: [90e-12, 90e-12, 90e-12, 90e-12]})
+    slow = ((((1, 0), (1, 1)), "A"), "slow", {RISE: [90e-12, 120e-12, 90e-12, 90e-12]})
     for order in ([fast, slow], [slow, fast]):
         found = slowest.compare("C2X1", typical, tables, order)
         second = found[1]
-        print(f"order {[name for name, _ in order]}: {second.state} {second.slowest * 1e12:.0f} ps")
-        assert second.state == "slow" and second.missed
-        assert not found[0].missed and found[0].state in ("fast", "slow")
+        print(f"order {[name for _, name, _ in order]}: {second.state} {second.slowest * 1e12:.0f} ps")
+        assert second.state.startswith("slow, path ") and second.missed
+        assert not found[0].missed and found[0].state.split(",")[0] in ("fast", "slow")
 
 
 def test_worst_point_of_an_arc_in_either_order():
@@ -77,7 +77,7 @@ def test_worst_point_of_an_arc_in_either_order():
 
 def test_arc_without_a_state_fails(typical):
     with pytest.raises(SlowestError, match="no side state makes A->Z rise"):
-        slowest.compare("C2X1", typical, {RISE: np.zeros((5, 5))}, [("other", {FALL: [1e-12] * 4})])
+        slowest.compare("C2X1", typical, {RISE: np.zeros((5, 5))}, [("key", "other", {FALL: [1e-12] * 4})])
 
 
 # Tables
@@ -170,3 +170,9 @@ def test_check_with_garbled_pending_list_fails(tmp_path, capsys):
                          str(tmp_path / "work"), "--jobs", "1"])
     assert code == 1
     assert "a row needs a key and a reason" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("seconds, text", [(211.46e-12, "211.5 ps"), (9999e-12, "9999.0 ps"), (10.001e-9, "10.0 ns"),
+                                           (1384.13e-9, "1384.1 ns"), (217.342e-6, "217.3 us")])
+def test_delays_are_shown_in_a_unit_that_suits_them(seconds, text):
+    assert slowest.shown(seconds) == text

@@ -11,7 +11,7 @@ import numpy as np
 from sluice.characterise.function import load_function
 from sluice.characterise.pace import paced
 from sluice.characterise.setup import corner_of, read_setup
-from sluice.characterise.sidestates import read_sidestates
+from sluice.characterise.sidestates import chosen_at, read_sidestates
 from sluice.characterise.tables import plan
 from sluice.characterise.trial import LOADS_PF, SLEWS_NS, points, run_sweep
 
@@ -27,7 +27,8 @@ def main(argv=None):
     setup = read_setup()
     corner = paced([corner_of(setup, arguments.corner)], setup.options, Path(arguments.work) / "pace")[0]
     function = load_function(arguments.cell)
-    planned = plan(function, read_sidestates(function, Path("cells") / arguments.cell / "sidestates.json"))
+    path = Path("cells") / arguments.cell / "sidestates.json"
+    planned = plan(function, chosen_at(function, read_sidestates(function, path), corner, path))
     netlist = Path("build/extracted") / f"{arguments.cell}.spice"
     print(f"halfstep {arguments.cell} at {corner.name}: {len(planned)} sweeps, "
           f"{datetime.now(timezone.utc):%Y-%m-%d %H:%M UTC}", flush=True)

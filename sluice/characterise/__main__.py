@@ -1,6 +1,7 @@
 """Characterisation runs"""
 
 import argparse
+import collections
 import os
 import sys
 import time
@@ -14,7 +15,7 @@ from .liberty import LibertyError, write_library
 from .ngspice import Clock, SimulationError
 from .pace import paced
 from .setup import SetupError, corner_of, read_setup
-from .sidestates import SideStateError, read_sidestates, search, write_sidestates
+from .sidestates import SideStateError, chosen_at, read_sidestates, screen, write_sidestates
 from .tables import POINTS, assemble, plan, return_points
 from .trial import MeasureError, points, run_sweep
 
@@ -36,20 +37,24 @@ def library_name(corner):
 def characterise(setup, corners, names, arguments):
     """Every cell at every corner from one pool of ngspice runs, then one Liberty file a corner."""
     functions = {name: load_function(name, arguments.cells_dir) for name in names}
-    plans = {}
-    for name, function in functions.items():
-        chosen = read_sidestates(function, Path(arguments.cells_dir) / name / "sidestates.json")
-        plans[name] = plan(function, chosen)
     areas = {name: cell_area(name, arguments.lef) for name in names}
     corners = paced(corners, setup.options, Path(arguments.work) / "pace")
+
+    # The side states of each corner, swept at every point of its tables
+    plans = {}
+    for name, function in functions.items():
+        path = Path(arguments.cells_dir) / name / "sidestates.json"
+        found = read_sidestates(function, path)
+        for corner in corners:
+            plans[corner.name, name] = plan(function, chosen_at(function, found, corner, path))
 
     # Largest cells first, so that the pool ends evenly
     order = sorted(names, key=lambda name: -len(functions[name].states) * len(functions[name].inputs))
     tasks = [(corner, name, index) for corner in corners for name in order
-             for index in ["leakage", *range(len(plans[name]))]]
+             for index in ["leakage", *range(len(plans[corner.name, name]))]]
 
     clock = Clock()
-    count = sum(len(plans[name]) for name in names) * len(corners)
+    count = sum(len(planned) for planned in plans.values())
     print(f"characterise: {count} sweeps of {len(POINTS)} points and {len(names) * len(corners)} leakage runs "
           f"on {arguments.jobs} workers", flush=True)
 
@@ -61,7 +66,7 @@ def characterise(setup, corners, names, arguments):
         if index == "leakage":
             return clock.timed(lambda: measure_leakage(functions[name], netlist, corner, setup.options, folder / "leakage"),
                                f"{corner.name} {name} leakage", tags)
-        entry = plans[name][index]
+        entry = plans[corner.name, name][index]
         return clock.timed(lambda: run_sweep(functions[name], entry.sweep, netlist, corner, setup.options,
                                              points(corner.pace), folder / f"sweep{index}",
                                              returns=return_points(entry)),
@@ -78,8 +83,14 @@ def characterise(setup, corners, names, arguments):
         for name in names:
             found = [result for (done, cell, _), result in zip(tasks, results) if done == corner and cell == name]
             leakage, sweeps = found[0], found[1:]
-            tables = assemble(functions[name], plans[name], sweeps, corner.vdd, leakage)
+            tables = assemble(functions[name], plans[corner.name, name], sweeps, corner.vdd, leakage)
             cells.append((functions[name], tables, areas[name]))
+            for arc in sorted(tables.states, key=lambda arc: arc.name):
+                given = collections.Counter(tables.states[arc].flat)
+                if len(given) > 1:
+                    shares = ", ".join(f"{state} at {count}" for state, count in given.most_common())
+                    print(f"characterise: {corner.name} {name} {arc.name} from {len(given)} states: {shares} points",
+                          flush=True)
         path = Path(arguments.out) / f"{library_name(corner)}.lib"
         written.append(write_library(path, library_name(corner), corner, cells))
         print(f"characterise: wrote {path}", flush=True)
@@ -93,17 +104,25 @@ def characterise(setup, corners, names, arguments):
     return written
 
 
-def find_sidestates(setup, corner, names, arguments):
+def find_sidestates(setup, corners, names, arguments):
+    """Every side state at the corner points of every corner, and the states to sweep, into each cell's file."""
+    corners = paced(corners, setup.options, Path(arguments.work) / "pace")
+    clock = Clock()
+    start = time.monotonic()
     for name in names:
         function = load_function(name, arguments.cells_dir)
         netlist = Path(arguments.extracted) / f"{name}.spice"
-        folder = Path(arguments.work) / "sidestates" / name
-        start = time.monotonic()
-        chosen, delays = search(function, netlist, corner, setup.options, folder, arguments.jobs)
+        screens = []
+        for corner in corners:
+            folder = Path(arguments.work) / "sidestates" / corner.name / name
+            states = screen(function, netlist, corner, setup.options, folder, arguments.jobs, clock)
+            screens.append((corner, states))
         path = Path(arguments.cells_dir) / name / "sidestates.json"
-        write_sidestates(function, corner, chosen, delays, path)
-        print(f"sidestates {name}: {len(delays)} side states, {len(chosen)} arcs, wrote {path} "
-              f"({time.monotonic() - start:.0f} s)", flush=True)
+        write_sidestates(function, screens, path)
+        print(f"sidestates {name}: {len(screens[0][1])} side states at {len(corners)} corners, wrote {path}",
+              flush=True)
+    print(f"sidestates: {clock.jobs} sweeps took {clock.seconds / 60:.1f} core-minutes in "
+          f"{(time.monotonic() - start) / 60:.1f} minutes on {arguments.jobs} workers", flush=True)
 
 
 def main(argv=None):
@@ -111,7 +130,8 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/sluice.toml")
     parser.add_argument("--corner", action="append", help="corner name (default: every corner with a lib)")
     parser.add_argument("--cells", nargs="+", help="cells (default: the configuration's library)")
-    parser.add_argument("--sidestates", action="store_true", help="search the slowest side states at the first corner")
+    parser.add_argument("--sidestates", action="store_true",
+                        help="run every side state at the corner points of each corner and write the states to sweep")
     parser.add_argument("--cells-dir", default="cells")
     parser.add_argument("--extracted", default="build/extracted")
     parser.add_argument("--lef", default="lef")
@@ -129,7 +149,7 @@ def main(argv=None):
         if not corners:
             raise SetupError(f"{arguments.config} has no corner with a lib")
         if arguments.sidestates:
-            find_sidestates(setup, corners[0], names, arguments)
+            find_sidestates(setup, corners, names, arguments)
         else:
             characterise(setup, corners, names, arguments)
     except ERRORS as error:

@@ -1,10 +1,10 @@
 """Sweep plan and tables"""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
-from .sidestates import label
+from .sidestates import label, walked
 from .trial import LOADS_PF, SLEWS_NS, Sweep, points
 
 POINTS = points()
@@ -24,12 +24,14 @@ class Planned:
 
 
 def plan(function, chosen):
-    """The sweeps that measure every arc in its chosen side state, each run once.
+    """The sweeps that measure every arc in each of its chosen side states, each run once.
 
-    A chosen change that is the return edge of another chosen sweep rides on that sweep."""
+    chosen is {arc: [(path, moved)]}. A chosen change that is the return edge of another chosen sweep
+    rides on that sweep."""
     groups = {}
-    for arc, key in chosen.items():
-        groups.setdefault(key, []).append(arc)
+    for arc, keys in chosen.items():
+        for key in keys:
+            groups.setdefault(key, []).append(arc)
     keys = sorted(groups, key=lambda key: (function.inputs.index(key[1]), key[0]))
 
     starts = {key: function.walk(key[0][:-1]) for key in keys}
@@ -61,6 +63,9 @@ class CellTables:
     leakage: dict
     sweeps: int = 0
 
+    # Label of the side state that gives each delay entry
+    states: dict = field(default_factory=dict)
+
 
 def charged(index):
     """Whether the tables take the input charge at a point."""
@@ -74,20 +79,28 @@ def return_points(entry):
 
 
 def assemble(function, planned, results, vdd, leakage):
-    """Tables from the measured points of every planned sweep."""
-    delay, slew, energy = {}, {}, {}
+    """Tables from the measured points of every planned sweep.
+
+    Where several sweeps measure an arc, each entry comes from the slowest of them at that point, its
+    transition and energy from the same sweep, and the first in plan order wins a tie."""
+    delay, slew, energy, states = {}, {}, {}, {}
     charges = {pin: {0: [], 1: []} for pin in function.inputs}
     for entry, points in zip(planned, results):
         moved_at = function.inputs.index(entry.sweep.pin)
         for arcs, side in ((entry.forward, "forward"), (entry.back, "back")):
             for arc in arcs:
-                delay[arc], slew[arc], energy[arc] = (np.zeros(SHAPE) for _ in range(3))
+                if arc not in delay:
+                    delay[arc], slew[arc], energy[arc] = np.full(SHAPE, -np.inf), np.zeros(SHAPE), np.zeros(SHAPE)
+                    states[arc] = np.full(SHAPE, "", dtype=object)
                 for index, point in enumerate(points):
                     edge = getattr(point, side)
                     at = np.unravel_index(index, SHAPE)
-                    delay[arc][at] = edge.delays[arc.pin]
-                    slew[arc][at] = edge.slews[arc.pin]
-                    energy[arc][at] = internal_energy(edge, point.load, vdd)
+                    if edge.delays[arc.pin] > delay[arc][at]:
+                        delay[arc][at] = edge.delays[arc.pin]
+                        slew[arc][at] = edge.slews[arc.pin]
+                        energy[arc][at] = internal_energy(edge, point.load, vdd)
+                        name = f"{entry.sweep.label}, path {walked(entry.sweep.path)}"
+                        states[arc][at] = name if side == "forward" else f"return of {name}"
 
         # Input charge at the lightest load, over both edges of the moved pin; a falling edge takes charge back
         level = entry.sweep.after[moved_at]
@@ -101,7 +114,7 @@ def assemble(function, planned, results, vdd, leakage):
         if not by_edge[0] or not by_edge[1]:
             raise ValueError(f"{function.name}: no sweep moves {pin} both ways, so it has no capacitance")
         capacitance[pin] = {edge: float(np.mean(values)) / vdd for edge, values in by_edge.items()}
-    return CellTables(delay, slew, energy, capacitance, leakage, len(planned))
+    return CellTables(delay, slew, energy, capacitance, leakage, len(planned), states)
 
 
 def internal_energy(edge, load, vdd):

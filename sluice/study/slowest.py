@@ -4,7 +4,6 @@ import argparse
 import os
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -16,15 +15,12 @@ from ..characterise.liberty import LibertyError, read_library, values_of
 from ..characterise.ngspice import Clock, SimulationError
 from ..characterise.pace import paced
 from ..characterise.setup import SetupError, corner_of, read_setup
-from ..characterise.sidestates import Arc, candidates, label
-from ..characterise.trial import LOADS_PF, SLEWS_NS, MeasureError, Sweep, run_sweep
+from ..characterise.sidestates import CORNER_POINTS, Arc, corner_points, screen, walked
+from ..characterise.trial import LOADS_PF, SLEWS_NS, MeasureError
 
 # The customer's bar: an entry fails only when it is short by both
 LIMIT_SHARE = 0.05
 LIMIT_S = 2e-12
-
-# Fastest and slowest input with the lightest and heaviest load, as (slew, load) indices
-CORNER_POINTS = ((0, 0), (0, len(LOADS_PF) - 1), (len(SLEWS_NS) - 1, 0), (len(SLEWS_NS) - 1, len(LOADS_PF) - 1))
 
 ROW_PREFIX = "slowest"
 
@@ -68,12 +64,7 @@ class Finding:
 
     @property
     def where(self):
-        return f"{self.slew * 1e9:.4g} ns, {self.load * 1e12:.4g} pF"
-
-
-def point_of(corner, at):
-    slew, load = at
-    return SLEWS_NS[slew] * corner.pace * 1e-9, LOADS_PF[load] * 1e-12
+        return f"{shown(self.slew)}, {self.load * 1e12:.4g} pF"
 
 
 # Tables
@@ -122,33 +113,21 @@ def table_delays(path, function, corner):
 
 # Side states
 
-def screen(function, netlist, corner, options, folder, jobs, clock):
-    """Every side state of every arc at the corner points: [(label, {arc: [seconds at each point]})]."""
-    work = list(candidates(function).items())
-    chosen = [point_of(corner, at) for at in CORNER_POINTS]
-
-    def run(index):
-        (path, moved), arcs = work[index]
-        sweep = Sweep(function.name, moved, path, label(function, path, moved), ", ".join(arc.name for arc in arcs))
-        results = clock.timed(lambda: run_sweep(function, sweep, netlist, corner, options, chosen,
-                                                Path(folder) / f"state{index}", returns=set()),
-                              f"slowest {corner.name} {function.name} {sweep.label}", (corner.name, function.name))
-        return sweep.label, {arc: [result.forward.delays[arc.pin] for result in results] for arc in arcs}
-
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        return list(pool.map(run, range(len(work))))
-
-
 def compare(cell, corner, tables, states):
-    """A finding at each corner point of each arc, against the slowest state that makes the arc."""
+    """A finding at each corner point of each arc, against the slowest state that makes the arc.
+
+    states holds (key, label, {arc: [seconds at each corner point]}) for every side state, as screen
+    returns them."""
     findings = []
+    points = corner_points(corner.pace)
     for arc, table in tables.items():
         for number, at in enumerate(CORNER_POINTS):
-            delays = [(measured[arc][number], name) for name, measured in states if arc in measured]
+            delays = [(measured[arc][number], f"{name}, path {walked(key[0])}") for key, name, measured in states
+                      if arc in measured]
             if not delays:
                 raise SlowestError(f"{cell} at {corner.name}: no side state makes {arc.name}")
             slowest, state = max(delays, key=lambda entry: entry[0])
-            findings.append(Finding(cell, corner.name, arc, *point_of(corner, at), float(table[at]), slowest, state))
+            findings.append(Finding(cell, corner.name, arc, *points[number], float(table[at]), slowest, state))
     return findings
 
 
@@ -169,17 +148,24 @@ def quoted(finding):
 
 def check_pending(findings, rows, prefix):
     """Problems: a miss without its row, a row that quotes another figure, a row without a miss."""
-    misses = {key: (quoted(finding), f"table {finding.table * 1e12:.1f} ps lies {quoted(finding)} below the "
+    misses = {key: (quoted(finding), f"table {shown(finding.table)} lies {quoted(finding)} below the "
                     f"slowest side state at {finding.where}")
               for key, finding in worst(findings).items() if finding.missed}
     return unlisted(prefix, misses, rows, "every entry meets the bar")
 
 
+def shown(seconds):
+    """A delay in ps, ns or us, whichever gives it in four digits or fewer before the point."""
+    for scale, unit in ((1e12, "ps"), (1e9, "ns"), (1e6, "us")):
+        if abs(seconds) * scale < 1e4 or unit == "us":
+            return f"{seconds * scale:.1f} {unit}"
+
+
 def line(finding):
     mark = "MISS" if finding.missed else "met "
     return (f"slowest {finding.cell} {finding.corner}: {mark} {finding.arc.name:14} at {finding.where}: "
-            f"table {finding.table * 1e12:.1f} ps, slowest {finding.slowest * 1e12:.1f} ps "
-            f"({finding.state}), {finding.share * 100:+.1f}% short")
+            f"table {shown(finding.table)}, slowest {shown(finding.slowest)} ({finding.state}), "
+            f"{finding.share * 100:+.1f}% short")
 
 
 # Runs

@@ -80,12 +80,13 @@ machine, so none was replaced.
 | LEF check | `python -m sluice.lefcheck NAME` | report on `lef/NAME.lef`, fails when a pin differs from its net |
 | Pin access rule (outside CI) | `make pinrule` | report on the committed LEF, fails on a miss of the pin rule of `doc/spec.rst` that `signoff/pending` does not list, or a row without a miss; the drawing step checks the same rule |
 | Extraction | `make extracted` | `build/extracted/NAME.spice` from `signoff extract` |
-| Side states (outside CI) | `make sidestates` | `cells/NAME/sidestates.json` (committed) |
+| Side states (outside CI) | `make sidestates` | `cells/NAME/sidestates.json` (committed), every side state at the four corner points of each corner and the states that the characterisation sweeps |
 | Liberty | `make liberty` | `build/lib/sluice_CORNER.lib` for the two 1.2 V corners and the two VRED corners |
 | Verilog | `make verilog` | `build/verilog/NAME.v` from the committed typical Liberty |
 | Rail balance | `make balance` | `doc/balance.rst`, delay and energy of every code of each dual-rail cell from its extracted netlist, fails on a miss without its row in `signoff/pending` or a row without a miss |
 | Rail balance of a schematic (outside CI) | `make balance-schematic` | `build/balance/schematic.rst`, fails on a spread past the design margin of `doc/spec.rst` |
 | Hold study | `make hold` | `doc/hold.rst` and `doc/hold_worst.png`, supply sweeps of every hold case at five processes and three temperatures, fails when VRED from the sweeps differs from the VRED corners of `signoff/sluice.toml` or the transient check disagrees with the sweeps |
+| Side-state check | `make slowest` | report, every side state at the four corner points of each corner against the committed Liberty, fails on an entry more than 5% and 2 ps below the slowest that `signoff/pending` does not list, or a row without a miss |
 | Kit area | `make kit-area` | report, fails when a cell is larger than the kit cells Yosys maps its function onto |
 | Block netlist | `python block/first/stage.py` | `block/first/first.v`, `block/first/constraint.sdc` and the control's netlist and SDC in `block/control/` (committed) |
 | Block | `make block` | `build/block/results/ihp-sg13g2/first/base/6_final.{odb,gds,v}` and `build/block/first.figures.json`, stops before the flow when a cell's LEF, Liberty or GDS is missing, fails on any violation in the route report |
@@ -97,6 +98,7 @@ machine, so none was replaced.
 | Stage | `.ci/stage NAME CORES COMMAND...` | runs one step on a share of make's job slots, fails when the share is missing or larger than the machine; `.ci/stage --summary LOG` prints the stage table |
 | Placement probe (outside CI) | `probes/placement/run.sh` | `build/probe/placement/`, see `doc/block.rst` |
 | Half-step study (outside CI) | `.venv/bin/python probes/halfstep/run.py NAME` | report, see `doc/liberty.rst` |
+| All-point side-state study (outside CI) | `.venv/bin/python probes/allpoints/run.py NAME` | report, every side state over the whole table of one corner against the committed Liberty, see `doc/liberty.rst` |
 
 The committed LEF in `lef/`, the site file included, the Liberty in `lib/` and the Verilog in
 `verilog/` must equal the rebuilt ones, which signoff's `rebuilt` check holds. After a deliberate
