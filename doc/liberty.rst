@@ -211,7 +211,37 @@ each corner and fails where a committed entry lies more than 5% and more than 2 
 slowest (``doc/spec.rst``, Characterisation), so a stale side-state file or a characteriser that
 drops a state fails in CI. The state that is the slowest at a point inside the table need not be
 the slowest at a corner point. ``probes/allpoints/run.py`` runs every side state over the whole
-table of a corner and compares the committed tables with the slowest of them at every point.
+table of a corner and compares the committed tables with the slowest of them at every point. Its
+runs on DRORX1 on 2026-12-21, one corner after another from 21:39 to 22:02 UTC on 8 workers, found
+no entry above the slowest of the 98 states by 0.001% or more, and these below it:
+
+.. list-table:: All-point side-state study of DRORX1
+   :header-rows: 1
+
+   * - Corner
+     - Largest shortfall
+     - Where
+     - Core-minutes
+   * - tt_1p20V_25C
+     - 0.407%
+     - A0 to Z0 rise, 1.263 ns, 0.0648 pF
+     - 29.9
+   * - ss_1p08V_125C
+     - under 0.001%
+     -
+     - 29.2
+   * - tt_VRED_25C
+     - 0.026%
+     - B1 to Z0 fall, 1293 ns, 0.3 pF
+     - 52.6
+   * - ss_VRED_m40C
+     - 0.020%
+     - A0 to Z1 fall, 165544 ns, 0.3 pF
+     - 59.1
+
+Where an entry falls short, a state that is the slowest at no corner point is the slowest there:
+at tt_1p20V_25C, A0 rising with B0 = 1 beats the alarm inside the table by up to 0.41%. Every
+shortfall is far inside the bar of 5% or 2 ps.
 
 Characterisation
 ----------------

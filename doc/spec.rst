@@ -250,7 +250,7 @@ The characteriser and its tests are held to these limits:
      - within 5%, and a fall under 5% of C times V squared
    * - Each delay entry against the slowest side state that its arc allows at the same point,
        at the four corner points of every table of every corner
-     - not more than 5% and 2 ps below it, the bar of 5% or 2 ps that the Liberty is held to
+     - within 5% or 2 ps of it, or above it, the bar that the Liberty is held to
    * - Characterisation of C2X1, C2P1X1, RSLATRX1 and DRORX1, with the side-state check
      - at most 15 core-minutes for four corners
 

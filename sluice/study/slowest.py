@@ -108,7 +108,7 @@ def table_delays(path, function, corner):
         raise SlowestError(f"{where}: no table for {missing[0]}")
     if extra := sorted(arc.name for arc in set(found) - wanted):
         raise SlowestError(f"{where}: a table for {extra[0]}, which the function does not make")
-    return {arc: found[arc] for arc in wanted}
+    return {Arc(*key): found[Arc(*key)] for key in function.arcs()}
 
 
 # Side states
