@@ -188,12 +188,13 @@ At a VRED corner the input transitions are those above times the corner's pace (
 cell there switches in microseconds and no block could give it a 2.5 ns edge. The load axis stays
 the same. ``max_transition`` is the last transition of the corner's own axis.
 
-Each delay is that of the slowest side state that the arc allows, at that point of the table and
-at that corner. ``make sidestates`` runs every side state of every arc, each from its own walk, at
-the four corner points of each corner's table: the fastest and the slowest input transition, each
-with the lightest and the heaviest load. For each corner and arc it writes to
-``cells/NAME/sidestates.json`` every state that is the slowest at one of those points at least,
-with its delays there. CI sweeps each of those states over the whole table of its corner, and each
+Each delay is that of the slowest side state that the arc allows at that point and corner, among
+the states that are the slowest at a corner point of the table (the all-point study below measures
+how far that is from the slowest of all). ``make sidestates`` runs every side state of every arc,
+each from its own walk, at the four corner points of each corner's table: the fastest and the
+slowest input transition, each with the lightest and the heaviest load. For each corner and arc it
+writes to ``cells/NAME/sidestates.json`` every state that is the slowest at one of those points at
+least, with its delays there. CI sweeps each of those states over the whole table of its corner, and each
 entry comes from the slowest of them at that point, its transition and energy from the same sweep.
 
 DRORX1 has 98 side states over its 16 arcs, of which 17, 12, 18 and 17 are swept at tt_1p20V_25C,
@@ -515,11 +516,11 @@ about 1e-4. The files in ``lib/`` now
 hold the new leakage, and the miss stands in ``signoff/pending`` as
 ``characterise:leakage_digits``.
 
-Each corner now sweeps its own side states, those that are the slowest at one corner point of its
-table, which makes 104 sweeps over the four corners where the states chosen at one point of one
-corner made 84. ``make liberty SIM_CORES=8`` on 2026-12-21, ending at 21:35 UTC with nothing else on
-the machine, took 32.1 core-minutes in 4.3 minutes on 8 workers: tt_1p20V_25C 5.4, ss_1p08V_125C
-4.4, tt_VRED_25C 11.6 and ss_VRED_m40C 10.7, of which DRORX1 took 29.3. The side-state search,
-``make sidestates``, ran 440 sweeps of the four corner points in 40.6 core-minutes (5.4 minutes on
-8 workers, ending at 21:30 UTC) outside CI. The side-state check runs the same 440 sweeps in CI,
-and its cost counts in the characterisation's line of ``doc/spec.rst`` (CI).
+Each corner sweeps its own side states, those that are the slowest at one corner point of its table:
+104 sweeps over the four corners. ``make liberty SIM_CORES=8`` on 2026-12-21, ending at 21:35 UTC
+with nothing else on the machine, took 32.1 core-minutes in 4.3 minutes on 8 workers: tt_1p20V_25C
+5.4, ss_1p08V_125C 4.4, tt_VRED_25C 11.6 and ss_VRED_m40C 10.7, of which DRORX1 took 29.3. The
+side-state search, ``make sidestates``, ran 440 sweeps of the four corner points in 40.6
+core-minutes (5.4 minutes on 8 workers, ending at 21:30 UTC) outside CI. The side-state check runs
+the same 440 sweeps in CI, and its cost counts in the characterisation's line of ``doc/spec.rst``
+(CI).

@@ -224,9 +224,11 @@ def main(argv=None):
             problems += check_pending([finding for finding in findings if finding.key.startswith(prefix)],
                                       rows, prefix)
     missed = sum(finding.missed for finding in worst(findings).values())
-    print(f"slowest: {len(findings)} entries, {missed} arcs short of the bar; {clock.jobs} sweeps took "
-          f"{clock.seconds / 60:.1f} core-minutes in {(time.monotonic() - start) / 60:.1f} minutes on "
-          f"{arguments.jobs} workers", flush=True)
+    summary = (f"slowest: {len(findings)} entries, {missed} arcs short of the bar; {clock.jobs} sweeps took "
+               f"{clock.seconds / 60:.1f} core-minutes in {(time.monotonic() - start) / 60:.1f} minutes on "
+               f"{arguments.jobs} workers")
+    print(summary, flush=True)
+    (Path(arguments.work) / "cost.txt").write_text(summary + "\n")
     for problem in problems:
         print(f"slowest: {problem}", file=sys.stderr)
     return 1 if problems else 0
