@@ -373,36 +373,37 @@ machine's core count.
      - Measured
    * - Whole run, from the system packages to the last line of ``signoff run``
      - at most 60 minutes of wall time
-     - 20.3 minutes on 8 cores, 52.4 on 2
+     - 39.6 minutes on 6 cores, TWO_CORE_MIN on 2
    * - Characterisation of C2X1, C2P1X1, RSLATRX1 and DRORX1 at four corners, with the side-state
        check
      - at most 15 core-minutes
-     - 35.3
+     - 88.7 (44.9 and 43.8)
    * - Place and route of the first block, synthesis to GDS
      - at most 15 core-minutes
-     - 40.4
+     - 40.1
    * - The studies together (hold, rail balance and code agreement)
      - at most 20 core-minutes
-     - 11.1
+     - 12.1
    * - Hold study
      - at most 10 core-minutes of the studies' 20
-     - 8.6
+     - 9.3
    * - Rail balance of DRORX1
      - at most 5 core-minutes of the studies' 20
-     - 2.4
+     - 2.8
    * - Code agreement
      - about 5 core-minutes of the studies' 20, once it is built
      - not built
 
-The measured column is from ``.ci/run`` on a clean clone of commit 035c609 with an empty HOME,
-started 2026-12-21 12:40 UTC on 8 idle cores, and from the same commit on 2 cores at 13:03 UTC
-(README, CI). The characterisation and the
-block stand over their limits in ``signoff/pending``.
+The measured column is from two runs of ``.ci/run`` on clean clones of commit 9132d48 with empty
+HOMEs, started together on 2026-12-21 at 22:03 UTC, one on 6 cores and one on the other 2 of the
+same machine (README, CI). The characterisation with the side-state check and the block stand over
+their limits in ``signoff/pending``TWO_CORE_ROW.
 
 The stages share the cores by count. ``make test`` runs the whole build as one ``make -j`` on every
 core, so that a view or an extraction that several stages read is built once, and each stage takes
 a fixed share of make's job slots: the unit tests half the cores beside the views, the block flow
-half beside the characterisation and the two studies, which take turns on the other half, and
+half beside the characterisation, the two studies and the side-state check, which take turns on
+the other half, and
 ``signoff run`` every core once the rest has ended. A stage takes its whole share at once or waits,
 so on a machine too small to give each stage its share the stages queue. xschem runs one at a time
 on the whole machine, tests included, because parallel starts can lose a netlist.

@@ -1,5 +1,6 @@
 """Characteriser tests"""
 
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -8,7 +9,7 @@ import pytest
 from sluice.characterise.function import load_function
 from sluice.characterise.liberty import read_library, values_of
 from sluice.characterise.ngspice import Clock, SimulationError, header, read_columns, run_deck
-from sluice.characterise.setup import SetupError, corner_of, read_setup
+from sluice.characterise.setup import SetupError, corner_of, corners_of, read_setup
 from sluice.characterise.sidestates import read_sidestates
 from sluice.characterise.tables import POINTS, plan, return_points
 from sluice.characterise.trial import (LOADS_PF, SLEWS_NS, MeasureError, Sweep, charge, measure_window, pwl,
@@ -287,3 +288,11 @@ def test_charge_takes_the_mean_standing_current():
     found = charge(time, pulse + ringing + standing, 0, 10e-9)
     print(f"charge {found * 1e15:.4f} fC against 1000 fC")
     assert found == pytest.approx(1e-12, rel=1e-3)
+
+
+def test_corners_are_the_named_ones_or_every_one_with_a_lib(setup):
+    assert [corner.name for corner in corners_of(setup, ["ss_1p08V_125C"], "sluice.toml")] == ["ss_1p08V_125C"]
+    assert len(corners_of(setup, None, "sluice.toml")) == 4
+    bare = replace(setup, corners={name: replace(corner, lib=()) for name, corner in setup.corners.items()})
+    with pytest.raises(SetupError, match="sluice.toml has no corner with a lib"):
+        corners_of(bare, None, "sluice.toml")

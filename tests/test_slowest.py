@@ -176,3 +176,14 @@ def test_check_with_garbled_pending_list_fails(tmp_path, capsys):
                                            (1384.13e-9, "1384.1 ns"), (217.342e-6, "217.3 us")])
 def test_delays_are_shown_in_a_unit_that_suits_them(seconds, text):
     assert slowest.shown(seconds) == text
+
+
+@pytest.mark.parametrize("slew, fails", [("0.018601", False), ("0.018605", True)])
+def test_table_axis_just_inside_and_past_its_tolerance(c2x1, typical, tmp_path, slew, fails):
+    """The first slew moved by 0.5e-4 and 2.7e-4 of its value against the limit of 1e-4."""
+    path = edited(tmp_path, lambda text: first_table(text, "cell_rise", lambda body: body.replace("0.0186,", f"{slew},", 1)))
+    if fails:
+        with pytest.raises(SlowestError, match="slews are not those"):
+            slowest.table_delays(path, c2x1, typical)
+    else:
+        assert slowest.table_delays(path, c2x1, typical)

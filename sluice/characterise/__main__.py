@@ -14,7 +14,7 @@ from .leakage import measure_leakage
 from .liberty import LibertyError, write_library
 from .ngspice import Clock, SimulationError
 from .pace import paced
-from .setup import SetupError, corner_of, read_setup
+from .setup import SetupError, corners_of, read_setup
 from .sidestates import SideStateError, chosen_at, read_sidestates, screen, write_sidestates
 from .tables import POINTS, assemble, plan, return_points
 from .trial import MeasureError, points, run_sweep
@@ -142,12 +142,7 @@ def main(argv=None):
     try:
         setup = read_setup(arguments.config)
         names = arguments.cells or setup.cells
-        if arguments.corner:
-            corners = [corner_of(setup, name) for name in arguments.corner]
-        else:
-            corners = [corner for corner in setup.corners.values() if corner.lib]
-        if not corners:
-            raise SetupError(f"{arguments.config} has no corner with a lib")
+        corners = corners_of(setup, arguments.corner, arguments.config)
         if arguments.sidestates:
             find_sidestates(setup, corners, names, arguments)
         else:

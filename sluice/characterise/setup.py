@@ -69,3 +69,12 @@ def corner_of(setup, name):
         raise SetupError(f"corner {name} is not in the sign-off configuration "
                          f"(it has {', '.join(setup.corners)})")
     return setup.corners[name]
+
+
+def corners_of(setup, names, config):
+    """The named corners, or every corner with a lib when none is named."""
+    corners = [corner_of(setup, name) for name in names] if names else \
+        [corner for corner in setup.corners.values() if corner.lib]
+    if not corners:
+        raise SetupError(f"{config} has no corner with a lib")
+    return corners

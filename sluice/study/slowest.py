@@ -14,7 +14,7 @@ from ..characterise.function import EDGES, FunctionError, load_function
 from ..characterise.liberty import LibertyError, read_library, values_of
 from ..characterise.ngspice import Clock, SimulationError
 from ..characterise.pace import paced
-from ..characterise.setup import SetupError, corner_of, read_setup
+from ..characterise.setup import SetupError, corners_of, read_setup
 from ..characterise.sidestates import CORNER_POINTS, Arc, corner_points, screen, walked
 from ..characterise.trial import LOADS_PF, SLEWS_NS, MeasureError
 
@@ -188,12 +188,7 @@ def main(argv=None):
     try:
         setup = read_setup(arguments.config)
         names = arguments.cells or setup.cells
-        if arguments.corner:
-            corners = [corner_of(setup, name) for name in arguments.corner]
-        else:
-            corners = [corner for corner in setup.corners.values() if corner.lib]
-        if not corners:
-            raise SlowestError(f"{arguments.config} has no corner with a lib")
+        corners = corners_of(setup, arguments.corner, arguments.config)
         rows = read_rows(arguments.pending, SlowestError)
         corners = paced(corners, setup.options, Path(arguments.work) / "pace")
 

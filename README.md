@@ -125,42 +125,42 @@ each pin and the blocks drawn flipped (see `cells/DRORX1/floorplan.py` and `doc/
 runs the whole build as one `make -j` on every core, so that a view or an extraction that several
 stages read is built once. Each step runs under `.ci/stage`, which takes a fixed share of make's job
 slots before it starts and gives them back when it ends: the unit tests take half the cores beside
-the views, the block flow half beside the characterisation, the rail-balance study and the hold
-study, which queue for the other half, and `signoff run` takes every core once the rest has ended.
+the views, the block flow half beside the characterisation, the rail-balance study, the hold study
+and the side-state check, which queue for the other half, and `signoff run` takes every core once
+the rest has ended.
 A stage that can't have its whole share waits, so on a small machine the stages queue. `.ci/run`
 prints each stage's wall time (from its first start to its last end), its core-minutes (the
 processor time of all its processes) and its share, the machine's core count, the costs of the
-characterisation by corner and by cell, of the rail-balance and hold studies, the first block's
-figures and `signoff/pending`.
+characterisation by corner and by cell, of the rail-balance and hold studies and the side-state
+check, the first block's figures and `signoff/pending`.
 
-The last measured run was `.ci/run` on a clean clone of commit 035c609 with an empty HOME, started
-2026-12-21 12:40 UTC on 8 idle cores. It took 1219 s (20.3 minutes) and 120 core-minutes, and it
-ended with `SIGNOFF PASS` for the four cells at their four corners and the dense first block, with
-the rest of the library in `signoff/pending`. The block flow was the longest path: it started when
-the last layout was drawn, 171 s in, and ran 796 s on 4 cores, of which pin access took 287 s in
-the global router and 268 s in the detailed router. The block routed with no violation in 7
-iterations at 74.3% final utilisation. The characterisation ran beside it from 174 s to 717 s, and
-the rail-balance and hold studies after it on the same half of the machine.
+The last measured runs were two `.ci/run` on clean clones of commit 9132d48 with empty HOMEs,
+started together on 2026-12-21 at 22:03 UTC, one under `taskset -c 0-5` on 6 cores and one under
+`taskset -c 6,7` on the other 2. The 6-core run took 2378 s (39.6 minutes) and 174 core-minutes, and
+it ended with `SIGNOFF PASS` for the four cells at their four corners and the dense first block,
+with the rest of the library in `signoff/pending`. The block flow started 164 s in and ran 1008 s
+on 3 cores, of which pin access took 317 s in the global router and 409 s in the detailed router,
+and it routed with no violation in 8 iterations at 74.3% final utilisation. The characterisation
+ran beside it from 166 s to 1091 s, the hold and rail-balance studies after it on the same cores,
+and the side-state check on the block's cores from 1178 s to 2075 s, the longest path.
 
 | Stage | Share (cores) | Wall time (s) | Core-minutes |
 |---|---|---|---|
 | system packages (all present, nothing installed) | 1 | 0.0 | 0.0 |
-| python environment (venv, klayout-pex, pytest-xdist, `kpex --help`) | 1 | 54.9 | 0.9 |
-| unit tests (553, `pytest -n 4 --dist worksteal`) | 4 | 56.7 | 3.3 |
-| views (netlist, layout with the pin access rule, pin check, site file, LEF and LEF pin check of the four cells) | 1 a job | 117.1 | 3.0 |
-| extraction (`signoff extract` of each cell as its layout is drawn) | 1 a job | 1.8 to 2.2 a cell | 0.2 |
-| Verilog models (from the committed typical Liberty) | 1 a job | 5.7 | 0.1 |
-| kit area (Yosys maps of the four cells) | 1 | 2.0 | 0.0 |
-| characterisation (84 sweeps and 16 leakage runs at the two 1.2 V and the two VRED corners) | 4 | 543.2 | 35.3 |
-| rail balance (every code of DRORX1 from its extracted netlist, `doc/balance.rst`) | 4 | 40.9 | 2.4 |
-| hold study (540 supply sweeps of 52 hold cases at 15 corners and the transient check, `doc/hold.rst`) | 4 | 145.1 | 8.6 |
-| block (eight-bit first block from synthesis to GDS, route report, loop cuts, testbench on the source and final netlist) | 4 | 795.5 | 40.4 |
-| signoff run (every check, logic and arcs at four corners, routed on the first block, planted faults) | 8 | 251.4 | 26.0 |
-| whole run | 8 | 1218.5 | 120.3 |
+| python environment (venv, klayout-pex, pytest-xdist, `kpex --help`) | 1 | 52.4 | 0.8 |
+| unit tests (590, `pytest -n 3 --dist worksteal`) | 3 | 86.5 | 3.3 |
+| views (netlist, layout with the pin access rule, pin check, site file, LEF and LEF pin check of the four cells) | 1 a job | 111.7 | 3.0 |
+| extraction (`signoff extract` of each cell as its layout is drawn) | 1 a job | 2.2 to 2.5 a cell | 0.2 |
+| Verilog models (from the committed typical Liberty) | 1 a job | 6.7 | 0.1 |
+| kit area (Yosys maps of the four cells) | 1 | 2.3 | 0.0 |
+| characterisation (104 sweeps and 16 leakage runs at the two 1.2 V and the two VRED corners) | 3 | 925.3 | 44.9 |
+| rail balance (every code of DRORX1 from its extracted netlist, `doc/balance.rst`) | 3 | 58.9 | 2.8 |
+| hold study (540 supply sweeps of 52 hold cases at 15 corners and the transient check, `doc/hold.rst`) | 3 | 206.4 | 9.3 |
+| side-state check (440 sweeps of every side state at the four corner points of each corner) | 3 | 896.6 | 43.8 |
+| block (eight-bit first block from synthesis to GDS, route report, loop cuts, testbench on the source and final netlist) | 3 | 1014.6 | 40.1 |
+| signoff run (every check, logic and arcs at four corners, routed on the first block, planted faults) | 6 | 303.4 | 25.8 |
+| whole run | 6 | 2378.3 | 174.2 |
 
-The run before it, on 5ffa886 at 11:36 UTC, took 1250 s and gave the same picture (characterisation
-36.1 core-minutes, block 41.5). The same commit 035c609 run under `taskset -c 6,7`, which gives
-`.ci/run` two cores, started 13:03 UTC and ended with `SIGNOFF PASS` after 3143 s (52.4 minutes)
-and 100 core-minutes. There every stage had one core and `signoff run` two, the block flow and the
-characterisation ran side by side for about 34 and 31 minutes, and the views and Verilog models
-that only sign-off reads queued behind them.
+The two runs shared the machine's memory and caches, so each stage took more processor time than it
+does alone: `make liberty` on 8 idle cores took 32.1 core-minutes (`doc/liberty.rst`, Cost) against
+44.9 here. TWO_CORE_RUN
