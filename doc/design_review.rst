@@ -349,9 +349,11 @@ covers it. A row is marked covered only when that test or run exists and passes.
        two slots waits for both, a share that is missing or larger than the machine fails, the
        core-minutes against the children's own clocks, the summary's first start, last end and
        largest share in both orders). ``.ci/run`` on a clean clone of 035c609 took 20.3 minutes
-       on 8 cores and 52.4 minutes on 2, with ``SIGNOFF PASS`` both times (README, CI). The block
-       flow's time-out, 30 minutes on 8 cores, grows in proportion on fewer, because the flow on
-       one core ran past it in the first run on 2 cores (``tests/test_block.py``).
+       on 8 cores and 52.4 minutes on 2, with ``SIGNOFF PASS`` both times (README, CI). With the
+       side-state check, 9132d48 took 99.3 minutes on 2 cores, which ``budget:ci_two_cores``
+       lists. The block flow's time-out, 30 minutes on 8 cores, grows in proportion on fewer,
+       because the flow on one core ran past it in the first run on 2 cores
+       (``tests/test_block.py``).
      - yes
    * - P3
      - high

@@ -373,7 +373,7 @@ machine's core count.
      - Measured
    * - Whole run, from the system packages to the last line of ``signoff run``
      - at most 60 minutes of wall time
-     - 39.6 minutes on 6 cores, TWO_CORE_MIN on 2
+     - 39.6 minutes on 6 cores, 99.3 on 2
    * - Characterisation of C2X1, C2P1X1, RSLATRX1 and DRORX1 at four corners, with the side-state
        check
      - at most 15 core-minutes
@@ -397,7 +397,7 @@ machine's core count.
 The measured column is from two runs of ``.ci/run`` on clean clones of commit 9132d48 with empty
 HOMEs, started together on 2026-12-21 at 22:03 UTC, one on 6 cores and one on the other 2 of the
 same machine (README, CI). The characterisation with the side-state check and the block stand over
-their limits in ``signoff/pending``TWO_CORE_ROW.
+their limits in ``signoff/pending``, and so does the whole run on 2 cores.
 
 The stages share the cores by count. ``make test`` runs the whole build as one ``make -j`` on every
 core, so that a view or an extraction that several stages read is built once, and each stage takes

@@ -163,4 +163,8 @@ and the side-state check on the block's cores from 1178 s to 2075 s, the longest
 
 The two runs shared the machine's memory and caches, so each stage took more processor time than it
 does alone: `make liberty` on 8 idle cores took 32.1 core-minutes (`doc/liberty.rst`, Cost) against
-44.9 here. TWO_CORE_RUN
+44.9 here. The 2-core run ended with `SIGNOFF PASS` after 5957 s (99.3 minutes) and 161
+core-minutes, over the 60 minutes of `doc/spec.rst`, which `signoff/pending` lists as
+`budget:ci_two_cores`. There every stage had one core and `signoff run` two: the block flow and the
+characterisation ran side by side for 36 and 41 minutes, then the side-state check for 40 minutes
+beside the hold and rail-balance studies, and `signoff run` for 13 minutes.
