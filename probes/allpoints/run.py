@@ -2,7 +2,6 @@
 
 import argparse
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from datetime import datetime, timezone
 from pathlib import Path
 
@@ -12,8 +11,8 @@ from sluice.characterise.function import load_function
 from sluice.characterise.ngspice import Clock
 from sluice.characterise.pace import paced
 from sluice.characterise.setup import corner_of, read_setup
-from sluice.characterise.sidestates import candidates, label
-from sluice.characterise.trial import LOADS_PF, SLEWS_NS, Sweep, points, run_sweep
+from sluice.characterise.sidestates import candidates, screen
+from sluice.characterise.trial import LOADS_PF, SLEWS_NS
 from sluice.study.slowest import table_delays
 
 
@@ -31,24 +30,16 @@ def main(argv=None):
     function = load_function(arguments.cell)
     tables = table_delays(corner.lib[0], function, corner)
     netlist = Path("build/extracted") / f"{arguments.cell}.spice"
-    work = list(candidates(function).items())
-    print(f"allpoints {arguments.cell} at {corner.name}: {len(work)} side states, "
+    print(f"allpoints {arguments.cell} at {corner.name}: {len(candidates(function))} side states, "
           f"{datetime.now(timezone.utc):%Y-%m-%d %H:%M UTC}", flush=True)
 
     # Every state over the whole table, forward edge only
     clock = Clock()
-
-    def run(index):
-        (path, moved), arcs = work[index]
-        sweep = Sweep(function.name, moved, path, label(function, path, moved))
-        folder = Path(arguments.work) / arguments.cell / corner.name / f"state{index}"
-        results = clock.timed(lambda: run_sweep(function, sweep, netlist, corner, setup.options, points(corner.pace),
-                                                folder, returns=set()), sweep.label)
-        return {arc: np.array([result.forward.delays[arc.pin] for result in results]).reshape(tables[arc].shape)
-                for arc in arcs}
-
-    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        measured = list(pool.map(run, range(len(work))))
+    everywhere = [(slew, load) for slew in range(len(SLEWS_NS)) for load in range(len(LOADS_PF))]
+    states = screen(function, netlist, corner, setup.options, Path(arguments.work) / arguments.cell / corner.name,
+                    arguments.jobs, clock, everywhere)
+    measured = [{arc: np.array(delays).reshape(tables[arc].shape) for arc, delays in delays_by_arc.items()}
+                for _, _, delays_by_arc in states]
 
     # Table against the slowest state at every point
     print("arc, largest share of the table below and above the slowest state over the whole table, and where:")

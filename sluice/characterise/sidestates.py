@@ -52,17 +52,19 @@ def walked(path):
     return "-".join("".join(map(str, vector)) for vector in path)
 
 
-def corner_points(pace=1):
-    """(slew, load) of the corner points in seconds and farads; slews follow the corner's pace."""
-    return [(SLEWS_NS[slew] * pace * 1e-9, LOADS_PF[load] * 1e-12) for slew, load in CORNER_POINTS]
+def corner_points(pace=1, at=CORNER_POINTS):
+    """(slew, load) of table points given as (slew, load) indices, in seconds and farads; slews follow
+    the corner's pace."""
+    return [(SLEWS_NS[slew] * pace * 1e-9, LOADS_PF[load] * 1e-12) for slew, load in at]
 
 
-def screen(function, netlist, corner, options, folder, jobs, clock):
-    """Every side state at the corner points, each from its own walk, forward edge only.
+def screen(function, netlist, corner, options, folder, jobs, clock, at=CORNER_POINTS):
+    """Every side state at the table points at (the corner points unless given), each from its own walk,
+    forward edge only.
 
-    Returns [((path, moved), label, {arc: [seconds at each corner point]})] in the order of candidates."""
+    Returns [((path, moved), label, {arc: [seconds at each point]})] in the order of candidates."""
     work = list(candidates(function).items())
-    chosen = corner_points(corner.pace)
+    chosen = corner_points(corner.pace, at)
 
     def run(index):
         (path, moved), arcs = work[index]
@@ -94,10 +96,6 @@ def swept(states, margin=MARGIN):
 
 # Side-state files
 
-def arc_order(function):
-    return lambda arc: (function.inputs.index(arc.related), list(function.outputs).index(arc.pin), -arc.edge)
-
-
 def state_entry(key, delays):
     path, moved = key
     return {"input": moved, "path": ["".join(map(str, vector)) for vector in path],
@@ -115,7 +113,7 @@ def write_sidestates(function, screens, path):
         counts = {arc: sum(arc in measured for _, _, measured in states) for arc in chosen}
         arcs = [{"related": arc.related, "pin": arc.pin, "edge": EDGES[arc.edge], "states": counts[arc],
                  "swept": [state_entry(key, delays[key, arc]) for key in chosen[arc]]}
-                for arc in sorted(chosen, key=arc_order(function))]
+                for arc in (Arc(*key) for key in function.arcs()) if arc in chosen]
         corners.append({"corner": corner.name, "pace": corner.pace, "arcs": arcs})
     document = {
         "generated": "by make sidestates (python -m sluice.characterise --sidestates); do not edit",

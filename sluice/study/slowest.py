@@ -11,7 +11,7 @@ import numpy as np
 
 from ..pending import PENDING, read_rows, unlisted
 from ..characterise.function import EDGES, FunctionError, load_function
-from ..characterise.liberty import LibertyError, read_library, values_of
+from ..characterise.liberty import LibertyError, read_library, slews_ns, values_of
 from ..characterise.ngspice import Clock, SimulationError
 from ..characterise.pace import paced
 from ..characterise.setup import SetupError, corners_of, read_setup
@@ -76,10 +76,10 @@ def table_delays(path, function, corner):
     except LibertyError as error:
         raise SlowestError(str(error)) from None
     where = f"{function.name} in {path}"
-    cell = next((group for group in library.all("cell") if group.name == function.name), None)
+    cell = library.first("cell", function.name)
     if cell is None:
         raise SlowestError(f"{path} has no cell {function.name}")
-    slews = [SLEWS_NS[index] * corner.pace for index in range(len(SLEWS_NS))]
+    slews = slews_ns(corner)
 
     found = {}
     for pin in cell.all("pin"):
