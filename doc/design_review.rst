@@ -380,7 +380,7 @@ covers it. A row is marked covered only when that test or run exists and passes.
    * - T1
      - high
      - DRORX1 side states chosen at one table point left six arcs 5.4% to 7.3% fast at a table
-       corner.
+       corner (``make slowest``, 2026-12-21).
      - Each corner sweeps every state slowest at one corner point.
      - ``make slowest`` in CI
      - yes
